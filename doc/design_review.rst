@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by reviewers who had only the Foyra
+specification and the plan. A second review of the revised plan added cases S1 to S4. Each
+finding below is listed with its failing case, its severity, the fix and the test or run that
+covers it. Where the covering part is not built yet, the row says so and the part stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The search ends on the highest code at or below quadrature, so the residual lies anywhere
+       in one LSB and the budget reaches 1.65 deg.
+     - serious
+     - Half-size DAC cell on the lag side while trial is high and on the lead side after, so the
+       final code rounds.
+     - Half cell in trim_dac (DC run of the DAC below). Logic bench cases at 0.1, 0.5 and 0.9 LSB
+       above a code (bench logic). The calibrate post script prints the final code and the phase
+       error at each trial code. The model's 0.01 deg skew sweep is not built yet.
+   * - R2
+     - A comparator offset budgeted at 1.6 sigma fails one of twelve mismatch samples with about
+       75% probability.
+     - serious
+     - Random terms at 3 sigma as a root sum of squares; comparator offset sigma at most 1 mV,
+       load mismatch sigma at most 0.25%.
+     - Row residual_error (calibrate, 4 samples at each corner). The 50-sample offset target of
+       the comparator is not built yet.
+   * - R3
+     - At 12 mV/deg the detector's output common mode falls below the stack's headroom at the
+       slow corner.
+     - serious
+     - Gain target about 10 mV/deg at tt; stack sized at slow and 0 C first.
+     - Bench detector prints margin_mv at every corner and at 0 and 85 C; own row qed_margin.
+   * - R4
+     - A NAND SR latch after a PMOS StrongARM drives both outputs high at reset and loses the
+       decision.
+     - serious
+     - NOR latch after the PMOS StrongARM.
+     - Bench strongarm prints overlap_ps (q and qb not complementary between decision and the
+       next falling edge) at every corner; own row latch_hold.
+   * - R5
+     - Switching the tails on at en is limited by the gate charge of the mirrors (up to 2.9 ns at
+       slow).
+     - serious
+     - Tails stay biased. While en is low, NMOS devices from vdd take the tail currents and lift
+       the emitters, which holds the tanks still.
+     - Bench startup prints the tail current at 0.5, 1 and 1.5 ns after en, and t90_ns, at every
+       corner and at 0 and 85 C.
+   * - R6
+     - A static .ic start splits equally between the two modes, so a planted fault escapes.
+     - serious
+     - A 40 GHz burst from bench sources builds 1 mV of the Q-leading mode, ending at the enable
+       edge. The planted fault swaps one core's coupling bases.
+     - Bench startup prints the modal amplitudes at the edge and i_lead_deg at every corner and
+       at 0 and 85 C, and reports the equal-split start. The planted fault is not built yet.
+   * - R7
+     - A model with the typical DAC slope misses codes 0 and 31 by 0.6 to 1 deg at the extremes.
+     - serious
+     - The model bench takes the coupling lag and gain from an .ac run at each corner; DAC full
+       scale about 7.5 deg at tt.
+     - The model bench is not built yet.
+   * - R8
+     - Tune and swing benches with a lighter tank than the macro read the frequency 4 to 11% high.
+     - serious
+     - Every core bench loads the core with the qed and 30 fF a side.
+     - Benches tune, swing and startup carry the qed and 30 fF a side; calibrate prints f_ghz
+       and tune prints f_mid_ghz (README, results).
+   * - R9
+     - A models configuration runs no DRC, LVS or extraction, so the layout fault names a check
+       that does not run.
+     - serious
+     - The drawn core gets its own configuration of kind analog.
+     - The core layout is not built yet.
+   * - R10
+     - A single 400 MHz pole leaves 2.5 mV of 80 GHz ripple at the comparator.
+     - minor
+     - Two poles (load node and RC low-pass).
+     - Bench detector prints ripple_mv.
+   * - R11
+     - 4.5 mA a core drives the HBTs into base-collector forward bias.
+     - minor
+     - Sized for about 550 mV at tt and under 0.7 V at fast.
+     - Bench swing prints swing_mv and swing_max_mv.
+   * - R12
+     - A half-size MSB still spans about 5.2 deg, so skew_covered_deg may pass.
+     - minor
+     - The planted DAC fault wires the MSB pair to one master.
+     - The planted fault and the model bench are not built yet.
+   * - R13
+     - The DAC current and the masters' fixed currents were in no power line.
+     - minor
+     - The bias line counts them.
+     - Row power (calibrate). Tail currents over code from the DAC's DC run.
+   * - R14
+     - Settling was budgeted at the last bit, not the largest step.
+     - minor
+     - Budget settling at bit 3.
+     - The calibrate post script prints the filter output at each comparison.
+   * - R15
+     - The early-enable case was never simulated.
+     - minor
+     - Bench startup prints quadrature_ns.
+     - Bench startup, quadrature_ns at every corner and at 0 and 85 C; own row quadrature_time.
+       The early-enable calibrate run is not built yet.

@@ -1,0 +1,147 @@
+Calibration logic through the OpenROAD flow
+============================================
+
+Implementation
+--------------
+
+``foyra_cal`` is taken from RTL to GDS by the kit's stock
+OpenROAD-flow-scripts flow on the ``ihp-sg13g2`` platform. ``flow/run.sh``
+empties ``build/flow``, runs the flow's ``finish`` and ``drc`` targets there
+with ``flow/config.mk`` and ``NUM_CORES`` set from ``nproc``, and keeps the
+whole output in ``build/flow/flow.log``. Nothing of the flow or the platform
+is copied. The run takes about 70 s on 2 or 8 cores.
+
+The design synthesises to 13 flip-flops and 14 other logic cells. After
+placement, clock tree and repair there are 43 cells (910 um\ :sup:`2`) in a
+140 um square die with a 100 um core, because the platform's power ring
+needs a core of that size. Utilisation is therefore under 10 %.
+
+============================ ================================================
+Setting                      Value and reason
+============================ ================================================
+``CORNERS``                  ``slow fast``, so that every repair step and the
+                             final report see both libraries in one session
+slow library                 ``sg13g2_stdcell_slow_1p08V_125C``
+fast library                 ``sg13g2_stdcell_fast_1p32V_m40C``
+``CTS_CLUSTER_SIZE``         8, the Liberty fanout limit
+``CTS_BUF_DISTANCE``         100 um
+``HOLD_SLACK_MARGIN``        0.05 ns
+``MAKE_TRACKS``              ``flow/tracks.tcl``: Metal1 to Metal5 on a
+                             0.48 um by 0.42 um grid, which matches the
+                             cells' pins
+``FASTROUTE_TCL``            ``flow/fastroute.tcl``: layer adjustment 0.3
+``FILL_CELLS``               fill cells only, since decap cells break rule
+                             M1.b of the kit's DRC deck
+``OR_SEED``                  1
+============================ ================================================
+
+Both libraries lie beyond the Foyra specification's corners (1.14 V at 0 C
+and 1.26 V at 85 C) in supply and in temperature. The flow extracts
+parasitics with one RC model for both library corners.
+
+Constraints
+-----------
+
+``flow/foyra_cal.sdc`` sets a 4 ns clock on ``clk`` with 0.2 ns setup and
+0.05 ns hold uncertainty, and a 5 % derate (0.95 early, 1.05 late) on cell
+and net delays, which also applies to the clock network.
+
+=================================== =========== ==================================
+Port                                Driver/load Constraint
+=================================== =========== ==================================
+``clk``                             buf_4       4 ns clock
+``en``                              buf_4       asynchronous, see below
+``cmp``                             buf_1       input delay 2.0 ns max, 0 ns min
+``code[4:0]``, ``trial``, ``done``  10 fF       output delay 2.8 ns max, 0 ns min
+=================================== =========== ==================================
+
+``cmp`` comes from the StrongARM's latch, which decides after the falling
+edge and holds until the next one, so it is given half the period. Its hold
+check is kept from the rising edge, which is pessimistic by half a period.
+
+The outputs feed ``sg13g2_buf_1`` gates in the analog top and, through them,
+the DAC. A trial code must settle in the high phase before the comparison,
+so the outputs must be valid 1.2 ns after the rising edge at the ``clk``
+port, clock tree included. The analog path keeps the remaining 0.8 ns of
+the high phase.
+
+``en`` has no phase relation to ``clk`` and only clears the synchroniser. Its
+paths to the two stages are bounded to 1 ns with ``set_max_delay
+-ignore_clock_latency``, and its removal (hold) checks are removed with
+``set_false_path -hold``. The release of the search registers by the
+synchroniser's second stage is an ordinary clocked path, and its recovery and
+removal checks stay.
+
+Verification
+------------
+
+``benches/flow.py`` runs ``flow/run.sh`` (or, with ``--read``, reads an
+existing ``build/flow``) and prints ``violations``, ``setup_slack_ns`` and
+``hold_slack_ns``. ``make flow`` runs it. The figures are the flow's own:
+
+================== =========================================================
+Figure             Source
+================== =========================================================
+``violations``     detailed-routing violations (``5_2_route.json``, checked
+                   against the entries of ``5_route_drc.rpt``), plus nets
+                   failing the router's last ``check_antennas``, plus
+                   KLayout DRC errors other than chip-level density rules
+                   (``6_drc.lyrdb``, checked against the count in the DRC log)
+``setup_slack_ns`` ``finish__timing__setup__ws`` of the final report, the
+                   worst over both corners
+``hold_slack_ns``  ``finish__timing__hold__ws``, likewise
+================== =========================================================
+
+Before reading the slack, the bench requires that the final report loaded
+both libraries, extracted every routed wire and read constraints carrying
+the 0.95 and 1.05 derates. A missing file, key or report section, a count
+that disagrees with its listing, or a flow that fails ends the bench with a
+non-zero exit.
+
+The KLayout deck also flags the global density and 800 um window coverage
+rules (Activ, Metal1 to Metal5, TopMetal1 and TopMetal2). They apply to the
+filled chip, not to a bare 140 um block, so the bench lists them without
+counting them.
+
+Results
+-------
+
+From ``python3 benches/flow.py``, run in full on the final layout and
+extracted parasitics, both corners in one session:
+
+======================================= ========== ==========
+Figure                                  slow       fast
+======================================= ========== ==========
+setup slack (ns)                        0.127      0.643
+hold slack (ns)                         0.225      0.065
+recovery slack (ns)                     2.697      3.375
+removal slack (ns)                      0.500      0.165
+``en`` bound slack (ns)                 0.629      0.854
+``clk`` port to outputs (ns)            0.71--0.87 0.30--0.36
+======================================= ========== ==========
+
+The bench printed ``violations = 0``, ``setup_slack_ns = 0.1268`` and
+``hold_slack_ns = 0.0649``. Detailed routing ended with no violation (one
+after the first iteration) and no antenna violation, and KLayout found
+nothing beyond the 14 density rules. The worst setup path runs through the
+clock tree, the ``done`` register, an inverter and the ``trial`` output
+buffer. The per-corner split
+above comes from a separate OpenSTA session on ``6_final.odb``,
+``6_final.spef`` and ``6_final.sdc``, which agreed with the flow's worst
+slacks. Without the derate the worst slacks would be 0.168 ns (setup) and
+0.077 ns (hold).
+
+Design notes
+------------
+
+With ``NUM_CORES=8`` on a machine loaded by other simulations, global
+placement without pins took 124 s for 28 cells, and the whole flow 3.5
+minutes. The same step took 28 ms on one thread. OpenMP threads spin while
+they wait, so ``flow/run.sh`` sets ``OMP_WAIT_POLICY=PASSIVE``, after which
+the step took 0.3 s on 8 threads and the flow about a minute.
+
+With a first output budget of 1.0 ns the worst setup slack was -0.038 ns at
+the slow corner (``trial`` and ``code[4]``, 0.84 ns from the ``clk`` port).
+The delay is made of the clock tree (0.33 ns), the register (0.33 ns) and the
+output buffer, and repair could not shorten it. The budget was set to 1.2 ns,
+which leaves the analog path 0.8 ns of the 2 ns high phase.

@@ -1,0 +1,67 @@
+# Foyra
+
+Foyra is a 40 GHz quadrature LO macro in IHP SG13G2 that trims its own quadrature at power-up.
+It feeds the multiplier chain of a sub-millimetre rotational-spectroscopy gas-sensor chip. Two
+cross-coupled npn13G2 LC cores are coupled through transistor pairs, and an RC lag in each
+coupling path makes I lead Q. After the enable edge a quadrature-error detector, a StrongARM
+comparator and a 5-bit successive-approximation search set a current-steering DAC that
+unbalances the two coupling currents, so that I and Q end within 1.5 degrees of quadrature with
+no tester trim.
+
+```
+            vtune                                   ip in qp qn (30 fF each)
+              |                                          ^
+   iref -> bias --tails--> +--------------------------+  |
+              |            | qvco_core                |--+
+              |            |  core I  <--RC-- Q       |
+              |   +------->|  core Q  <--RC-- -I      |--+ coils (lumped, Q = 12)
+              |   |        +--------------------------+  |
+              |   | coupling tails I/Q                   v AC coupling
+         trim_dac <--code, trial-- foyra_cal (SAR) <-- strongarm <-- RC low-pass <-- qed (2 x gilbert)
+                                  ^        ^
+                               en, clk 250 MHz
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs the tools of this machine image on PATH: ngspice 45 with XSPICE and its
+Icarus co-simulation library, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD
+flow scripts under `FLOW_HOME`, and `signoff`, the sign-off command. Only a `signoff run` that
+ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending
+list, signoff/pending.
+
+```
+python3 -m pip install -r requirements.txt
+make all
+```
+
+The main job, calibration of the whole macro at the typical corner, prints the final trim code
+and the residual quadrature error:
+
+```
+make calibrate
+```
+
+The tests, as CI runs them: build from source, the pytest tests, `signoff run` on each
+configuration in signoff/, and the pending list.
+
+```
+make ci
+```
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| circuits/ | One block a file, hand-written SPICE subcircuits |
+| rtl/ | The search logic foyra_cal, its co-simulation wrapper and its testbenches |
+| benches/ | ngspice decks and the scripts that read their output |
+| model/ | Phase measurement |
+| flow/ | OpenROAD flow of the search logic |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Datasheet, design review, design notes |
+| tests/ | pytest tests, cases, fixtures and planted faults |
