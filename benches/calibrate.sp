@@ -3,7 +3,7 @@ Foyra calibration at power-up, whole macro with its search logic
 .include ../circuits/qvco.sp
 .include ../circuits/foyra.sp
 
-.param vdd=1.2 vtune=0.6 t_en=4.7n
+.param vdd=1.2 vtune=0.6 t_en=0.7n
 
 * supply, reference and tuning
 vsup vdd 0 {vdd}
@@ -24,12 +24,12 @@ cin in 0 30f
 cqp qp 0 30f
 cqn qn 0 30f
 
-* the search logic in icarus, with the clock-to-output delay of a small flop
+* the search logic in icarus, with the routed logic's slowest clock-to-output delay
 abin [cmp en clk] [cmp_d en_d clk_d] bridge_in
 acal [cmp_d en_d clk_d] [done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal
 about [done_d trial_d c4_d c3_d c2_d c1_d c0_d] [done ctrial c4 c3 c2 c1 c0] bridge_out
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model cal d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/foyra_cal_cosim.vvp"]
+.model cal d_cosim simulation="ivlng" delay=0.9n sim_args=["$ROOT/build/rtl/foyra_cal_cosim.vvp"]
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 cdone done 0 5f
 
@@ -37,7 +37,8 @@ cdone done 0 5f
 
 .control
 set num_threads=1
-tran 0.5p 42.7n 0 0.5p
+set xtrtol=7
+tran 0.5p 38.7n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let vf = v(xm.dp) - v(xm.dn)

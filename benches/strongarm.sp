@@ -10,7 +10,8 @@ xck clk clk_in vdd 0 sg13g2_buf_2
 cw_clk clk 0 10f
 
 * inputs at the detector's 0.8 V common mode, driven through about the filter's output
-* impedance, the difference stepped just after each rising edge
+* impedance (2 kohm, with 50 fF of filter capacitance beside the comparator's own gates),
+* the difference stepped just after each rising edge
 * decision 0 warms up, 1 to 12 hold +-1 mV and +-20 mV, 13 to 45 climb from -4 mV to +4 mV in 0.25 mV steps
 vinp src_p 0 pwl(
 + 0.00n 0.810000 5.10n 0.810000 5.20n 0.800500 9.10n 0.800500 9.20n 0.799500 13.10n 0.799500
@@ -50,8 +51,8 @@ vinn src_n 0 pwl(
 + 177.20n 0.798125 181.10n 0.798125 181.20n 0.798000)
 rinp src_p inp 2k
 rinn src_n inn 2k
-cinp inp 0 200f
-cinn inn 0 200f
+cinp inp 0 50f
+cinn inn 0 50f
 
 xdut vdd 0 inp inn clk q qb strongarm
 

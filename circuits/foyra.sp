@@ -13,8 +13,8 @@ xb2 d2 c2 vdd vss sg13g2_buf_1
 xb1 d1 c1 vdd vss sg13g2_buf_1
 xb0 d0 c0 vdd vss sg13g2_buf_1
 xbt dtrial ctrial vdd vss sg13g2_buf_1
-* a higher code must raise the lead of i, which the q core's coupling tail does
-xdac vdd vss vb_p d4 d3 d2 d1 d0 dtrial vb_cq vb_ci trim_dac
+* a higher code must raise the lead of i, which the i core's coupling tail does
+xdac vdd vss vb_p d4 d3 d2 d1 d0 dtrial vb_ci vb_cq trim_dac
 
 * quadrature-error detector and comparator
 xqed vdd vss ip in qp qn dp dn vb_qed qed

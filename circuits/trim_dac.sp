@@ -5,9 +5,9 @@
 xmu vb_up vb_up vss vss sg13_lv_nmos w=10u l=0.26u ng=4 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xmd vb_dn vb_dn vss vss sg13_lv_nmos w=10u l=0.26u ng=4 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* fixed share, 200 uA less half the steered 31.5 units of 2.5 uA
-xfu vb_up vb_p vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=10.9p ad=10.9p ps=64.7u pd=64.7u
-xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=10.9p ad=10.9p ps=64.7u pd=64.7u
+* fixed share, 200 uA less half the steered 31.5 units of 1.25 uA
+xfu vb_up vb_p vdd vdd sg13_lv_pmos w=36u l=0.5u ng=8 as=12.2p ad=12.2p ps=72.7u pd=72.7u
+xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=36u l=0.5u ng=8 as=12.2p ad=12.2p ps=72.7u pd=72.7u
 
 * bit complements
 xi4 d4b d4 vdd vss sg13g2_inv_1
@@ -17,15 +17,15 @@ xi1 d1b d1 vdd vss sg13g2_inv_1
 xi0 d0b d0 vdd vss sg13g2_inv_1
 xit trialb trial vdd vss sg13g2_inv_1
 
-* unit sources, 2.5 uA per 0.5 um at l=0.5u
+* unit sources, about 1.25 uA per 0.5 um at l=1u, for about 0.48 deg a code at tt
 * one device per bit keeps each weight a separate mismatch draw
-xs4 s4 vb_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xs3 s3 vb_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
-xs2 s2 vb_p vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xs1 s1 vb_p vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xs0 s0 vb_p vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xs4 s4 vb_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xs3 s3 vb_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+xs2 s2 vb_p vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xs1 s1 vb_p vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xs0 s0 vb_p vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 * half-size rounding cell
-xsh sh vb_p vdd vdd sg13_lv_pmos w=0.25u l=0.5u ng=1 as=0.085p ad=0.085p ps=1.2u pd=1.2u
+xsh sh vb_p vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1 as=0.085p ad=0.085p ps=1.2u pd=1.2u
 
 * steering pairs, minimum length, sized for under 20 mV drop at 40 uA
 xu4 vb_up d4b s4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u

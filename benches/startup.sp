@@ -1,0 +1,86 @@
+Foyra qvco start-up from the unwanted mode and from an equal split, code 10000
+
+.include ../circuits/qvco.sp
+
+* supply and reference
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iref vdd iref 100u
+xbias vdd vss iref vb_tail vb_qed vb_p bias
+
+* trim dac at code 10000 with trial high, bits through 1 kohm
+xdac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_ci vb_cq trim_dac
+vd4 d4_src 0 pulse(0 {vdd} 0 50p 50p 1 2)
+vd3 d3_src 0 0
+vd2 d2_src 0 0
+vd1 d1_src 0 0
+vd0 d0_src 0 0
+vtr trial_src 0 pulse(0 {vdd} 0 50p 50p 1 2)
+rd4 d4_src d4 1k
+rd3 d3_src d3 1k
+rd2 d2_src d2 1k
+rd1 d1_src d1 1k
+rd0 d0_src d0 1k
+rtr trial_src trial 1k
+
+* enable at 3 ns, vtune at mid range
+.param t_en=3n
+ven en_src 0 pulse(0 {vdd} {t_en-25p} 50p 50p 1 2)
+ren en_src en 100
+vtun vtune_src 0 0.6
+rtun vtune_src vtune 100
+
+* vco with the macro's loads
+xvco vdd vss ip in qp qn vtune en vb_tail vb_ci vb_cq qvco
+cip ip 0 30f
+cin in 0 30f
+cqp qp 0 30f
+cqn qn 0 30f
+xqed vdd vss ip in qp qn dp dn vb_qed qed
+cdp dp 0 5f
+cdn dn 0 5f
+
+* kick sources through 2 fF
+* the 40 ghz burst (amplitude burst) runs from 1.5 ns to the enable edge with q leading i,
+* so the tanks hold about 1 mV in the unwanted mode when the hbts turn on. the step
+* (amplitude step) instead leaves a static 1 mV across the i tank at the edge with no
+* coil current, which splits equally between the two modes.
+.param burst=0 step=0 f_burst=40g
+bkip kip 0 v = burst*sin(2*pi*f_burst*time)*u(time-1.5n)*u(t_en-time) + step*u(time-t_en)
+bkin kin 0 v = -burst*sin(2*pi*f_burst*time)*u(time-1.5n)*u(t_en-time) - step*u(time-t_en)
+bkqp kqp 0 v = burst*cos(2*pi*f_burst*time)*u(time-1.5n)*u(t_en-time)
+bkqn kqn 0 v = -burst*cos(2*pi*f_burst*time)*u(time-1.5n)*u(t_en-time)
+ckip kip ip 2f
+ckin kin in 2f
+ckqp kqp qp 2f
+ckqn kqn qn 2f
+
+.save v(ip) v(in) v(qp) v(qn) v(en) @n.xvco.xcore.xti.nsg13_lv_nmos[ids]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+alterparam burst=10m
+alterparam step=0
+reset
+tran 0.5p 12n 0 0.5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let en = v(en)
+let itail = @n.xvco.xcore.xti.nsg13_lv_nmos[ids]
+wrdata startup_burst.txt vi vq en itail
+
+alterparam burst=0
+alterparam step=50m
+reset
+tran 0.5p 12n 0 0.5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let en = v(en)
+let itail = @n.xvco.xcore.xti.nsg13_lv_nmos[ids]
+wrdata startup_split.txt vi vq en itail
+.endc
+
+.end

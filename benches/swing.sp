@@ -1,0 +1,83 @@
+Foyra qvco swing, codes 0 and 31 at vtune 0 and 1.2 V
+
+.include ../circuits/qvco.sp
+
+* supply and reference
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iref vdd iref 100u
+xbias vdd vss iref vb_tail vb_qed vb_p bias
+
+* trim dac at the code set by bit, trial high, bits through 1 kohm
+.param bit=0 tune=0
+xdac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_ci vb_cq trim_dac
+vd4 d4_src 0 pulse(0 {bit*vdd} 0 50p 50p 1 2)
+vd3 d3_src 0 pulse(0 {bit*vdd} 0 50p 50p 1 2)
+vd2 d2_src 0 pulse(0 {bit*vdd} 0 50p 50p 1 2)
+vd1 d1_src 0 pulse(0 {bit*vdd} 0 50p 50p 1 2)
+vd0 d0_src 0 pulse(0 {bit*vdd} 0 50p 50p 1 2)
+vtr trial_src 0 pulse(0 {vdd} 0 50p 50p 1 2)
+rd4 d4_src d4 1k
+rd3 d3_src d3 1k
+rd2 d2_src d2 1k
+rd1 d1_src d1 1k
+rd0 d0_src d0 1k
+rtr trial_src trial 1k
+
+* enable after the bias and dac have settled, tuning voltage through 100 ohm
+ven en_src 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+ren en_src en 100
+vtun vtune_src 0 {tune}
+rtun vtune_src vtune 100
+
+* vco with the macro's loads
+xvco vdd vss ip in qp qn vtune en vb_tail vb_ci vb_cq qvco
+cip ip 0 30f
+cin in 0 30f
+cqp qp 0 30f
+cqn qn 0 30f
+xqed vdd vss ip in qp qn dp dn vb_qed qed
+cdp dp 0 5f
+cdn dn 0 5f
+
+.save v(ip) v(in) v(qp) v(qn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+alterparam bit=0
+alterparam tune=0
+reset
+tran 0.5p 5n 0 0.5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+wrdata swing_0_0.txt vi vq
+
+alterparam bit=0
+alterparam tune=1.2
+reset
+tran 0.5p 5n 0 0.5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+wrdata swing_0_1p2.txt vi vq
+
+alterparam bit=1
+alterparam tune=0
+reset
+tran 0.5p 5n 0 0.5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+wrdata swing_31_0.txt vi vq
+
+alterparam bit=1
+alterparam tune=1.2
+reset
+tran 0.5p 5n 0 0.5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+wrdata swing_31_1p2.txt vi vq
+.endc
+
+.end
