@@ -3,8 +3,9 @@ IVERILOG ?= iverilog
 
 RTL_BUILD = build/rtl
 CAL_SOURCES = rtl/foyra_cal.sv
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test logic flow
+.PHONY: all rtl test logic flow calibrate ci
 
 all: rtl
 
@@ -22,3 +23,15 @@ flow:
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+
+# whole macro at the typical corner: trim code and residual error
+calibrate: rtl
+	signoff sim signoff/foyra.toml calibrate --corner tt --samples 0
+
+# every configuration is run even after one fails, and the pending list is printed last
+ci: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status

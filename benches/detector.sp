@@ -16,23 +16,18 @@ clp p 0 30f
 cln n 0 30f
 idrive n p sin(0 {idrive} 40g 0 0 {-lag})
 .ends tank
-.param ctank=126f idrive=0.8m
+.param ctank=123f idrive=0.82m
 
-* qed at 88 deg, with current probes on the i inputs
-xi88 ip88 in88 vdd tank lag=0
-xq88 qp88 qn88 vdd tank lag=88
-vpi ip88 ipd88 0
-vni in88 ind88 0
-xd88 vdd 0 ipd88 ind88 qp88 qn88 op88 on88 vb qed
-xs88 vdd 0 op88 on88 vdd s88q s88qb strongarm
-
-* qed at 92 deg
-xi92 ip92 in92 vdd tank lag=0
-xq92 qp92 qn92 vdd tank lag=92
-xd92 vdd 0 ip92 in92 qp92 qn92 op92 on92 vb qed
-xs92 vdd 0 op92 on92 vdd s92q s92qb strongarm
-
-* the comparators sit in reset (clk high), so their gates load the filter without kickback
+* the qed and its comparator load, run twice (Q lagging by 88 and by 92 deg) so both
+* runs see the same mismatch sample
+.param lag=88
+xi ip in vdd tank lag=0
+xq qp qn vdd tank lag={lag}
+vpi ip ipd 0
+vni in ind 0
+xd vdd 0 ipd ind qp qn outp outn vb qed
+* clk held high keeps the latch in precharge, so only the preamplifier gates load the filter
+xs vdd 0 outp outn vdd sq sqb strongarm
 
 .control
 set num_threads=1
@@ -42,38 +37,52 @@ set wr_vecnames
 * headroom at the operating point
 op
 let margin = 1
-let margin = min(margin, @n.xd88.xa.xmr1.nsg13_lv_nmos[vds] - @n.xd88.xa.xmr1.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xa.xmr2.nsg13_lv_nmos[vds] - @n.xd88.xa.xmr2.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xa.xms1.nsg13_lv_nmos[vds] - @n.xd88.xa.xms1.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xa.xms2.nsg13_lv_nmos[vds] - @n.xd88.xa.xms2.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xa.xms3.nsg13_lv_nmos[vds] - @n.xd88.xa.xms3.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xa.xms4.nsg13_lv_nmos[vds] - @n.xd88.xa.xms4.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xa.xmb4.nsg13_lv_nmos[vds] - @n.xd88.xa.xmb4.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xb.xmr1.nsg13_lv_nmos[vds] - @n.xd88.xb.xmr1.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xb.xmr2.nsg13_lv_nmos[vds] - @n.xd88.xb.xmr2.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xb.xms1.nsg13_lv_nmos[vds] - @n.xd88.xb.xms1.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xb.xms2.nsg13_lv_nmos[vds] - @n.xd88.xb.xms2.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xb.xms3.nsg13_lv_nmos[vds] - @n.xd88.xb.xms3.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xb.xms4.nsg13_lv_nmos[vds] - @n.xd88.xb.xms4.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xb.xmb4.nsg13_lv_nmos[vds] - @n.xd88.xb.xmb4.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xmbn.nsg13_lv_nmos[vds] - @n.xd88.xmbn.nsg13_lv_nmos[vdss])
-let margin = min(margin, @n.xd88.xmbd.nsg13_lv_pmos[vds] - @n.xd88.xmbd.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xd88.xmbp.nsg13_lv_pmos[vds] - @n.xd88.xmbp.nsg13_lv_pmos[vdss])
-let margin = min(margin, @n.xd88.xmbm.nsg13_lv_pmos[vds] - @n.xd88.xmbm.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xd.xa.xmr1.nsg13_lv_nmos[vds] - @n.xd.xa.xmr1.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xa.xmr2.nsg13_lv_nmos[vds] - @n.xd.xa.xmr2.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xa.xms1.nsg13_lv_nmos[vds] - @n.xd.xa.xms1.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xa.xms2.nsg13_lv_nmos[vds] - @n.xd.xa.xms2.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xa.xms3.nsg13_lv_nmos[vds] - @n.xd.xa.xms3.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xa.xms4.nsg13_lv_nmos[vds] - @n.xd.xa.xms4.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xa.xmb1.nsg13_lv_nmos[vds] - @n.xd.xa.xmb1.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xa.xmb2.nsg13_lv_pmos[vds] - @n.xd.xa.xmb2.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xd.xa.xmb3.nsg13_lv_pmos[vds] - @n.xd.xa.xmb3.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xd.xa.xmb4.nsg13_lv_nmos[vds] - @n.xd.xa.xmb4.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xa.xmlb.nsg13_lv_nmos[vds] - @n.xd.xa.xmlb.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xmr1.nsg13_lv_nmos[vds] - @n.xd.xb.xmr1.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xmr2.nsg13_lv_nmos[vds] - @n.xd.xb.xmr2.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xms1.nsg13_lv_nmos[vds] - @n.xd.xb.xms1.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xms2.nsg13_lv_nmos[vds] - @n.xd.xb.xms2.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xms3.nsg13_lv_nmos[vds] - @n.xd.xb.xms3.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xms4.nsg13_lv_nmos[vds] - @n.xd.xb.xms4.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xmb1.nsg13_lv_nmos[vds] - @n.xd.xb.xmb1.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xmb2.nsg13_lv_pmos[vds] - @n.xd.xb.xmb2.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xd.xb.xmb3.nsg13_lv_pmos[vds] - @n.xd.xb.xmb3.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xd.xb.xmb4.nsg13_lv_nmos[vds] - @n.xd.xb.xmb4.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xb.xmlb.nsg13_lv_nmos[vds] - @n.xd.xb.xmlb.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xmbn.nsg13_lv_nmos[vds] - @n.xd.xmbn.nsg13_lv_nmos[vdss])
+let margin = min(margin, @n.xd.xmbd.nsg13_lv_pmos[vds] - @n.xd.xmbd.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xd.xmbp.nsg13_lv_pmos[vds] - @n.xd.xmbp.nsg13_lv_pmos[vdss])
+let margin = min(margin, @n.xd.xmbm.nsg13_lv_pmos[vds] - @n.xd.xmbm.nsg13_lv_pmos[vdss])
 let margin_mv = margin * 1000
 print margin_mv
 
-save v(ip88) v(in88) v(qp88) v(qn88) v(op88) v(on88) v(ip92) v(in92) v(qp92) v(qn92) v(op92) v(on92) i(vpi) i(vni)
+save v(ip) v(in) v(qp) v(qn) v(outp) v(outn) i(vpi) i(vni)
 tran 0.25p 5n 0 0.5p
-let i88 = v(ip88) - v(in88)
-let q88 = v(qp88) - v(qn88)
-let i92 = v(ip92) - v(in92)
-let q92 = v(qp92) - v(qn92)
-let d88 = v(op88) - v(on88)
-let d92 = v(op92) - v(on92)
-let c88 = (v(op88) + v(on88)) / 2
-let c92 = (v(op92) + v(on92)) / 2
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let vout = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
 let iin = (i(vpi) - i(vni)) / 2
-wrdata detector.txt i88 q88 i92 q92 d88 d92 c88 c92 iin
+wrdata detector88.txt vi vq vout vcm iin
+
+alterparam lag=92
+reset
+tran 0.25p 5n 0 0.5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let vout = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+let iin = (i(vpi) - i(vni)) / 2
+wrdata detector92.txt vi vq vout vcm iin
 .endc
 .end

@@ -54,7 +54,7 @@ iac in ip dc 0 ac 1
 rsi ip in 1 noisy=0
 rsq qp qn 1 noisy=0
 
-
+* the default sparse solver is kept, because klu breaks .noise
 .control
 set num_threads=1
 set wr_singlescale

@@ -37,8 +37,8 @@ def tank(path):
     r_p = z.real[k] + share * (z.real[k + 1] - z.real[k])
 
     # loaded q from the phase slope at resonance
-    angle = np.unwrap(np.angle(z))
-    slope = np.gradient(angle, freq)[k] + share * (np.gradient(angle, freq)[k + 1] - np.gradient(angle, freq)[k])
+    slope = np.gradient(np.unwrap(np.angle(z)), freq)
+    slope = slope[k] + share * (slope[k + 1] - slope[k])
     return f_res, r_p, 0.5 * f_res * abs(slope)
 
 

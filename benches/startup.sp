@@ -41,10 +41,10 @@ cdp dp 0 5f
 cdn dn 0 5f
 
 * kick sources through 2 fF
-* the 40 ghz burst (amplitude burst) runs from 1.5 ns to the enable edge with q leading i,
-* so the tanks hold about 1 mV in the unwanted mode when the hbts turn on. the step
-* (amplitude step) instead leaves a static 1 mV across the i tank at the edge with no
-* coil current, which splits equally between the two modes.
+* burst: 40 ghz with q leading i from 1.5 ns to the enable edge, which leaves about 1 mV
+* in the unwanted mode when the hbts turn on
+* step: a static 1 mV across the i tank at the edge with no coil current, which splits
+* equally between the two modes
 .param burst=0 step=0 f_burst=40g
 bkip kip 0 v = burst*sin(2*pi*f_burst*time)*u(time-1.5n)*u(t_en-time) + step*u(time-t_en)
 bkin kin 0 v = -burst*sin(2*pi*f_burst*time)*u(time-1.5n)*u(t_en-time) - step*u(time-t_en)
@@ -62,7 +62,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-alterparam burst=10m
+alterparam burst=9m
 alterparam step=0
 reset
 tran 0.5p 12n 0 0.5p
@@ -73,7 +73,7 @@ let itail = @n.xvco.xcore.xti.nsg13_lv_nmos[ids]
 wrdata startup_burst.txt vi vq en itail
 
 alterparam burst=0
-alterparam step=50m
+alterparam step=60m
 reset
 tran 0.5p 12n 0 0.5p
 let vi = v(ip) - v(in)

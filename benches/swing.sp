@@ -8,7 +8,7 @@ vgnd vss 0 0
 iref vdd iref 100u
 xbias vdd vss iref vb_tail vb_qed vb_p bias
 
-* trim dac at the code set by bit, trial high, bits through 1 kohm
+* every trim bit at bit (code 0 or 31), trial high, bits through 1 kohm
 .param bit=0 tune=0
 xdac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_ci vb_cq trim_dac
 vd4 d4_src 0 pulse(0 {bit*vdd} 0 50p 50p 1 2)

@@ -9,23 +9,25 @@ xb vdd vss qp qn ip in sp sn vb_qed gilbert
 xrlp vdd sp vss rppd w=6u l=34u
 xrln vdd sn vss rppd w=6u l=34u
 
-* pmos bleed, 500 uA of the 800 uA on each load node, so the load drop stays near 0.45 V
+* pmos bleed, about 540 uA of the 800 uA on each load node, so the load drop stays near 0.45 V
 * the bleed pair is large because its mismatch adds straight to the detector offset
 xmbn pb vb_qed vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
-xmbd pb pb vdd vdd sg13_lv_pmos w=45u l=1u ng=9 as=9.3p ad=9.3p ps=53.7u pd=53.7u
-xmbp sp pb vdd vdd sg13_lv_pmos w=225u l=1u ng=25 as=44.1p ad=44.1p ps=244u pd=244u
-xmbm sn pb vdd vdd sg13_lv_pmos w=225u l=1u ng=25 as=44.1p ad=44.1p ps=244u pd=244u
+xmbd pb pb vdd vdd sg13_lv_pmos w=59u l=0.7u ng=8 as=13.4p ad=11.2p ps=77.4u pd=62u
+xmbp sp pb vdd vdd sg13_lv_pmos w=320u l=0.7u ng=40 as=63.2p ad=60.8p ps=352u pd=335u
+xmbm sn pb vdd vdd sg13_lv_pmos w=320u l=0.7u ng=40 as=63.2p ad=60.8p ps=352u pd=335u
 xcpb pb vdd cap_cmim w=8u l=8u
 
 * first pole at the load node
-xc1p sp vss cap_cmim w=10u l=10u
-xc1n sn vss cap_cmim w=10u l=10u
+xc1p sp vss cap_cmim w=8u l=8u
+xc1n sn vss cap_cmim w=8u l=8u
 
 * second pole, rc low-pass
-xrfp sp outp vss rppd w=1u l=8u
-xrfn sn outn vss rppd w=1u l=8u
-xc2p outp vss cap_cmim w=11u l=11u
-xc2n outn vss cap_cmim w=11u l=11u
+* the comparator's preamplifier gates, near 0.5 pF a side with their miller part, make most of
+* this pole's capacitance
+xrfp sp outp vss rppd w=1u l=3.6u
+xrfn sn outn vss rppd w=1u l=3.6u
+xc2p outp vss cap_cmim w=6u l=6u
+xc2n outn vss cap_cmim w=6u l=6u
 
 * wire loads
 cw_sp sp vss 3f

@@ -9,11 +9,12 @@ xq1 ip in ei vss npn13G2 nx=2 selft=0
 xq2 in ip ei vss npn13G2 nx=2 selft=0
 
 * i core, coupling pair driven by +q
-* rppd into the base capacitance plus a mim cap lags the drive by about 42 deg at 40 ghz
+* rppd into the base capacitance plus a mim cap lags the drive by about 30 deg at 40 ghz
+* (26 to 35 deg over the corners)
 xrip qp bip vss rppd w=1u l=0.9u
 xrin qn bin vss rppd w=1u l=0.9u
-xcbip bip vss cap_cmim w=2u l=2u
-xcbin bin vss cap_cmim w=2u l=2u
+xcbip bip vss cap_cmim w=1.2u l=1.2u
+xcbin bin vss cap_cmim w=1.2u l=1.2u
 xq3 ip bip eci vss npn13G2 nx=1 selft=0
 xq4 in bin eci vss npn13G2 nx=1 selft=0
 
@@ -24,8 +25,8 @@ xq6 qn qp eq vss npn13G2 nx=2 selft=0
 * q core, coupling pair driven by -i
 xrqp in bqp vss rppd w=1u l=0.9u
 xrqn ip bqn vss rppd w=1u l=0.9u
-xcbqp bqp vss cap_cmim w=2u l=2u
-xcbqn bqn vss cap_cmim w=2u l=2u
+xcbqp bqp vss cap_cmim w=1.2u l=1.2u
+xcbqn bqn vss cap_cmim w=1.2u l=1.2u
 xq7 qp bqp ecq vss npn13G2 nx=1 selft=0
 xq8 qn bqn ecq vss npn13G2 nx=1 selft=0
 
@@ -37,22 +38,23 @@ xtcq ecq vb_cq vss vss sg13_lv_nmos w=30u l=0.26u ng=6 as=7.2p ad=5.7p ps=42.9u 
 
 * disable
 * while en_b is high these followers carry the tail currents and hold the emitters near
-* 0.6 V, so every hbt is below 1 uA and the tanks are still while the tails stay biased
+* 0.6 V, so no hbt carries more than about 1 uA and the tanks are still while the tails
+* stay biased
 xdi vdd en_b ei vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u
 xdq vdd en_b eq vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u
 xdci vdd en_b eci vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 xdcq vdd en_b ecq vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 
 * varactors, inversion mode, gate on the tank
-xvip vtune ip vtune vss sg13_lv_nmos w=14u l=0.4u ng=7 as=2.96p ad=2.96p ps=19u pd=19u
-xvin vtune in vtune vss sg13_lv_nmos w=14u l=0.4u ng=7 as=2.96p ad=2.96p ps=19u pd=19u
-xvqp vtune qp vtune vss sg13_lv_nmos w=14u l=0.4u ng=7 as=2.96p ad=2.96p ps=19u pd=19u
-xvqn vtune qn vtune vss sg13_lv_nmos w=14u l=0.4u ng=7 as=2.96p ad=2.96p ps=19u pd=19u
+xvip vtune ip vtune vss sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvin vtune in vtune vss sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvqp vtune qp vtune vss sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvqn vtune qn vtune vss sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
 
 * fixed tank capacitance
-* it narrows the varactor's tuning ratio to what the corners need, about 24 fF differential
-xcti ip in cap_cmim w=3.8u l=3.8u
-xctq qp qn cap_cmim w=3.8u l=3.8u
+* it narrows the varactor's tuning ratio to what the corners need, about 16 fF differential
+xcti ip in cap_cmim w=3.2u l=3.2u
+xctq qp qn cap_cmim w=3.2u l=3.2u
 
 * wire loads
 cw_ip ip vss 3f

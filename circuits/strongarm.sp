@@ -1,17 +1,27 @@
-* strongarm: nmos-input strongarm latch with a nor sr latch
+* strongarm: preamplifier, nmos-input strongarm latch and nor sr latch
 .subckt strongarm vdd vss inp inn clk q qb
 
 * clock inverter, so the latch evaluates while clk is low
 xmip clkb clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
 xmin clkb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
-* tail
-xmt tail clkb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+* preamplifier, 110 uA a side into 3.9 kohm for a gain near 8, so the latch's own offset and its
+* kickback matter less
+* nmos pairs throughout, because the detector's output sits near 0.77 V, too high for a pmos pair
+* at 1.14 V
+* the input pair, 48 um2 a device, sets most of the offset
+xmfa pn inp ps vss sg13_lv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+xmfb pp inn ps vss sg13_lv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+xrps ps vss vss rppd w=1u l=7u
+xrpp vdd pp vss rppd w=2u l=30u
+xrpn vdd pn vss rppd w=2u l=30u
 
-* input pair, 48 um2 each for an offset sigma near 0.8 mV
-* nmos because the detector's output sits near 0.8 V, too high for a pmos pair at 1.14 V
-xmia da inp tail vss sg13_lv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
-xmib db inn tail vss sg13_lv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+* tail
+xmt tail clkb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+
+* latch input pair, driven by the preamplifier (pp rises with inp)
+xmia da pp tail vss sg13_lv_nmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmib db pn tail vss sg13_lv_nmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 
 * regenerative pair
 xmna oa ob da vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
@@ -48,6 +58,8 @@ cw_db db vss 1f
 cw_oa oa vss 1f
 cw_ob ob vss 1f
 cw_tail tail vss 2f
+cw_pp pp vss 2f
+cw_pn pn vss 2f
 cw_clkb clkb vss 3f
 cw_sa sa vss 1f
 cw_sb sb vss 1f

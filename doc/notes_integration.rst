@@ -1,0 +1,43 @@
+Integration notes
+=================
+
+Design failures met while putting the macro together, each with its cause and fix. Figures are
+from the schematic at the typical corner (tt, 1.2 V, 27 C).
+
+Trim DAC wired the wrong way round
+----------------------------------
+
+The first whole-macro calibrate run (signoff sim, bench calibrate, tt) ended on code 0 with
+17.3 deg of residual error. Lowering the code from 16 to 8 had raised the lead of I by 7.5 deg,
+so the search moved away from quadrature at every step. The plan leaves the DAC's polarity to
+the first simulation, and the first guess had the master that gains current with code on the
+Q core's coupling tail. More coupling current in the I core raises the lead of I, so that master
+now drives vb_ci.
+
+DAC step twice the plan
+-----------------------
+
+The same run showed about 0.93 deg a code, against the plan's 0.45 to 0.52 deg, so the full
+scale was about plus and minus 15 deg and quantisation alone would have used 0.47 deg of the
+budget. The unit sources of trim_dac were lengthened from 0.5 um to 1 um at the same width,
+which cuts the unit current from about 2.5 uA to about 1.25 uA at the masters, and the fixed
+shares were raised to keep 200 uA in each master at mid code.
+
+Calibrate run twice as long as planned
+--------------------------------------
+
+The first calibrate run at tt took 15.7 minutes and wrote 170,895 time points for 42.7 ns, an
+average step of 0.25 ps. ngspice lowers the transient truncation tolerance (trtol) from 7 to 1
+whenever XSPICE devices are present, and the bridges and the co-simulated logic are such
+devices. The deck sets `xtrtol=7`, which keeps the usual tolerance while the 0.5 ps maximum step
+still holds, and the run then took 6.8 minutes. The enable edge was also moved from 4.7 ns to
+0.7 ns after the start, since the logic's synchroniser is cleared asynchronously while en is low.
+
+Logic delay in the co-simulation
+--------------------------------
+
+The co-simulated logic first used a clock-to-output delay of 200 ps. The routed logic takes
+0.30 to 0.36 ns from the clk port to its outputs at the fast corner and 0.71 to 0.87 ns at the
+slow one (flow bench, both corners). The calibrate deck now uses 0.9 ns at every corner, which
+leaves the DAC, the cores and the detector about 1.1 ns of the 2 ns high phase to settle before
+each comparison.
