@@ -5,7 +5,7 @@ RTL_BUILD = build/rtl
 CAL_SOURCES = rtl/foyra_cal.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test logic flow calibrate ci
+.PHONY: all rtl test logic flow calibrate calibrate-early ci
 
 all: rtl
 
@@ -27,6 +27,10 @@ test: rtl
 # whole macro at the typical corner: trim code and residual error
 calibrate: rtl
 	signoff sim signoff/foyra.toml calibrate --corner tt --samples 0
+
+# earliest enable from the q-leading mode at the slow corner (design review R15)
+calibrate-early: rtl
+	signoff sim signoff/foyra.toml calibrate_early --corner slow
 
 # every configuration is run even after one fails, and the pending list is printed last
 ci: all

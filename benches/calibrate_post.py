@@ -2,10 +2,9 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model import phase  # noqa: E402
+
+from model import calibration, phase, waveform  # noqa: E402
 
 BITS = ("c4", "c3", "c2", "c1", "c0")
 SETTLED = (32.5e-9, 37.5e-9)
@@ -13,61 +12,35 @@ TRIAL_WINDOW = 1.5e-9
 IREF = 100e-6
 
 
-def edges(time, signal, level, edge):
-    return phase.crossings(time, signal - level, edge)
-
-
-def code_at(data, when, level):
-    index = int(np.searchsorted(data["time"], when))
-    return sum(int(data[bit][index] > level) << (4 - n) for n, bit in enumerate(BITS))
-
-
 def main():
     data = phase.read_wrdata(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "calibrate.txt")
-    time = data["time"]
+    time, vi, vq = data["time"], data["vi"], data["vq"]
+    bits = [data[name] for name in BITS]
     vdd = float(os.environ["SIGNOFF_VDD"])
     half = vdd / 2
 
-    enable = edges(time, data["en"], half, "rising")
-    if enable.size != 1:
-        raise ValueError(f"en rose {enable.size} times")
-    start = enable[0]
-
-    # final code is at the dac when trial falls
-    trial_falls = edges(time, data["ctrial"], half, "falling")
-    trial_falls = trial_falls[trial_falls > start]
-    if trial_falls.size != 1:
-        raise ValueError(f"trial fell {trial_falls.size} times after en")
-    final_time = max([trial_falls[0]] + [t for bit in BITS for t in
-                      np.concatenate([edges(time, data[bit], half, e) for e in phase.EDGES]) if t > start])
+    # the final code is at the dac when trial falls
+    start = waveform.single_crossing(time, data["en"], half, "rising")
+    trial_fall, final_time = calibration.search_end(time, data["ctrial"], bits, half, start)
     phase.report("cal_time_ns", (final_time - start) * 1e9)
-    final_code = code_at(data, time[-1], half)
-    phase.report("final_code", final_code)
+    phase.report("final_code", calibration.code_at(time, bits, time[-1], half))
 
     window = (start + SETTLED[0], start + SETTLED[1])
-    lead = phase.lead_deg(time, data["vi"], data["vq"], *window)
+    lead = phase.lead_deg(time, vi, vq, *window)
     phase.report("i_lead_deg", lead)
     phase.report("residual_error_deg", abs(lead - 90.0))
-    phase.report("f_ghz", phase.frequency(time, data["vi"], *window) / 1e9)
-    phase.report("swing_mv", 1e3 * min(phase.amplitude(time, data[name], *window) for name in ("vi", "vq")))
+    phase.report("f_ghz", phase.frequency(time, vi, *window) / 1e9)
+    phase.report("swing_mv", 1e3 * min(phase.amplitude(time, vi, *window),
+                                       phase.amplitude(time, vq, *window)))
+    phase.report("power_mw", 1e3 * calibration.power(time, data["isup"], data["iref"], vdd,
+                                                     IREF, *window))
 
-    inside = (time >= window[0]) & (time <= window[1])
-    supply = np.trapezoid(data["isup"][inside], time[inside]) / (window[1] - window[0])
-    reference = IREF * float(np.mean(data["iref"][inside]))
-    phase.report("power_mw", (supply * vdd + reference) * 1e3)
-
-    # each comparison, at a falling clock edge during the search
-    falls = edges(time, data["clk"], half, "falling")
-    compares = falls[(falls > start) & (falls < trial_falls[0])]
-    for step, when in enumerate(compares):
-        index = int(np.searchsorted(time, when))
-        phase.report(f"step{step}_code", code_at(data, when, half))
-        phase.report(f"step{step}_filter_mv", 1e3 * data["vf"][index])
-        try:
-            trial_lead = phase.lead_deg(time, data["vi"], data["vq"], when - TRIAL_WINDOW, when)
-        except ValueError:
-            continue
-        phase.report(f"step{step}_error_deg", trial_lead - 90.0)
+    for step, when in enumerate(calibration.comparisons(time, data["clk"], half, start, trial_fall)):
+        phase.report(f"step{step}_code", calibration.code_at(time, bits, when, half))
+        phase.report(f"step{step}_filter_mv", 1e3 * waveform.sample_at(time, data["vf"], when))
+        error = calibration.trial_error(time, vi, vq, when, TRIAL_WINDOW)
+        if error is not None:
+            phase.report(f"step{step}_error_deg", error)
 
 
 if __name__ == "__main__":

@@ -9,9 +9,10 @@ rclk clk_src clk_in 50
 xck clk clk_in vdd 0 sg13g2_buf_2
 cw_clk clk 0 10f
 
-* inputs at the detector's 0.8 V common mode, driven through about the filter's output
-* impedance (2 kohm, with 50 fF of filter capacitance beside the comparator's own gates),
-* the difference stepped just after each rising edge
+* inputs at the detector's 0.8 V common mode, driven through 200 ohm with 50 fF of filter
+* capacitance beside the comparator's own gates, the difference stepped just after each rising edge
+* the source is lower than the filter's own, so that each step settles to 0.01 mV before the
+* decision: 2 kohm against the preamplifier's 0.5 pF left 16% of a step unsettled
 * decision 0 warms up, 1 to 12 hold +-1 mV and +-20 mV, 13 to 45 climb from -4 mV to +4 mV in 0.25 mV steps
 vinp src_p 0 pwl(
 + 0.00n 0.810000 5.10n 0.810000 5.20n 0.800500 9.10n 0.800500 9.20n 0.799500 13.10n 0.799500
@@ -49,8 +50,8 @@ vinn src_n 0 pwl(
 + 157.20n 0.798750 161.10n 0.798750 161.20n 0.798625 165.10n 0.798625 165.20n 0.798500
 + 169.10n 0.798500 169.20n 0.798375 173.10n 0.798375 173.20n 0.798250 177.10n 0.798250
 + 177.20n 0.798125 181.10n 0.798125 181.20n 0.798000)
-rinp src_p inp 2k
-rinn src_n inn 2k
+rinp src_p inp 200
+rinn src_n inn 200
 cinp inp 0 50f
 cinn inn 0 50f
 

@@ -110,3 +110,33 @@ signoff/pending.
      - Bench startup prints quadrature_ns.
      - Bench startup, quadrature_ns at every corner and at 0 and 85 C; own row quadrature_time.
        The early-enable calibrate run is not built yet.
+   * - S1
+     - From 1 mV in the Q-leading mode and en 0.1 ns before a clock edge, the wrong mode might
+       not have decayed by the first comparison 6 ns later, and no row limited that time.
+     - serious
+     - Own row quadrature_time holds startup's quadrature_ns to 6 ns. An early-enable calibrate
+       run with the wrong-mode burst is held to 1.5 deg (own row early_enable).
+     - Bench startup at every corner and at 0 and 85 C; bench calibrate_early at slow.
+   * - S2
+     - The residual budget counted only the detector's load mismatch; the switching pairs' offset
+       adds about 0.3 deg sigma, and the total reaches 1.7 deg.
+     - serious
+     - Still open. Ten mismatch samples of the detector at exact quadrature give 6.1 deg sigma
+       (detector, tt), dominated by the quad's pair offsets at the first cut's low gain.
+     - Listed in signoff/pending (detector_offset). Row residual_error shows the effect.
+   * - S3
+     - A PMOS switch of a tenth of the tank's parallel resistance is weaker than the pair's
+       negative conductance, so the disabled tanks would oscillate.
+     - serious
+     - No tank switch. While en is low, NMOS followers from vdd take the tail currents and lift
+       the emitters, so every HBT carries about 1 uA or less.
+     - Bench startup prints idle_mv at every corner and at 0 and 85 C; own row idle_amplitude
+       holds it under 1 mV.
+   * - S4
+     - The trim is found at one vtune and kept when the LO is retuned, where the skew that it
+       cancels has changed.
+     - serious
+     - vtune must be settled before en rises, and retuning needs a new enable edge (README,
+       ports).
+     - The calibrate mismatch samples at vtune 0 and 1.2 V are not built yet
+       (signoff/pending, vtune_ends_calibration).

@@ -1,0 +1,46 @@
+* whole macro with its search logic, shared by the calibrate decks
+
+.include ../circuits/qvco.sp
+.include ../circuits/foyra.sp
+
+* supply, reference and tuning
+* the reference has its own source, so that vsup carries only the macro's supply current
+vsup vdd 0 {vdd}
+vref ref_sup 0 {vdd}
+iref ref_sup iref 100u
+vtun vtune_src 0 {vtune}
+rtun vtune_src vtune 100
+
+* clock and enable through 50 ohm with 50 ps edges, rising clock edges at 0.5 ns + 4k ns
+vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5e-11} {vdd})
+ren en_src en 50
+
+* the macro, 30 fF on each output
+xm vdd 0 iref en clk vtune ip in qp qn c4 c3 c2 c1 c0 ctrial cmp foyra
+cip ip 0 30f
+cin in 0 30f
+cqp qp 0 30f
+cqn qn 0 30f
+
+* 40 ghz burst through 2 fF with q leading i, ending at the enable edge
+bkip kip 0 v = burst*sin(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
+bkin kin 0 v = -burst*sin(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
+bkqp kqp 0 v = burst*cos(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
+bkqn kqn 0 v = -burst*cos(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
+ckip kip ip 2f
+ckin kin in 2f
+ckqp kqp qp 2f
+ckqn kqn qn 2f
+
+* the search logic in icarus, with the routed logic's slowest clock-to-output delay
+abin [cmp en clk] [cmp_d en_d clk_d] bridge_in
+acal [cmp_d en_d clk_d] [done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal
+about [done_d trial_d c4_d c3_d c2_d c1_d c0_d] [done ctrial c4 c3 c2 c1 c0] bridge_out
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model cal d_cosim simulation="ivlng" delay=0.9n sim_args=["$ROOT/build/rtl/foyra_cal_cosim.vvp"]
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+cdone done 0 5f
+
+.save v(ip) v(in) v(qp) v(qn) v(xm.dp) v(xm.dn) v(c4) v(c3) v(c2) v(c1) v(c0) v(ctrial) v(clk) v(en) v(iref) i(vsup)

@@ -1,0 +1,86 @@
+"""Tank resonance and a Leeson estimate of phase noise from .noise."""
+
+import math
+import pathlib
+import warnings
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+def read_table(path, columns):
+    """A wrdata table with a header line and exactly columns finite columns."""
+    path = pathlib.Path(path)
+    try:
+        # an empty table is refused below, so numpy's own warning is not wanted
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if rows.size == 0 or rows.shape[1] != columns or not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: expected {columns} finite columns")
+    return rows
+
+
+def tank(frequency, impedance):
+    """Resonant frequency, parallel resistance and loaded Q of a tank.
+
+    Resonance is where the reactance falls through zero. Q comes from the
+    phase slope there, Q = (f0 / 2) |d phase / df|.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    z = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != z.shape or frequency.size < 3:
+        raise ValueError("expected matching sweeps of at least three points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(z))):
+        raise ValueError("non-finite point in the sweep")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency is not strictly increasing")
+
+    sign = np.nonzero((z.imag[:-1] > 0) & (z.imag[1:] <= 0))[0]
+    if sign.size != 1:
+        raise ValueError(f"{sign.size} resonances in the sweep")
+    k = sign[0]
+    share = z.imag[k] / (z.imag[k] - z.imag[k + 1])
+    f_res = frequency[k] + share * (frequency[k + 1] - frequency[k])
+    r_p = z.real[k] + share * (z.real[k + 1] - z.real[k])
+
+    slope = np.gradient(np.unwrap(np.angle(z)), frequency)
+    slope = slope[k] + share * (slope[k + 1] - slope[k])
+    return float(f_res), float(r_p), float(0.5 * f_res * abs(slope))
+
+
+def _positive(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"bad {name}: {error}") from error
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive, not {value}")
+    return value
+
+
+def noise_factor(current_density, r_p, temperature):
+    """Short-circuit noise current density (A^2/Hz) of the core and tank
+    over the thermal noise of the tank's parallel resistance alone."""
+    current_density = _positive(current_density, "noise current")
+    r_p = _positive(r_p, "parallel resistance")
+    temperature = _positive(temperature, "temperature")
+    return current_density * r_p / (4 * BOLTZMANN * temperature)
+
+
+def leeson_dbc(factor, temperature, swing, r_p, f_osc, q_loaded, offset):
+    """Phase noise at offset from the carrier, in dBc/Hz, with the signal
+    power taken as swing (differential peak) in the parallel resistance."""
+    factor = _positive(factor, "noise factor")
+    temperature = _positive(temperature, "temperature")
+    swing = _positive(swing, "swing")
+    r_p = _positive(r_p, "parallel resistance")
+    f_osc = _positive(f_osc, "frequency")
+    q_loaded = _positive(q_loaded, "q")
+    offset = _positive(offset, "offset")
+    power = swing ** 2 / (2 * r_p)
+    ratio = 2 * factor * BOLTZMANN * temperature / power * (1 + (f_osc / (2 * q_loaded * offset)) ** 2)
+    return 10 * math.log10(ratio)

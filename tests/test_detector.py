@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import detector
+
+STEP = 0.25e-12
+F0 = 40e9
+START, STOP = 3.5e-9, 5e-9
+
+
+def line(gain, offset, lead):
+    return gain * (lead - 90.0 + offset)
+
+
+# gain and offset
+
+@pytest.mark.parametrize("offset", [0.3, -0.7])
+@pytest.mark.parametrize("order", [0, 1])
+def test_transfer(offset, order):
+    gain = 2.5e-3
+    runs = [(88.0, line(gain, offset, 88.0)), (92.0, line(gain, offset, 92.0))]
+    if order:
+        runs.reverse()
+    (lead_a, out_a), (lead_b, out_b) = runs
+    result = detector.transfer(lead_a, out_a, lead_b, out_b)
+    assert result == pytest.approx((gain, offset), rel=1e-9)
+
+
+def test_transfer_off_centre():
+    # runs that are not symmetric about 90 deg
+    gain, offset = 1.8e-3, 0.2
+    result = detector.transfer(87.0, line(gain, offset, 87.0), 95.0, line(gain, offset, 95.0))
+    assert result == pytest.approx((gain, offset), rel=1e-9)
+
+
+def test_transfer_falling_gain():
+    gain, offset = -2e-3, 0.5
+    result = detector.transfer(88.0, line(gain, offset, 88.0), 92.0, line(gain, offset, 92.0))
+    assert result == pytest.approx((gain, offset), rel=1e-9)
+
+
+@pytest.mark.parametrize("args", [
+    (90.0, 1e-3, 90.0, 2e-3),
+    (88.0, 1e-3, 92.0, 1e-3),
+    (88.0, math.nan, 92.0, 1e-3),
+    (None, 1e-3, 92.0, 1e-3),
+    ("88", "x", 92.0, 1e-3),
+])
+def test_transfer_rejects(args):
+    with pytest.raises(ValueError):
+        detector.transfer(*args)
+
+
+# ripple and drift
+
+def output(ripple=20e-6, slope=2e3, stop=STOP):
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    return time, 0.1 + slope * time + ripple * np.sin(2 * np.pi * 2 * F0 * time + 0.2)
+
+
+@pytest.mark.parametrize("slope", [2e3, -2e3])
+def test_ripple(slope):
+    time, out = output(ripple=20e-6, slope=slope)
+    assert detector.ripple(time, out, START, STOP) == pytest.approx(40e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("slope", [2e5, -2e5])
+def test_drift(slope):
+    time, out = output(slope=slope)
+    # half the window's change, from mean to mean
+    expected = slope * (STOP - START) / 2
+    assert detector.drift(time, out, START, STOP) == pytest.approx(expected, rel=1e-3)
+
+
+def test_ripple_needs_cycles():
+    time, out = output()
+    with pytest.raises(ValueError):
+        detector.ripple(time, out, START, START + 5e-12)
+
+
+def test_drift_needs_both_halves():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    out = np.arange(5.0)
+    with pytest.raises(ValueError):
+        detector.drift(time, out, 0.2e-9, 0.8e-9)
+
+
+# input capacitance
+
+@pytest.mark.parametrize("farads", [23e-15, 11e-15])
+def test_input_capacitance(farads):
+    time = np.arange(0.0, STOP + STEP / 2, STEP)
+    omega = 2 * np.pi * F0
+    voltage = 0.4 * np.cos(omega * time)
+    # each side swings by half the differential voltage, into C beside 2 kohm
+    side = voltage / 2
+    current = farads * np.gradient(side, time) + side / 2e3
+    result = detector.input_capacitance(time, voltage, current, F0, START, STOP)
+    assert result == pytest.approx(farads, rel=2e-3, abs=0)
+
+
+def test_input_capacitance_bad_frequency():
+    time = np.arange(0.0, STOP + STEP / 2, STEP)
+    voltage = np.cos(2 * np.pi * F0 * time)
+    for frequency in (0.0, math.nan, None):
+        with pytest.raises(ValueError):
+            detector.input_capacitance(time, voltage, voltage, frequency, START, STOP)
+
+
+# bad inputs
+
+BAD = {
+    "missing": (None, None),
+    "text": (["a", "b", "c", "d"], ["e", "f", "g", "h"]),
+    "short": ([0.0, 1e-12, 2e-12], [0.1, -0.1, 0.1]),
+    "nan": ([0.0, 1e-12, 2e-12, 3e-12], [0.1, math.nan, 0.1, -0.1]),
+    "unequal": ([0.0, 1e-12, 2e-12, 3e-12], [0.1, -0.1, 0.1]),
+}
+
+
+@pytest.mark.parametrize("kind", BAD)
+def test_rejects_bad_series(kind):
+    time, signal = BAD[kind]
+    calls = (lambda: detector.ripple(time, signal, 0.0, 2e-12),
+             lambda: detector.drift(time, signal, 0.0, 2e-12),
+             lambda: detector.input_capacitance(time, signal, signal, F0, 0.0, 2e-12))
+    for call in calls:
+        with pytest.raises(ValueError):
+            call()
+
+
+def test_rejects_window_outside():
+    time, out = output()
+    with pytest.raises(ValueError):
+        detector.ripple(time, out, START, 6e-9)
+    with pytest.raises(ValueError):
+        detector.drift(time, out, -1e-9, STOP)

@@ -26,6 +26,21 @@ no tester trim.
 
 RESULTS_TABLE
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V, 0 to 85 C |
+| iref | input | 100 uA reference current, sunk into the macro, present before en |
+| en | input | A rising edge releases the cores and starts the calibration; asynchronous to clk |
+| clk | input | 250 MHz calibration clock |
+| vtune | input | 0 to 1.2 V. It must be settled before en rises, and retuning needs a new enable edge, because the trim is found at one vtune |
+| ip, in, qp, qn | output | Quadrature outputs, each loaded by 30 fF |
+| code[4:0], done | output | Trim code and calibration done, for test |
+
+While en is low the tails stay biased and the cores are held still. About 29 ns after the enable
+edge the trim code is final and done is asserted.
+
 ## Set-up and use
 
 The project needs the tools of this machine image on PATH: ngspice 45 with XSPICE and its
