@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan of the macro was reviewed before design work by reviewers who had only the Foyra
-specification and the plan. A second review of the revised plan added cases S1 to S4. Each
-finding below is listed with its failing case, its severity, the fix and the test or run that
-covers it. Where the covering part is not built yet, the row says so and the part stands in
-signoff/pending.
+specification and the plan (findings R1 to R15). A second review of the revised plan added cases
+S1 to S4. The changes made during the first design work (the disable scheme, the tail-less
+Gilbert cell, the NMOS-input comparator with preamplifier, the DAC scaling and the logic delay)
+were then reviewed in the same way, which added findings C1 to C4 and the minor findings below
+them. Each finding is listed with its failing case, its severity, the fix and the test or run
+that covers it. Where the fix or the covering part is not built yet, the row says so and the
+item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -37,13 +40,19 @@ signoff/pending.
      - At 12 mV/deg the detector's output common mode falls below the stack's headroom at the
        slow corner.
      - serious
-     - Gain target about 10 mV/deg at tt; stack sized at slow and 0 C first.
+     - Gain target about 10 mV/deg at tt; stack sized at slow and 0 C first. The three-level
+       stack still had no room (margin -178 mV at tt), so the tail was removed: the RF pair's
+       sources are at vss and a replica sets its current, and a PMOS bleed carries about two
+       thirds of each load's DC current.
      - Bench detector prints margin_mv at every corner and at 0 and 85 C; own row qed_margin.
+       The gain row detector_gain is not met (pending).
    * - R4
      - A NAND SR latch after a PMOS StrongARM drives both outputs high at reset and loses the
        decision.
      - serious
-     - NOR latch after the PMOS StrongARM.
+     - NOR latch after the StrongARM. At the detector's 0.78 V output common mode a PMOS input
+       pair had no Vsg, so the latch became NMOS-input with an internal clock inverter, a
+       preamplifier for offset, and two inverters between it and the NOR latch.
      - Bench strongarm prints overlap_ps (q and qb not complementary between decision and the
        next falling edge) at every corner; own row latch_hold.
    * - R5
@@ -140,3 +149,63 @@ signoff/pending.
        ports).
      - The calibrate mismatch samples at vtune 0 and 1.2 V are not built yet
        (signoff/pending, vtune_ends_calibration).
+   * - C1
+     - The comparator's preamplifier puts about 0.5 pF on each filter output, so the filter's
+       dominant time constant is 1.4 to 1.7 ns against the 1.1 ns left between a code change and
+       the comparison. With the balance 8 units below mid-scale at tt, bit 3 is decided on a
+       filter output that shows half of its step, and the search ends 2.5 deg from quadrature.
+     - serious
+     - Open. Take the preamplifier's capacitance off the filter and move the 80 GHz rejection to
+       a low impedance, for an overall time constant of about 0.3 ns.
+     - The calibrate post script prints the filter output at each comparison. Listed in
+       signoff/pending (filter_settling).
+   * - C2
+     - A coupling-current imbalance trims the phase only through amplitude-to-phase conversion,
+       so the slope falls from 2.4 deg per 10 uA at tt to 0.45 at fast and to 0.1 to 0.65 at the
+       vtune ends. The DAC spans plus and minus 2.2 deg at fast, and no scaling of a 5-bit DAC
+       gives plus and minus 6 deg there with a fine enough step at tt.
+     - serious
+     - Open. Make the trim act in first order, for example by steering coupling current between
+       two coupling pairs behind different lags.
+     - Row residual_error (calibrate samples at every corner). Listed in signoff/pending
+       (trim_range).
+   * - C3
+     - A model that scales the DAC's slope with the coupling lag from an .ac run predicts 8 to
+       9.5 deg at code 31 at fast, where the transistors give about 2 deg, and would pass the
+       range row falsely.
+     - serious
+     - Open, with the model. The model takes its slope from transients at each corner, or the
+       trim is made first-order (C2).
+     - The model bench is not built yet.
+   * - C4
+     - The quad's threshold offset acts on the RF pair's full DC current, which gives 4.4 to 8.9
+       deg sigma at the first cut's gain (6.1 deg sigma simulated). Even with hard switching and
+       no port delay the floor is 0.47 deg sigma, and a mismatch of the two cells' port delays
+       adds about 0.3 deg sigma whatever the gain.
+     - serious
+     - Open. Cut the port delay and add offset cancellation, for example chopping the LO
+       polarity with the output un-chopped ahead of the filter, and rework the budget.
+     - Row residual_error. Listed in signoff/pending (detector_offset).
+   * - C5
+     - At slow, 85 C and 1.14 V the disabled emitters may sit near 0.5 V, so each HBT carries
+       about 10 uA; the pair's gm/2 of about 0.2 mS stays far below the tank's 1.84 mS.
+     - minor
+     - None needed.
+     - Bench startup prints idle_mv at slow, 85 C.
+   * - C6
+     - The tail-less RF pair's DC current rises with the drive, and the fixed bleed passes the
+       whole rise to the loads, so the headroom must be read while driven.
+     - minor
+     - margin_mv is read at the operating point before the drive; reading it while driven at
+       the lowest supply is open.
+     - Bench detector (margin_mv).
+   * - C7
+     - The preamplifier's current falls to about 64% at slow, 0 C, and its gain to about 6.4.
+     - minor
+     - Quote offset and decision time at slow.
+     - Bench strongarm at every corner and at 0 and 85 C (decision_ns, offset_mv).
+   * - C8
+     - HBT self-heating is switched off in simulation, and the disabled HBTs carry about 1 uA.
+     - minor
+     - Recheck with self-heating on the extracted core.
+     - Not run yet; part of the extracted core in signoff/pending.
