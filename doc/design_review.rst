@@ -131,7 +131,8 @@ item stands in signoff/pending.
        adds about 0.3 deg sigma, and the total reaches 1.7 deg.
      - serious
      - Still open. Ten mismatch samples of the detector at exact quadrature give 6.1 deg sigma
-       (detector, tt), dominated by the quad's pair offsets at the first cut's low gain.
+       with the first cut and 3.0 deg sigma with the adopted cells (detector, tt, 10 samples),
+       about 14 mV in both, dominated by the quads' pair offsets.
      - Listed in signoff/pending (detector_offset). Row residual_error shows the effect.
    * - S3
      - A PMOS switch of a tenth of the tank's parallel resistance is weaker than the pair's

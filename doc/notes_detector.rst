@@ -386,12 +386,17 @@ Open problems
 
 The detector misses its gain row by a factor of 1.2 to 2.8 (worst at the fast corner and 85 C)
 and its offset budget by a factor near 20. The offset in millivolts (about 14 mV sigma) did not
-change from the first cut, so it comes from the quad's pair offsets acting on the quad's full
-DC current, the bleed and the load, and only the doubled gain halved it in degrees. Sizing
-cannot close a factor of 20 without loading the tank beyond its 25 fF. Options that need a
-decision above this block are an offset cancellation of the detector and comparator (for
-example, swapping the I and Q inputs on alternate comparisons), or a different detection
-principle. For the gain, see `Reach of the row`_.
+change from the first cut, so only the larger gain reduced it in degrees. A 1 mV source in
+series with one gate, or a 0.1% longer load, moves the output at exact quadrature by the
+following amounts (detector bench, tt, 27 C): 0.16 deg for one of the eight quad devices, 0.79
+deg for one bleed device, under 0.01 deg for an RF device (its error is switched to 40 GHz) and
+0.04 deg for one load. The mismatch run does not separate the sources, but with their small
+area the quads are likely to make most of the 3 deg, and the bleed has the highest
+sensitivity. Sizing cannot close a factor of 20 without
+loading the tank beyond its 25 fF. Options that need a decision above this block are an offset
+cancellation of the detector and comparator (for example, swapping the I and Q inputs on
+alternate comparisons), or a different detection principle. For the gain, see `Reach of the
+row`_.
 
 Failures met
 ------------
