@@ -1,8 +1,20 @@
 Foyra calibration with the earliest enable and a start from the unwanted mode
 
-* en 0.1 ns before a rising clock edge, after a burst that leaves about 1 mV in the q-leading mode
-.param vdd=1.2 vtune=0.6 t_en=4.4n burst=9m
+* en 0.1 ns before a rising clock edge
+.param vdd=1.2 vtune=0.6 t_en=4.4n
 .include calibrate_macro.inc
+
+* 40 ghz burst through 2 fF with q leading i, ending at the enable edge, which leaves about 1 mV
+* in the q-leading mode
+* the 2 fF load the tanks, so the plain calibrate deck leaves them out
+bkip kip 0 v = 9m*sin(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
+bkin kin 0 v = -9m*sin(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
+bkqp kqp 0 v = 9m*cos(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
+bkqn kqn 0 v = -9m*cos(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
+ckip kip ip 2f
+ckin kin in 2f
+ckqp kqp qp 2f
+ckqn kqn qn 2f
 
 .control
 set num_threads=1

@@ -24,16 +24,6 @@ cin in 0 30f
 cqp qp 0 30f
 cqn qn 0 30f
 
-* 40 ghz burst through 2 fF with q leading i, ending at the enable edge
-bkip kip 0 v = burst*sin(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
-bkin kin 0 v = -burst*sin(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
-bkqp kqp 0 v = burst*cos(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
-bkqn kqn 0 v = -burst*cos(2*pi*40g*time)*u(time-t_en+3n)*u(t_en-time)
-ckip kip ip 2f
-ckin kin in 2f
-ckqp kqp qp 2f
-ckqn kqn qn 2f
-
 * the search logic in icarus, with the routed logic's slowest clock-to-output delay
 abin [cmp en clk] [cmp_d en_d clk_d] bridge_in
 acal [cmp_d en_d clk_d] [done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal

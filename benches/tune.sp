@@ -36,8 +36,8 @@ cin in 0 30f
 cqp qp 0 30f
 cqn qn 0 30f
 xqed vdd vss ip in qp qn dp dn vb_qed qed
-cdp dp 0 5f
-cdn dn 0 5f
+* the comparator loads the detector as in the macro, held in reset
+xsa vdd vss dp dn vdd sa_q sa_qb strongarm
 
 .save v(ip) v(in) v(qp) v(qn)
 

@@ -8,7 +8,9 @@ Gilbert cell, the NMOS-input comparator with preamplifier, the DAC scaling and t
 were then reviewed in the same way, which added findings C1 to C4 and the minor findings below
 them. Each finding is listed with its failing case, its severity, the fix and the test or run
 that covers it. Where the fix or the covering part is not built yet, the row says so and the
-item stands in signoff/pending.
+item stands in signoff/pending. Benches named as covering a finding run in
+`signoff run signoff/foyra.toml` on the schematic, whose figures the README's results table
+lists.
 
 .. list-table::
    :header-rows: 1

@@ -41,3 +41,22 @@ The co-simulated logic first used a clock-to-output delay of 200 ps. The routed 
 slow one (flow bench, both corners). The calibrate deck now uses 0.9 ns at every corner, which
 leaves the DAC, the cores and the detector about 1.1 ns of the 2 ns high phase to settle before
 each comparison.
+
+Mismatch sample that stops the solver
+-------------------------------------
+
+With the detector cells of its third attempt, the calibrate run of mismatch sample 1 at the
+fast corner (signoff run, residual_error) stops at 25.4 ns with 'timestep too small' in a
+cross-coupled HBT of the Q core, just after a trial code reaches the DAC. The same sample ran
+through with the first detector cells. The cause is not found yet, and the row stays open with
+this run named in signoff/pending.
+
+Burst capacitors in the plain calibrate deck
+--------------------------------------------
+
+The calibrate deck first shared the early-enable deck's burst sources, with the burst set to
+zero. The whole run gave f_ghz = 38.663 at tt against f_mid_ghz = 38.889 from the tune bench,
+0.226 GHz apart against the 0.2 GHz that design review R8 allows. A clocked comparator and the
+trial state made no difference in hand runs of the tune deck (38.894 and 38.892 GHz). The
+cause was the four 2 fF capacitors that couple the burst into the tanks, which load them even
+at zero burst. The burst and its capacitors now sit in the early-enable deck alone.

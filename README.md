@@ -26,6 +26,16 @@ no tester trim.
 
 RESULTS_TABLE
 
+The calibrated macro runs at F_CAL GHz at tt and vtune 0.6 V (calibrate), and the tune bench
+gives F_TUNE GHz at the same point, so the core benches carry the macro's loading.
+
+![Calibration at tt](doc/calibration_tt.png)
+
+The plot (made by doc/plot_calibration.py from the calibrate run at tt of the run above,
+schematic) shows the I-Q phase error, the trim code and the detector's filter output after the
+enable edge. Rows that are not met, and parts of the specification that are not built yet, are
+listed with their reasons in signoff/pending, which CI prints.
+
 ## Ports
 
 | Port | Direction | Description |
