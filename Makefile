@@ -5,7 +5,7 @@ RTL_BUILD = build/rtl
 CAL_SOURCES = rtl/foyra_cal.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test logic flow calibrate calibrate-early ci
+.PHONY: all rtl test logic flow calibrate calibrate-early plots ci
 
 all: rtl
 
@@ -31,6 +31,11 @@ calibrate: rtl
 # earliest enable from the q-leading mode at the slow corner (design review R15)
 calibrate-early: rtl
 	signoff sim signoff/foyra.toml calibrate_early --corner slow
+
+# plot and results table from the last whole run (signoff run signoff/foyra.toml)
+plots:
+	$(PYTHON) doc/plot_calibration.py build/signoff/foyra/spec/calibrate/tt doc/calibration_tt.png
+	$(PYTHON) doc/results_table.py build/signoff/foyra
 
 # every configuration is run even after one fails, and the pending list is printed last
 ci: all

@@ -8,16 +8,6 @@ import numpy as np
 from model import phase, waveform
 
 
-def _number(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"bad {name}: {error}") from error
-    if not math.isfinite(value):
-        raise ValueError(f"non-finite {name}")
-    return value
-
-
 def transfer(lead_a, out_a, lead_b, out_b):
     """Gain (output per degree) and input offset (degrees) of the line
     through two runs.
@@ -25,8 +15,8 @@ def transfer(lead_a, out_a, lead_b, out_b):
     The offset is the output at exactly 90 deg divided by the gain, so a
     positive offset moves the balance point below 90 deg.
     """
-    lead_a, out_a = _number(lead_a, "lead"), _number(out_a, "output")
-    lead_b, out_b = _number(lead_b, "lead"), _number(out_b, "output")
+    lead_a, out_a = waveform.number(lead_a, "lead"), waveform.number(out_a, "output")
+    lead_b, out_b = waveform.number(lead_b, "lead"), waveform.number(out_b, "output")
     if lead_a == lead_b:
         raise ValueError("both runs have the same lead")
     gain = (out_b - out_a) / (lead_b - lead_a)
@@ -67,7 +57,7 @@ def input_capacitance(time, voltage, current, frequency, start, stop):
     Each side swings by half the differential voltage. Only the part of the
     current in quadrature with the voltage counts.
     """
-    frequency = _number(frequency, "frequency")
+    frequency = waveform.number(frequency, "frequency")
     if frequency <= 0:
         raise ValueError(f"bad frequency {frequency}")
     drive = phase.amplitude(time, voltage, start, stop)

@@ -6,6 +6,8 @@ import warnings
 
 import numpy as np
 
+from model import waveform
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -52,35 +54,25 @@ def tank(frequency, impedance):
     return float(f_res), float(r_p), float(0.5 * f_res * abs(slope))
 
 
-def _positive(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"bad {name}: {error}") from error
-    if not (math.isfinite(value) and value > 0):
-        raise ValueError(f"{name} must be positive, not {value}")
-    return value
-
-
 def noise_factor(current_density, r_p, temperature):
     """Short-circuit noise current density (A^2/Hz) of the core and tank
     over the thermal noise of the tank's parallel resistance alone."""
-    current_density = _positive(current_density, "noise current")
-    r_p = _positive(r_p, "parallel resistance")
-    temperature = _positive(temperature, "temperature")
+    current_density = waveform.number(current_density, "noise current", positive=True)
+    r_p = waveform.number(r_p, "parallel resistance", positive=True)
+    temperature = waveform.number(temperature, "temperature", positive=True)
     return current_density * r_p / (4 * BOLTZMANN * temperature)
 
 
 def leeson_dbc(factor, temperature, swing, r_p, f_osc, q_loaded, offset):
     """Phase noise at offset from the carrier, in dBc/Hz, with the signal
     power taken as swing (differential peak) in the parallel resistance."""
-    factor = _positive(factor, "noise factor")
-    temperature = _positive(temperature, "temperature")
-    swing = _positive(swing, "swing")
-    r_p = _positive(r_p, "parallel resistance")
-    f_osc = _positive(f_osc, "frequency")
-    q_loaded = _positive(q_loaded, "q")
-    offset = _positive(offset, "offset")
+    factor = waveform.number(factor, "noise factor", positive=True)
+    temperature = waveform.number(temperature, "temperature", positive=True)
+    swing = waveform.number(swing, "swing", positive=True)
+    r_p = waveform.number(r_p, "parallel resistance", positive=True)
+    f_osc = waveform.number(f_osc, "frequency", positive=True)
+    q_loaded = waveform.number(q_loaded, "q", positive=True)
+    offset = waveform.number(offset, "offset", positive=True)
     power = swing ** 2 / (2 * r_p)
     ratio = 2 * factor * BOLTZMANN * temperature / power * (1 + (f_osc / (2 * q_loaded * offset)) ** 2)
     return 10 * math.log10(ratio)

@@ -30,7 +30,7 @@ def phasor(time, signal, frequency, start, stop):
     """
     time, signal = waveform.series(time, signal)
     start, stop = waveform.window(time, start, stop)
-    frequency = _frequency(frequency)
+    frequency = waveform.number(frequency, "frequency", positive=True)
     keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < MIN_FIT_SAMPLES:
         raise ValueError("too few samples for the modal fit")
@@ -51,16 +51,6 @@ def modes(time, i, q, frequency, start, stop):
     wanted = abs(a_i + 1j * a_q) / 2
     unwanted = abs(a_i - 1j * a_q) / 2
     return wanted, unwanted
-
-
-def _frequency(frequency):
-    try:
-        frequency = float(frequency)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"bad frequency: {error}") from error
-    if not (math.isfinite(frequency) and frequency > 0):
-        raise ValueError(f"bad frequency {frequency}")
-    return frequency
 
 
 def cycle_leads(time, i, q):

@@ -19,19 +19,20 @@ def window(time, start, stop):
     return phase._window(np.asarray(time, dtype=float), start, stop)
 
 
-def _level(level):
+def number(value, name, positive=False):
+    """value as a finite float, and above zero where positive is set."""
     try:
-        level = float(level)
+        value = float(value)
     except (TypeError, ValueError) as error:
-        raise ValueError(f"bad level: {error}") from error
-    if not math.isfinite(level):
-        raise ValueError(f"bad level {level}")
-    return level
+        raise ValueError(f"bad {name}: {error}") from error
+    if not math.isfinite(value) or positive and value <= 0:
+        raise ValueError(f"bad {name} {value}")
+    return value
 
 
 def level_crossings(time, signal, level, edge):
     time, signal = series(time, signal)
-    return phase.crossings(time, signal - _level(level), edge)
+    return phase.crossings(time, signal - number(level, "level"), edge)
 
 
 def single_crossing(time, signal, level, edge, after=None):

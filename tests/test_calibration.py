@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model import calibration
+from bad_inputs import BAD_SERIES
 
 VDD = 1.2
 HALF = VDD / 2
@@ -156,13 +157,7 @@ def test_trial_error_outside():
 
 # bad inputs
 
-BAD = {
-    "missing": (None, None),
-    "text": (["a", "b", "c", "d"], ["e", "f", "g", "h"]),
-    "short": ([0.0, 1e-12, 2e-12], [0.1, -0.1, 0.1]),
-    "nan": ([0.0, 1e-12, 2e-12, 3e-12], [0.1, math.nan, 0.1, -0.1]),
-    "unequal": ([0.0, 1e-12, 2e-12, 3e-12], [0.1, -0.1, 0.1]),
-}
+BAD = BAD_SERIES
 
 
 @pytest.mark.parametrize("kind", BAD)
