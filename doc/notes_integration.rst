@@ -42,14 +42,15 @@ slow one (flow bench, both corners). The calibrate deck now uses 0.9 ns at every
 leaves the DAC, the cores and the detector about 1.1 ns of the 2 ns high phase to settle before
 each comparison.
 
-Mismatch sample that stops the solver
--------------------------------------
+Mismatch sample that stopped the solver
+---------------------------------------
 
-With the detector cells of its third attempt, the calibrate run of mismatch sample 1 at the
-fast corner (signoff run, residual_error) stops at 25.4 ns with 'timestep too small' in a
-cross-coupled HBT of the Q core, just after a trial code reaches the DAC. The same sample ran
-through with the first detector cells. The cause is not found yet, and the row stays open with
-this run named in signoff/pending.
+With the detector cells of its third attempt and the burst capacitors still in the plain
+calibrate deck, the calibrate run of mismatch sample 1 at the fast corner (signoff run,
+residual_error) stopped at 25.4 ns with 'timestep too small' in a cross-coupled HBT of the Q
+core, just after a trial code reached the DAC. After the burst capacitors were taken out (next
+note) the same sample ran through in the next whole run, ending on code 31 with 6.2 deg. The
+cause of the stop was not found, so it may come back with other samples.
 
 Burst capacitors in the plain calibrate deck
 --------------------------------------------
