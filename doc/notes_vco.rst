@@ -192,7 +192,10 @@ Results
 -------
 
 All figures are from the schematic, run with ``signoff sim signoff/foyra.toml BENCH --corner
-CORNER``. The rows with a temperature list run at 0 and 85 C at each corner.
+CORNER``. The rows with a temperature list run at 0 and 85 C at each corner. These runs loaded
+the core with the detector's first cells; the detector's third attempt and the comparator as
+its load came later and moved the frequency by about 0.1 to 0.2 GHz. The README's results table
+holds the figures of the last whole run.
 
 .. list-table::
    :header-rows: 1
