@@ -73,8 +73,10 @@ are::
     .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 ``delay`` is the clock-to-output time of the logic and defaults to 1 ns, a
-quarter of the clock period, so it is set to 200 ps. The bridges' delays and
-edges default to 1 ns as well and are set explicitly.
+quarter of the clock period. The test case sets 200 ps. The calibrate decks
+set 0.9 ns, the routed logic's slowest clock-to-output (0.71 to 0.87 ns at the
+slow corner in the flow bench), at every corner. The bridges' delays and edges
+default to 1 ns as well and are set explicitly.
 
 ``tests/cases/cal_cosim.sp`` runs the wrapper with a behavioural comparator
 that stands in for the detector and the StrongARM, and is a test case only. It

@@ -112,6 +112,14 @@ configuration in signoff/, and the pending list.
 make ci
 ```
 
+## Documents
+
+doc/design_review.rst lists every finding of the design reviews with its fix and the run that
+covers it. The design notes (doc/notes_vco.rst, notes_detector.rst, notes_logic.rst,
+notes_flow.rst, notes_measurement.rst and notes_integration.rst) describe each block and keep
+every design failure met, with its cause and fix. doc/attempts holds the three recorded attempts
+at the detector's gain row.
+
 ## Layout of the repository
 
 | Path | Contents |
