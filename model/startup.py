@@ -17,10 +17,7 @@ def enable_edge(time, en):
     high = float(np.max(en))
     if high < 0.5:
         raise ValueError("en never rises")
-    edges = phase.crossings(time, en - 0.5 * high, "rising")
-    if edges.size != 1:
-        raise ValueError(f"en crosses mid-rail {edges.size} times, expected once")
-    return float(edges[0])
+    return waveform.single_crossing(time, en, 0.5 * high, "rising")
 
 
 def phasor(time, signal, frequency, start, stop):

@@ -49,10 +49,7 @@ def single_crossing(time, signal, level, edge, after=None):
 def sample_at(time, signal, when):
     """The first sample at or after when, with no interpolation."""
     time, signal = series(time, signal)
-    try:
-        when = float(when)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"bad time: {error}") from error
+    when = number(when, "time")
     if not time[0] <= when <= time[-1]:
         raise ValueError(f"{when} lies outside the data "
                          f"({time[0]} to {time[-1]})")

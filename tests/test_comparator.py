@@ -152,20 +152,12 @@ def test_overlap_not_in_transit():
     assert comparator.overlap(time, q, qb, VDD / 2, edges, falls) == pytest.approx(0.0, abs=1e-15)
 
 
-def test_overlap_glitch_after_decision():
-    # a 40 ps glitch of qb up beside q after the decision that sets q,
-    # over before the next falling edge
-    overlaps = [(FIRST + 3 * PERIOD + 1.5e-9, 40e-12)]
-    time, clk, q, qb, _ = bench(INPUTS, DELAYS, overlaps)
-    falls = comparator.clock_falls(time, clk, len(INPUTS))
-    edges = comparator.output_edges(time, q, qb, VDD / 2)
-    total = comparator.overlap(time, q, qb, VDD / 2, edges, falls)
-    assert total == pytest.approx(40e-12, abs=2 * STEP)
-
-
-def test_overlap_in_hold():
-    # 40 ps of both high in the hold window of a decision that flips nothing
-    overlaps = [(FIRST + 4 * PERIOD + 1.5e-9, 40e-12)]
+# a 40 ps glitch of qb up beside q after the decision that sets q, over
+# before the next falling edge; and 40 ps of both high in the hold window of
+# a decision that flips nothing
+@pytest.mark.parametrize("period", [3, 4], ids=["after_decision", "in_hold"])
+def test_overlap_glitch(period):
+    overlaps = [(FIRST + period * PERIOD + 1.5e-9, 40e-12)]
     time, clk, q, qb, _ = bench(INPUTS, DELAYS, overlaps)
     falls = comparator.clock_falls(time, clk, len(INPUTS))
     edges = comparator.output_edges(time, q, qb, VDD / 2)
