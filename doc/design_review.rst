@@ -7,7 +7,8 @@ S1 to S4. The changes made during the first design work (the disable scheme, the
 Gilbert cell, the NMOS-input comparator with preamplifier, the DAC scaling and the logic delay)
 were then reviewed in the same way, which added findings C1 to C4 and the minor findings below
 them. Each finding is listed with its failing case, its severity, the fix and the test or run
-that covers it. Where the fix or the covering part is not built yet, the row says so and the
+that covers it. Numbers in the failing cases are the reviewers' hand estimates from
+the plan, the schematics and the kit's model files, except where a run is named. Where the fix or the covering part is not built yet, the row says so and the
 item stands in signoff/pending. Benches named as covering a finding run in
 `signoff run signoff/foyra.toml` on the schematic, whose figures the README's results table
 lists.
@@ -27,7 +28,7 @@ lists.
      - serious
      - Half-size DAC cell on the lag side while trial is high and on the lead side after, so the
        final code rounds.
-     - Half cell in trim_dac (DC run of the DAC below). Logic bench cases at 0.1, 0.5 and 0.9 LSB
+     - Half cell in trim_dac. Logic bench cases at 0.1, 0.5 and 0.9 LSB
        above a code (bench logic). The calibrate post script prints the final code and the phase
        error at each trial code. The model's 0.01 deg skew sweep is not built yet.
    * - R2
@@ -109,7 +110,8 @@ lists.
      - The DAC current and the masters' fixed currents were in no power line.
      - minor
      - The bias line counts them.
-     - Row power (calibrate). Tail currents over code from the DAC's DC run.
+     - Row power (calibrate). The DC run that prints the tail currents at codes 0, 16 and 31
+       belongs to the model bench, which is not built yet.
    * - R14
      - Settling was budgeted at the last bit, not the largest step.
      - minor
