@@ -18,7 +18,7 @@ ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5e-11} {vdd})
 ren en_src en 50
 
 * the macro, 30 fF on each output
-xm vdd 0 iref en clk vtune ip in qp qn c4 c3 c2 c1 c0 ctrial cmp foyra
+xm vdd 0 iref en vtune ip in qp qn c4 c3 c2 c1 c0 ctrial czero cclk cmp foyra
 cip ip 0 30f
 cin in 0 30f
 cqp qp 0 30f
@@ -26,11 +26,11 @@ cqn qn 0 30f
 
 * the search logic in icarus, with the routed logic's slowest clock-to-output delay
 abin [cmp en clk] [cmp_d en_d clk_d] bridge_in
-acal [cmp_d en_d clk_d] [done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal
-about [done_d trial_d c4_d c3_d c2_d c1_d c0_d] [done ctrial c4 c3 c2 c1 c0] bridge_out
+acal [cmp_d en_d clk_d] [cclk_d czero_d done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal
+about [cclk_d czero_d done_d trial_d c4_d c3_d c2_d c1_d c0_d] [cclk czero done ctrial c4 c3 c2 c1 c0] bridge_out
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model cal d_cosim simulation="ivlng" delay=0.9n sim_args=["$ROOT/build/rtl/foyra_cal_cosim.vvp"]
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 cdone done 0 5f
 
-.save v(ip) v(in) v(qp) v(qn) v(xm.dp) v(xm.dn) v(c4) v(c3) v(c2) v(c1) v(c0) v(ctrial) v(clk) v(en) v(iref) i(vsup)
+.save v(ip) v(in) v(qp) v(qn) v(xm.dp) v(xm.dn) v(xm.sp) v(xm.sn) v(cclk) v(czero) v(c4) v(c3) v(c2) v(c1) v(c0) v(ctrial) v(clk) v(en) v(iref) i(vsup)

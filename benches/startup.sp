@@ -36,9 +36,7 @@ cip ip 0 30f
 cin in 0 30f
 cqp qp 0 30f
 cqn qn 0 30f
-xqed vdd vss ip in qp qn dp dn vb_qed qed
-* the comparator loads the detector as in the macro, held in reset
-xsa vdd vss dp dn vdd sa_q sa_qb strongarm
+.include qed_load.inc
 
 * kick sources through 2 fF
 * burst: 40 ghz with q leading i from 1.5 ns to the enable edge, which leaves about 1 mV

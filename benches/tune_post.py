@@ -23,11 +23,13 @@ def measure(path):
     return phase.frequency(time, vi, *WINDOW)
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, file in RUNS:
+def main(arguments):
+    # name=file pairs on the command line replace the tune bench's three runs
+    runs = [argument.split("=", 1) for argument in arguments] or RUNS
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    for name, file in runs:
         phase.report(name, measure(folder / file) / 1e9)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -1,5 +1,5 @@
 * qed: quadrature-error detector, two gilbert cells with i and q swapped
-.subckt qed vdd vss ip in qp qn outp outn vb_qed
+.subckt qed vdd vss ip in qp qn outp outn vb_qed zero
 
 * cell a takes i as lo, cell b takes q as lo
 xa vdd vss ip in qp qn sp sn vb_qed gilbert

@@ -6,12 +6,16 @@ module foyra_cal (
     input  logic       cmp,
     output logic [4:0] code,
     output logic       trial,
-    output logic       done
+    output logic       done,
+    output logic       zero,
+    output logic       cmp_clk
 );
 
     logic [1:0] en_sync;
     logic       run;
     logic [4:0] pointer;
+    logic       rise;
+    logic       fall;
 
     // en low clears the synchroniser at once, and it is released on clk
     always_ff @(posedge clk or negedge en)
@@ -21,6 +25,9 @@ module foyra_cal (
             en_sync <= {en_sync[0], 1'b1};
 
     assign run = en_sync[1];
+
+    // the detector's offset is stored until the search starts
+    assign zero = ~run;
 
     // successive approximation, one bit a rising edge after run is set
     always_ff @(posedge clk or negedge run)
@@ -35,5 +42,25 @@ module foyra_cal (
         end
 
     assign trial = ~done;
+
+    // comparator clock, low while the comparator evaluates
+    // It is made from two flip-flops, one on each clock edge, so that its falling edge
+    // leaves the logic as late after the falling clock edge as the code does after the
+    // rising one. The comparison window is then the whole high phase, not what the
+    // code's clock-to-output delay leaves of it. It stays high, the reset state, until
+    // the search starts and after it ends.
+    always_ff @(posedge clk or negedge run)
+        if (!run)
+            rise <= 1'b1;
+        else
+            rise <= ~fall;
+
+    always_ff @(negedge clk or negedge run)
+        if (!run)
+            fall <= 1'b0;
+        else if (!done)
+            fall <= rise;
+
+    assign cmp_clk = rise ^ fall;
 
 endmodule

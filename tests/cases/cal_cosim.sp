@@ -15,7 +15,7 @@ aclk [clk en] [clk_d en_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * the logic under test
-acal [cmp_d en_d clk_d] [done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal
+acal [cmp_d en_d clk_d] [cmpclk_d zero_d done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal
 .model cal d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/foyra_cal_cosim.vvp"]
 
 * digital to analog
@@ -23,11 +23,12 @@ aout [done_d trial_d c4_d c3_d c2_d c1_d c0_d] [done trial c4 c3 c2 c1 c0] bridg
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * comparator stand-in: trim position in LSB, with the half cell on the lag
-* side while trial is high, compared with the balance point
+* side while trial is high, compared with the balance point when the logic's
+* comparator clock falls
 bpos pos 0 v = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0) + 0.5*({vdd} - v(trial))) / {vdd}
 bdiff lead 0 v = {vdd} * u(v(pos) - {balance})
 alead [lead] [lead_d] bridge_in
-aclkb clk_d clkb_d invert
+aclkb cmpclk_d clkb_d invert
 .model invert d_inverter(rise_delay=10p fall_delay=10p)
 alatch lead_d clkb_d nil nil cmp_d cmpb_d latch
 .model latch d_dff(clk_delay=100p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
