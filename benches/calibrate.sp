@@ -11,10 +11,11 @@ tran 0.5p 38.7n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let vf = v(xm.dp) - v(xm.dn)
+let vs = v(xm.sp) - v(xm.sn)
 let isup = -i(vsup)
 set wr_singlescale
 set wr_vecnames
-wrdata calibrate.txt vi vq vf c4 c3 c2 c1 c0 ctrial clk en iref isup
+wrdata calibrate.txt vi vq vf vs c4 c3 c2 c1 c0 ctrial cclk czero clk en iref isup
 .endc
 
 .end

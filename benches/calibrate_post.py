@@ -35,13 +35,18 @@ def main():
     phase.report("power_mw", 1e3 * calibration.power(time, data["isup"], data["iref"], vdd,
                                                      IREF, *window))
 
-    for step, when in enumerate(calibration.comparisons(time, data["clk"], half, start, trial_fall)):
+    # each comparison at a falling edge of the comparator's clock, with the comparator
+    # input then and just before the next code reaches the dac
+    dac = bits + [data["ctrial"]]
+    for step, when in enumerate(calibration.comparisons(time, data["cclk"], half, start, final_time)):
         phase.report(f"step{step}_code", calibration.code_at(time, bits, when, half))
         phase.report(f"step{step}_filter_mv", 1e3 * waveform.sample_at(time, data["vf"], when))
+        phase.report(f"step{step}_input_mv", 1e3 * waveform.sample_at(time, data["vs"], when))
+        settled = calibration.next_change(time, dac, half, when)
+        phase.report(f"step{step}_settled_mv", 1e3 * waveform.sample_at(time, data["vs"], settled))
         error = calibration.trial_error(time, vi, vq, when, TRIAL_WINDOW)
         if error is not None:
             phase.report(f"step{step}_error_deg", error)
-
 
 if __name__ == "__main__":
     main()

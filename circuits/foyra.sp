@@ -22,7 +22,7 @@ xqed vdd vss ip in qp qn dp dn vb_qed dzero qed
 xst vdd vss dp dn sp sn dzero vb_qed offset_store
 xck clk_sa cclk vdd vss sg13g2_buf_2
 xsa vdd vss sp sn clk_sa sa_q sa_qb strongarm
-xcb cmp sa_q vdd vss sg13g2_buf_1
+xcb cmp sa_q vdd vss sg13g2_buf_4
 
 * wire loads
 cw_dp dp vss 5f

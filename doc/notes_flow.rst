@@ -46,24 +46,33 @@ Constraints
 0.05 ns hold uncertainty, and a 5 % derate (0.95 early, 1.05 late) on cell
 and net delays, which also applies to the clock network.
 
-=================================== =========== ==================================
+=================================== =========== ====================================
 Port                                Driver/load Constraint
-=================================== =========== ==================================
+=================================== =========== ====================================
 ``clk``                             buf_4       4 ns clock
 ``en``                              buf_4       asynchronous, see below
-``cmp``                             buf_1       input delay 2.0 ns max, 0 ns min
-``code[4:0]``, ``trial``, ``done``  10 fF       output delay 2.8 ns max, 0 ns min
-=================================== =========== ==================================
+``cmp``                             buf_4       input delay 1.5 ns max, 0.5 ns min,
+                                                after the falling edge
+``code[4:0]``, ``trial``, ``done``, 10 fF       output delay 2.8 ns max, 0 ns min
+``zero``
+``cmp_clk``                         10 fF       output delay 0.8 ns max, 0 ns min,
+                                                against both edges
+=================================== =========== ====================================
 
-``cmp`` comes from the StrongARM's latch, which decides after the falling
-edge and holds until the next one, so it is given half the period. Its hold
-check is kept from the rising edge, which is pessimistic by half a period.
+The outputs feed kit buffers in the analog top and, through them, the DAC,
+the detector's zero inputs and the comparator's clock. A trial code must
+leave the logic within 1.2 ns of the rising edge at the ``clk`` port (1.0 ns
+with the setup uncertainty), clock tree included. ``cmp_clk`` toggles on both
+edges, and its two output delays hold each of its edges to the same 1.2 ns
+after the edge that launches it, so the comparator samples about half a
+period after the code has changed, whatever the corner.
 
-The outputs feed ``sg13g2_buf_1`` gates in the analog top and, through them,
-the DAC. A trial code must settle in the high phase before the comparison,
-so the outputs must be valid 1.2 ns after the rising edge at the ``clk``
-port, clock tree included. The analog path keeps the remaining 0.8 ns of
-the high phase.
+``cmp`` comes from the StrongARM's latch, which evaluates from the falling
+edge of ``cmp_clk`` and decides within 0.5 ns, so its decision arrives at most
+1.5 ns after the falling edge of ``clk``. That leaves the input path about
+0.4 ns before the rising edge. The macro drives ``cmp`` from an
+``sg13g2_buf_4``, and the flow adds no input buffers (``BUFFER_PORTS_ARGS =
+-outputs``), because a second buffer cost 0.14 ns of this path.
 
 ``en`` has no phase relation to ``clk`` and only clears the synchroniser. Its
 paths to the two stages are bounded to 1 ns with ``set_max_delay
@@ -112,24 +121,24 @@ extracted parasitics, both corners in one session:
 ======================================= ========== ==========
 Figure                                  slow       fast
 ======================================= ========== ==========
-setup slack (ns)                        0.127      0.643
-hold slack (ns)                         0.225      0.065
-recovery slack (ns)                     2.697      3.375
-removal slack (ns)                      0.500      0.165
-``en`` bound slack (ns)                 0.629      0.854
-``clk`` port to outputs (ns)            0.71--0.87 0.30--0.36
+setup slack (ns)                        0.052      0.232
+hold slack (ns)                         0.248      0.075
+``clk`` port to code, trial, done, zero 0.82--0.89 0.34--0.37
+(ns)
+falling ``clk`` edge to ``cmp_clk``     0.95       0.39
+(ns)
+``cmp`` to the search registers, slack  0.12       0.23
+(ns)
 ======================================= ========== ==========
 
-The bench printed ``violations = 0``, ``setup_slack_ns = 0.1268`` and
-``hold_slack_ns = 0.0649``. Detailed routing ended with no violation (one
-after the first iteration) and no antenna violation, and KLayout found
-nothing beyond the 14 density rules. The worst setup path runs through the
-clock tree, the ``done`` register, an inverter and the ``trial`` output
-buffer. The per-corner split
-above comes from a separate OpenSTA session on ``6_final.odb``,
-``6_final.spef`` and ``6_final.sdc``, which agreed with the flow's worst
-slacks. Without the derate the worst slacks would be 0.168 ns (setup) and
-0.077 ns (hold).
+The bench printed ``violations = 0``, ``setup_slack_ns = 0.0523`` and
+``hold_slack_ns = 0.0751``. Detailed routing ended with no violation and no
+antenna violation, and KLayout found nothing beyond the 14 density rules. The
+worst setup path runs through the clock tree, the falling-edge flip-flop of
+``cmp_clk``, the exclusive-or gate and the output buffer. The per-corner
+split above comes from a separate OpenSTA session on ``6_final.odb``,
+``6_final.spef`` and ``6_1_fill.sdc``, which agreed with the flow's worst
+slacks.
 
 Design notes
 ------------
@@ -143,5 +152,16 @@ the step took 0.3 s on 8 threads and the flow about a minute.
 With a first output budget of 1.0 ns the worst setup slack was -0.038 ns at
 the slow corner (``trial`` and ``code[4]``, 0.84 ns from the ``clk`` port).
 The delay is made of the clock tree (0.33 ns), the register (0.33 ns) and the
-output buffer, and repair could not shorten it. The budget was set to 1.2 ns,
-which leaves the analog path 0.8 ns of the 2 ns high phase.
+output buffer, and repair could not shorten it. The budget was set to 1.2 ns.
+
+A comparator clocked by the falling edge of ``clk`` left the analog path only
+the 0.8 ns of the high phase that follows the code's clock-to-output delay,
+and the detector could not settle in it (design review D3). The comparator is
+now clocked by ``cmp_clk``. With the decision budgeted at 1.65 ns after the
+falling edge and one input buffer on ``cmp``, the input path missed setup by
+0.19 ns (``cmp`` through the input buffer, a NAND and an A21O into
+``code[3]``). The budget became the one that the logic and comparator
+actually need (``cmp_clk`` within 1.0 ns, decision within 0.5 ns), the input
+buffer was dropped, and the macro drives ``cmp`` from an ``sg13g2_buf_4``
+instead of an ``sg13g2_buf_1``, which raised the worst slack from 0.011 ns to
+0.052 ns.

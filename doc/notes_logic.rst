@@ -5,11 +5,13 @@ Calibration logic
 -----------------
 
 ``foyra_cal`` (``rtl/foyra_cal.sv``) is a 5-bit successive-approximation
-search clocked at 250 MHz. It reads the StrongARM decision at each rising
-edge of ``clk`` and drives the trim DAC. ``en`` is the only reset. It clears
-the two-stage synchroniser asynchronously, and the synchroniser output in turn
-clears the search state, so the outputs return to their idle values as soon as
-``en`` falls and the search starts cleanly on the clock after ``en`` rises.
+search clocked at 250 MHz. It holds the detector in its zero phase until the
+search starts, clocks the StrongARM comparator, reads its decision at each
+rising edge of ``clk`` and drives the trim DAC. ``en`` is the only reset. It
+clears the two-stage synchroniser asynchronously, and the synchroniser output
+(``run``) in turn clears the search state, so the outputs return to their idle
+values as soon as ``en`` falls and the search starts cleanly on the clock after
+``en`` rises.
 
 ======== ========= ===================================================
 Port     Direction Function
@@ -20,6 +22,9 @@ cmp      input     1 when I leads Q by more than 90 degrees
 code     output    trim code, 5 bits, 10000 while idle
 trial    output    high while idle and during the search
 done     output    high once the last bit is decided
+zero     output    high while idle and until the search starts
+cmp_clk  output    comparator clock, high (reset) while idle, low while
+                   the comparator evaluates
 ======== ========= ===================================================
 
 The state is the code, a one-hot pointer to the bit under trial, and the
@@ -31,6 +36,22 @@ highest code at or below the balance point. When ``trial`` falls the half cell
 moves to the lead side, which adds half an LSB, so the final trim lies within
 half an LSB of the balance point.
 
+``zero`` is the inverse of ``run``. While it is high the detector's wanted
+output is cancelled and the offset store follows the detector's offset. It
+falls with the first rising edge of the search, and the store then holds.
+
+``cmp_clk`` is the exclusive or of two flip-flops, one clocked on each edge of
+``clk``. The rising-edge flip-flop loads the inverse of the falling-edge one,
+and the falling-edge flip-flop loads the rising-edge one while the search
+runs, so ``cmp_clk`` follows ``clk`` delayed by one clock-to-output time. Its
+falling edge therefore leaves the logic as late after the falling edge of
+``clk`` as a trial code does after the rising edge, and the detector, the
+store and the comparator's input get the whole high phase (about 2 ns) to
+settle on each trial code (design review D3). While ``run`` is low both
+flip-flops are held in reset, so ``cmp_clk`` is high and the comparator stays
+in reset through the zero phase (design review D4). Once ``done`` is set the
+falling-edge flip-flop stops, and ``cmp_clk`` stays high.
+
 Timing after a rising edge of ``en`` placed just after a rising edge of
 ``clk`` (the worst case):
 
@@ -38,8 +59,10 @@ Timing after a rising edge of ``en`` placed just after a rising edge of
 Rising edge  Event
 ============ ====================================================
 4 ns         first synchroniser stage set
-8 ns         second stage set, search released with code 10000
-12 ns        bit 4 decided (comparison during 10 to 12 ns)
+8 ns         second stage set, search released with code 10000,
+             ``zero`` falls
+10 ns        first comparison, ``cmp_clk`` falls
+12 ns        bit 4 decided
 16 ns        bit 3 decided
 20 ns        bit 2 decided
 24 ns        bit 1 decided
@@ -47,8 +70,8 @@ Rising edge  Event
 ============ ====================================================
 
 ``done`` therefore rises at the seventh rising edge after ``en`` whatever the
-phase of ``en``. With ``en`` just before an edge the first comparison starts
-6 ns after ``en``.
+phase of ``en``. With ``en`` just before an edge, ``zero`` falls about 4 ns
+after ``en`` and the first comparison starts 2 ns later.
 
 Co-simulation in ngspice
 ------------------------
@@ -56,7 +79,8 @@ Co-simulation in ngspice
 The calibrate testbench runs the logic in ngspice's ``d_cosim`` code model
 under Icarus. ``rtl/foyra_cal_cosim.sv`` wraps ``foyra_cal`` with one input
 vector ``in = {cmp, en, clk}`` and one output vector
-``out = {done, trial, code}``, because the Icarus shim orders ports by vector.
+``out = {cmp_clk, zero, done, trial, code}``, because the Icarus shim orders
+ports by vector.
 ``make rtl`` compiles it to ``build/rtl/foyra_cal_cosim.vvp``.
 
 The shim takes the first entry of ``sim_args`` as the compiled file, loads
@@ -66,7 +90,7 @@ significant bit of each vector is the first node in the instance's bracket.
 Signoff replaces ``$ROOT`` in a deck by the project's root. The lines used
 are::
 
-    acal [cmp_d en_d clk_d] [done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal
+    acal [cmp_d en_d clk_d] [cclk_d czero_d done_d trial_d c4_d c3_d c2_d c1_d c0_d] cal
     .model cal d_cosim simulation="ivlng" delay=200p
     + sim_args=["$ROOT/build/rtl/foyra_cal_cosim.vvp"]
     .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
@@ -90,18 +114,22 @@ Verification
 be built or run, or prints a line that it does not recognise.
 
 ``rtl/tb_foyra_cal.sv`` closes the loop around a model of the trim. The
-comparator evaluates at the falling edge, decides 0.5 ns later and holds its
-decision, and it reads 1 when the trim position (the code, plus half an LSB
-once ``trial`` is low) is above the balance point. The balance point is placed
-0.1, 0.5 and 0.9 LSB above each of the 32 codes, and beyond both ends of the
-range. Each case checks the final code, ``done`` and ``trial`` at every edge,
-``done`` at the seventh edge and within 28.5 ns of ``en``, the final trim
-within half an LSB of the balance point, and the code held afterwards. ``en``
-is released at several phases of the clock and dropped during a search.
+comparator evaluates at each falling edge of ``cmp_clk``, decides 0.5 ns later
+and holds its decision, and it reads 1 when the trim position (the code, plus
+half an LSB once ``trial`` is low) is above the balance point. The balance
+point is placed 0.1, 0.5 and 0.9 LSB above each of the 32 codes, and beyond
+both ends of the range. Each case checks the final code, ``done`` and
+``trial`` at every edge, ``done`` at the seventh edge and within 28.5 ns of
+``en``, the final trim within half an LSB of the balance point, and the code
+held afterwards. It also checks that ``zero`` is high until the search starts
+and low after, that ``cmp_clk`` is high in every high phase of ``clk`` and low
+in the low phases of the search only, that exactly five comparisons are made,
+and that ``cmp_clk`` is never low while ``zero`` is high. ``en`` is released
+at several phases of the clock and dropped during a search.
 
 ``rtl/tb_reset.sv`` starts with ``en`` low and every flip-flop unknown, then
 enables, drops ``en`` at several phases during and after a search, applies an
-``en`` pulse shorter than a clock period, and re-enables. The outputs are
+``en`` pulse shorter than a clock period, and re-enables. The outputs, ``zero`` and ``cmp_clk`` included, are
 sampled every 0.25 ns and at every change, and any x or z bit counts as an
 unknown output. The comparator input is unknown while ``en`` is low.
 
@@ -114,15 +142,14 @@ Results (Icarus Verilog 13.0, ngspice 45):
 Run                                Result
 ================================== ============================================
 ``benches/logic.py``               failures = 0, unknown_outputs = 0
-                                   (1695 checks, 1519 reset samples)
+                                   (3815 checks, 1590 reset samples)
 same, with ``cmp_inverted.patch``  failures = 632, unknown_outputs = 0
 ``tests/cases/cal_cosim.sp``       balance 19.3 LSB: code 19, trim 19.5 LSB,
                                    ``done`` 28.04 ns after ``en`` (``en`` 0.2 ns
                                    after an edge, 200 ps logic delay)
 ================================== ============================================
 
-The OpenROAD flow has not been run on this logic yet, so its timing is not
-verified against the kit's cells.
+The timing of the routed logic against the kit's cells is in the flow notes.
 
 Phase measurement
 -----------------

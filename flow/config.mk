@@ -27,6 +27,11 @@ export CTS_BUF_DISTANCE = 100
 
 export HOLD_SLACK_MARGIN = 0.05
 
+# ports
+# The macro drives cmp, en and clk from kit buffers (the SDC's driving cells), and a
+# second input buffer on cmp cost 0.14 ns of the comparator's half period.
+export BUFFER_PORTS_ARGS = -outputs
+
 # routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

@@ -14,21 +14,28 @@ set_timing_derate -late 1.05 -net_delay
 
 # drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk en}]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports cmp]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports cmp]
 set_load 0.010 [all_outputs]
 
 # comparator
-# The StrongARM decides after the falling edge and holds until the next one,
-# so cmp is given half the period. Hold is still checked from the rising edge.
-set_input_delay -max 2.0 -clock clk [get_ports cmp]
-set_input_delay -min 0.0 -clock clk [get_ports cmp]
+# The comparator evaluates from the falling edge of cmp_clk, which leaves the logic
+# at most 1.0 ns after the falling clk edge, and decides within 0.5 ns, so its
+# decision reaches cmp at most 1.5 ns after that edge.
+set_input_delay -max 1.5 -clock clk -clock_fall [get_ports cmp]
+set_input_delay -min 0.5 -clock clk -clock_fall [get_ports cmp]
 
-# trim code to the DAC
-# Each trial code must settle in the high phase before the comparison at the
-# falling edge, so the outputs are held to 1.2 ns after the rising edge at the
-# clk port, clock tree included.
-set_output_delay -max 2.8 -clock clk [get_ports {code[*] trial done}]
-set_output_delay -min 0.0 -clock clk [get_ports {code[*] trial done}]
+# trim code, zero and the comparator clock
+# Each trial code must leave the logic within 1.0 ns of the rising edge at the clk
+# port, clock tree and uncertainty included. cmp_clk toggles on both edges; its two
+# output delays hold each of its edges to the same 1.0 ns after the clk edge that
+# launches it, so that the comparator samples about one half period after the code
+# has changed.
+set_output_delay -max 2.8 -clock clk [get_ports {code[*] trial done zero}]
+set_output_delay -min 0.0 -clock clk [get_ports {code[*] trial done zero}]
+set_output_delay -max 0.8 -clock clk [get_ports cmp_clk]
+set_output_delay -max 0.8 -clock clk -clock_fall -add_delay [get_ports cmp_clk]
+set_output_delay -min 0.0 -clock clk [get_ports cmp_clk]
+set_output_delay -min 0.0 -clock clk -clock_fall -add_delay [get_ports cmp_clk]
 
 # asynchronous enable
 # en has no phase relation to clk. It only clears the synchroniser, whose two

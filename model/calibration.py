@@ -41,6 +41,20 @@ def comparisons(time, clk, level, start, stop):
     return falls[(falls > start) & (falls < stop)]
 
 
+def next_change(time, signals, level, after):
+    """First edge of any of the signals strictly after the given time."""
+    if len(signals) == 0:
+        raise ValueError("no signals")
+    changes = []
+    for signal in signals:
+        for edge in phase.EDGES:
+            marks = waveform.level_crossings(time, signal, level, edge)
+            changes.extend(marks[marks > after])
+    if not changes:
+        raise ValueError(f"no change after {after:g} s")
+    return float(min(changes))
+
+
 def trial_error(time, i, q, when, span):
     """Quadrature error (lead of i less 90 deg) over span before when, or
     None where that window holds too little of the oscillation to measure."""

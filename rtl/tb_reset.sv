@@ -10,6 +10,8 @@ module tb_reset;
     logic [4:0] code;
     logic       trial;
     logic       done;
+    logic       zero;
+    logic       cmp_clk;
 
     bit  watching = 1'b0;
     int  samples = 0;
@@ -17,7 +19,8 @@ module tb_reset;
     int  failures = 0;
     int  seed = 7;
 
-    foyra_cal dut (.clk(clk), .en(en), .cmp(cmp), .code(code), .trial(trial), .done(done));
+    foyra_cal dut (.clk(clk), .en(en), .cmp(cmp), .code(code), .trial(trial), .done(done),
+                   .zero(zero), .cmp_clk(cmp_clk));
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -29,24 +32,25 @@ module tb_reset;
         samples++;
         // icarus reports $isunknown of a concatenation as always true, so a
         // reduction xor is used; it is x when any bit is x or z
-        if ((^{code, trial, done}) === 1'bx) begin
+        if ((^{code, trial, done, zero, cmp_clk}) === 1'bx) begin
             unknown++;
-            $display("UNKNOWN %s at %0.3f ns (code %b, trial %b, done %b)",
-                     where, $realtime, code, trial, done);
+            $display("UNKNOWN %s at %0.3f ns (code %b, trial %b, done %b, zero %b, cmp_clk %b)",
+                     where, $realtime, code, trial, done, zero, cmp_clk);
         end
     endtask
 
     task automatic expect_idle(input string where);
-        if (code !== 5'b10000 || trial !== 1'b1 || done !== 1'b0) begin
+        if (code !== 5'b10000 || trial !== 1'b1 || done !== 1'b0 || zero !== 1'b1
+            || cmp_clk !== 1'b1) begin
             failures++;
-            $display("FAIL %s at %0.3f ns (code %b, trial %b, done %b)",
-                     where, $realtime, code, trial, done);
+            $display("FAIL %s at %0.3f ns (code %b, trial %b, done %b, zero %b, cmp_clk %b)",
+                     where, $realtime, code, trial, done, zero, cmp_clk);
         end
     endtask
 
     always #0.25 if (watching) sample("sample");
 
-    always @(code or trial or done) if (watching) sample("change");
+    always @(code or trial or done or zero or cmp_clk) if (watching) sample("change");
 
     task automatic drop(input real offset);
         @(posedge clk);

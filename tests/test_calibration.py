@@ -128,6 +128,24 @@ def test_comparisons():
     assert falls == pytest.approx(2.525e-9 + 4e-9 * np.arange(1, 5), abs=1e-15)
 
 
+# next change at the dac
+
+def test_next_change():
+    time, bits, trial = record()
+    # bit 2 rises at 12 ns and falls at 16 ns, where bit 1 also rises
+    assert calibration.next_change(time, bits + [trial], HALF, 10e-9) == pytest.approx(12.025e-9, abs=1e-15)
+    assert calibration.next_change(time, bits + [trial], HALF, 12.1e-9) == pytest.approx(16.025e-9, abs=1e-15)
+    assert calibration.next_change(time, [trial] + bits, HALF, 24.1e-9) == pytest.approx(28.025e-9, abs=1e-15)
+
+
+def test_next_change_none_left():
+    time, bits, trial = record()
+    with pytest.raises(ValueError):
+        calibration.next_change(time, bits + [trial], HALF, 30e-9)
+    with pytest.raises(ValueError):
+        calibration.next_change(time, [], HALF, 1e-9)
+
+
 # quadrature error before a comparison
 
 def quadrature(lead, start=10e-9, stop=20e-9):
@@ -167,6 +185,7 @@ def test_rejects_bad_series(kind):
              lambda: calibration.search_end(time, signal, [signal], 0.0, 0.0),
              lambda: calibration.power(time, signal, signal, VDD, 1e-4, 0.0, 2e-12),
              lambda: calibration.comparisons(time, signal, 0.0, 0.0, 2e-12),
+             lambda: calibration.next_change(time, [signal], 0.0, 0.0),
              lambda: calibration.trial_error(time, signal, signal, 2e-12, 1e-12))
     for call in calls:
         with pytest.raises(ValueError):
