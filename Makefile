@@ -1,19 +1,28 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
 RTL_BUILD = build/rtl
 CAL_SOURCES = rtl/foyra_cal.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test logic flow calibrate calibrate-early plots ci
+.PHONY: all rtl layout test logic flow calibrate calibrate-early plots ci
 
-all: rtl
+all: rtl layout
 
 rtl: $(RTL_BUILD)/foyra_cal_cosim.vvp
 
 $(RTL_BUILD)/foyra_cal_cosim.vvp: rtl/foyra_cal_cosim.sv $(CAL_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s foyra_cal_cosim -o $@ $^
+
+# drawn qvco_core and its picture, rebuilt every time since the script reads the kit's PCells
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -zz -r layout/qvco_core.py -rd out=build/layout/qvco_core.gds
+	$(KLAYOUT) -zz -r layout/render.py -rd gds=build/layout/qvco_core.gds -rd png=doc/qvco_core_layout.png
 
 logic:
 	$(PYTHON) benches/logic.py

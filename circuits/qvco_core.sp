@@ -56,17 +56,4 @@ xvqn vtune qn vtune vss sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.6
 xcti ip in cap_cmim w=3.2u l=3.2u
 xctq qp qn cap_cmim w=3.2u l=3.2u
 
-* wire loads
-cw_ip ip vss 3f
-cw_in in vss 3f
-cw_qp qp vss 3f
-cw_qn qn vss 3f
-cw_bip bip vss 0.5f
-cw_bin bin vss 0.5f
-cw_bqp bqp vss 0.5f
-cw_bqn bqn vss 0.5f
-cw_ei ei vss 2f
-cw_eq eq vss 2f
-cw_eci eci vss 1f
-cw_ecq ecq vss 1f
 .ends qvco_core
