@@ -1,5 +1,4 @@
-# klayout -zz -r layout/qvco_core.py -rd out=build/layout/qvco_core.gds
-# needs KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout for the kit's PCells
+# runs inside klayout, whose KLAYOUT_PATH must hold the kit's klayout folder, or the SG13_dev PCells are missing
 import os
 
 import klayout.db as db
@@ -7,7 +6,7 @@ import klayout.db as db
 OUT = globals().get("out", "build/layout/qvco_core.gds")
 
 LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
@@ -24,8 +23,7 @@ COLLECTOR_Y = NPN_Y + 1.13       # the kit cell's collector bar
 BASE_Y = NPN_Y - 1.14            # and its base bar
 TRUNK_Y = COLLECTOR_Y            # tank trunk on TopMetal1, straight over the collector bars
 TRUNK_WIDTH = 1.64
-CROSS_COLUMNS = [11.0, 16.8]     # neighbouring substrate rings coincide at this pitch
-COUPLING_COLUMN = 22.6
+RING_Y = NPN_Y - 2.88            # the substrate ring's edge nearest the axis
 VARACTOR_X = 0.8
 VARACTOR_Y = 6.1
 TANK_MIM = 3.2
@@ -36,6 +34,10 @@ LAG_MIM_X = 28.95
 LAG_MIM_Y = 1.2
 TAIL_Y = 7.8
 HALF_WIDTH = 35.2                # core x of the block's centre line
+
+# npn13G2 columns, an upper and a lower cell each: role, core x, side of the emitter riser
+# neighbouring substrate rings coincide at this pitch
+COLUMNS = [("cross", 11.0, 1), ("cross", 16.8, -1), ("coupling", 22.6, 1)]
 
 # bias bundle above the upper tail row, mirrored below: net, centre y, width
 BUNDLE = [("vss", 14.5, 1.0), ("vdd", 16.0, 1.0), ("en_b", 17.25, 0.5), ("vb_tail", 18.25, 0.5),
@@ -186,10 +188,14 @@ class Core:
         self.sheet = Sheet(layout, self.cell)
         self.half = Half(self.sheet)
         self.tank()
-        for index, column in enumerate(CROSS_COLUMNS):
-            self.cross_column(column, 1 if index % 2 == 0 else -1)
-        self.coupling_column()
+        for role, column, flip in COLUMNS:
+            collector = self.npn_pair(column, flip)
+            if role == "cross":
+                self.cross_bases(column, flip, collector)
+            else:
+                self.coupling_bases(column)
         self.lag_networks()
+        self.ring_ties()
         self.tail_rows()
         self.half.box("topmetal1", 0, TRUNK_Y - TRUNK_WIDTH / 2, RESISTOR_X + 0.5 + TRUNK_WIDTH / 2,
                       TRUNK_Y + TRUNK_WIDTH / 2)
@@ -230,11 +236,8 @@ class Core:
 
         # collector bar straight up to the trunk; pads stay narrow to clear the emitter's Metal2
         collector = column - 0.3 * flip
-        narrow = {metal: (0.8, 0.2) for metal in ("metal1", "metal2", "metal3", "metal4")}
         for level, metal in enumerate(("metal1", "metal2", "metal3", "metal4")):
-            width, height = narrow[metal]
-            self.half.box(metal, collector - width / 2, COLLECTOR_Y - height / 2, collector + width / 2,
-                          COLLECTOR_Y + height / 2)
+            self.half.box(metal, collector - 0.4, COLLECTOR_Y - 0.1, collector + 0.4, COLLECTOR_Y + 0.1)
             self.half.square(CUTS[level][0], collector, COLLECTOR_Y, 0.19)
         self.half.square("metal5", collector, COLLECTOR_Y, 0.62)
         self.half.square("topvia1", collector, COLLECTOR_Y, 0.42)
@@ -247,9 +250,7 @@ class Core:
         self.half.stack(riser, emitter_bar, "metal2", "metal3")
         return collector
 
-    def cross_column(self, column, flip):
-        collector = self.npn_pair(column, flip)
-
+    def cross_bases(self, column, flip, collector):
         # each base bar out to one side, then on Metal4 across the axis to the other half's collector
         for sign in (1, -1):
             side = column - 2.0 * flip * sign
@@ -258,12 +259,10 @@ class Core:
             self.sheet.box("metal4", side - 0.15, sign * BASE_Y, side + 0.15, -sign * (COLLECTOR_Y + 0.1))
             self.sheet.box("metal4", side - 0.15, -sign * (COLLECTOR_Y - 0.1), collector, -sign * (COLLECTOR_Y + 0.1))
 
-    def coupling_column(self):
-        self.npn_pair(COUPLING_COLUMN, 1)
-
+    def coupling_bases(self, column):
         # base bars out toward the gap, where the lines from the other core arrive on Metal2
-        end = COUPLING_COLUMN + 2.0
-        self.half.box("metal1", COUPLING_COLUMN, BASE_Y - 0.12, end + 0.2, BASE_Y + 0.12)
+        end = column + 2.0
+        self.half.box("metal1", column, BASE_Y - 0.12, end + 0.2, BASE_Y + 0.12)
         self.half.stack(end, BASE_Y, "metal1", "metal2")
 
     def lag_networks(self):
@@ -289,6 +288,17 @@ class Core:
         # bottom plate to the nearer vss strap
         bottom = LAG_MIM_Y - 0.6
         self.half.box("metal5", LAG_MIM_X + LAG_MIM, bottom, HALF_WIDTH + strap_places()[0][1] + 0.2, bottom + 0.4)
+
+    def ring_ties(self):
+        """Contacts along the rings' edges next to the axis, joined to vss at the lag MIMs' bottom plates."""
+        first, last = COLUMNS[0][1] - 2.9, COLUMNS[-1][1] + 2.9
+        for step in range(round((last - first) / 0.36) + 1):
+            self.half.square("cont", first + step * 0.36, RING_Y, 0.16)
+        self.half.box("metal1", first - 0.1, RING_Y - 0.13, LAG_MIM_X + 0.65, RING_Y + 0.13)
+        # on the axis, clear of the lag lines that cross the gap next to the rings
+        self.sheet.box("metal1", LAG_MIM_X + 0.25, -RING_Y - 0.13, LAG_MIM_X + 0.65, RING_Y + 0.13)
+        self.sheet.stack(LAG_MIM_X + 0.45, 0, "metal1", "metal5")
+        self.sheet.box("metal5", LAG_MIM_X + 0.14, -LAG_MIM_Y + 0.2, LAG_MIM_X + 0.76, LAG_MIM_Y - 0.2)
 
     def tail_rows(self):
         # substrate tie at the row's end, for the latch-up rule and the one ground
@@ -356,14 +366,15 @@ def main():
     # lag nodes across the gap: q drives the i core straight, -i drives the q core crossed
     node_x = HALF_WIDTH - (LAG_MIM_X + LAG_MIM + 1.12)
     node_y = LAG_MIM_Y + LAG_MIM / 2
-    base_x = HALF_WIDTH - (COUPLING_COLUMN + 2.0)
+    base_x = HALF_WIDTH - (COLUMNS[-1][1] + 2.0)
     for sign in (1, -1):
         # from the q core's node at x > 0 to the i core's coupling base, same half
-        sheet.stack(node_x, sign * node_y, "metal2", "metal3")
-        sheet.wire("metal2", [(node_x, sign * node_y), (node_x, sign * BASE_Y), (-base_x, sign * BASE_Y)], 0.4)
+        sheet.wire("metal3", [(node_x, sign * node_y), (node_x, sign * BASE_Y)], 0.3)
+        sheet.stack(node_x, sign * BASE_Y, "metal2", "metal3")
+        sheet.wire("metal2", [(node_x, sign * BASE_Y), (-base_x, sign * BASE_Y)], 0.4)
 
         # from the i core's node at x < 0 to the q core's base in the other half
-        x, cross_y = -node_x + (1.4 if sign > 0 else -1.1), -sign * 1.1
+        x, cross_y = -node_x + (1.4 if sign > 0 else -1.1), -sign * 1.3
         sheet.wire("metal3", [(-node_x, sign * node_y), (x, sign * node_y), (x, cross_y)], 0.3)
         sheet.stack(x, cross_y, "metal2", "metal3")
         sheet.wire("metal2", [(x, cross_y), (base_x - 0.6, cross_y)], 0.4)

@@ -7,9 +7,9 @@ import klayout.lay as lay
 GDS = globals().get("gds", "build/layout/qvco_core.gds")
 PNG = globals().get("png", "doc/qvco_core_layout.png")
 
-# metals and the layers that show the devices, drawn without the implants and markers
+# metals, the layers that show the devices, and the port labels; no implants or markers
 SHOWN = {(1, 0), (5, 0), (128, 0), (33, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0),
-         (126, 0), (134, 0)}
+         (126, 0), (134, 0), (126, 25), (50, 25)}
 
 view = lay.LayoutView()
 view.load_layout(GDS, "sg13g2")
@@ -20,5 +20,6 @@ for layer in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
+view.set_config("default-text-size", "1.2")
 view.zoom_fit()
 view.save_image(PNG, 1200, 700)
