@@ -158,7 +158,7 @@ def gate_bar(half, x, end, toward, fingers, length, reach=0.0):
 def strip_bar(half, x, y, fingers, length, strips):
     """Metal2 bar across the source and drain strips at height y, with a via on each strip listed."""
     step = pitch(length)
-    half.box("metal2", x + 0.05, y - 0.2, x + fingers * step + 0.25, y + 0.2)
+    half.box("metal2", x + 0.05, y - 0.4, x + fingers * step + 0.25, y + 0.4)
     for strip in strips:
         centre = x + 0.15 + strip * step
         half.box("metal1", centre - 0.105, y - 0.145, centre + 0.105, y + 0.145)
@@ -238,16 +238,20 @@ class Core:
         collector = column - 0.3 * flip
         for level, metal in enumerate(("metal1", "metal2", "metal3", "metal4")):
             self.half.box(metal, collector - 0.4, COLLECTOR_Y - 0.1, collector + 0.4, COLLECTOR_Y + 0.1)
-            self.half.square(CUTS[level][0], collector, COLLECTOR_Y, 0.19)
+            for offset in (-0.21, 0.21):
+                self.half.square(CUTS[level][0], collector + offset, COLLECTOR_Y, 0.19)
         self.half.square("metal5", collector, COLLECTOR_Y, 0.62)
         self.half.square("topvia1", collector, COLLECTOR_Y, 0.42)
 
         # emitters on one riser through both cells, to the tail rows above and below
-        riser = column + 0.5 * flip
+        # two vias at each end, since a cell carries up to 0.8 mA while it is switched on
+        riser = column + 0.65 * flip
         emitter_bar = TAIL_Y + 1.5
-        self.sheet.box("metal3", riser - 0.15, -emitter_bar, riser + 0.15, emitter_bar)
-        self.half.square("via2", riser, NPN_Y, 0.19)
-        self.half.stack(riser, emitter_bar, "metal2", "metal3")
+        self.sheet.box("metal3", riser - 0.31, -emitter_bar - 0.2, riser + 0.31, emitter_bar + 0.2)
+        for offset in (-0.25, 0.25):
+            self.half.square("via2", riser, NPN_Y + offset, 0.19)
+        for offset in (-0.21, 0.21):
+            self.half.square("via2", riser + offset, emitter_bar, 0.19)
         return collector
 
     def cross_bases(self, column, flip, collector):
@@ -312,7 +316,7 @@ class Core:
         for net in ("e", "ec"):
             ends = [(x, x + fingers * pitch(length) + 0.3) for _, x, _, length, fingers, even, odd, _ in TAILS
                     if net in (even, odd)]
-            self.half.box("metal2", ends[0][0] + 0.05, emitter_bar - 0.2, ends[-1][1] - 0.05, emitter_bar + 0.2)
+            self.half.box("metal2", ends[0][0] + 0.05, emitter_bar - 0.4, ends[-1][1] - 0.05, emitter_bar + 0.4)
 
         for name, x, width, length, fingers, even, odd, gate in TAILS:
             finger_width = float(width.rstrip("u")) / fingers
@@ -325,14 +329,20 @@ class Core:
             supply_y = TAIL_Y + 0.75 * finger_width
             strip_bar(self.half, x, supply_y, fingers, length, [s for s in strips if s not in emitter_strips])
 
-            # supply bar and gate up to the bundle on Metal3
+            # gate up to the bundle on Metal3
             supply = odd if even in ("e", "ec") else even
             device_width = fingers * pitch(length) + 0.3
-            for stub, start, net in ((x + device_width * 0.75, supply_y, supply),
-                                     (x + device_width * 0.25, gate_y, gate)):
-                self.half.stack(stub, start, "metal1" if net == gate else "metal2", "metal3")
-                self.half.box("metal3", stub - 0.15, start, stub + 0.15, bundle_y(net))
-                self.half.stack(stub, bundle_y(net), "metal3", "metal4")
+            stub = x + device_width * 0.25
+            self.half.stack(stub, gate_y, "metal1", "metal3")
+            self.half.box("metal3", stub - 0.15, gate_y, stub + 0.15, bundle_y(gate))
+            self.half.stack(stub, bundle_y(gate), "metal3", "metal4")
+
+            # supply bar up to the bundle, wide and with two vias a level for the half tail current
+            stub = x + device_width * 0.75
+            self.half.box("metal3", stub - 0.31, supply_y - 0.2, stub + 0.31, bundle_y(supply) + 0.2)
+            for offset in (-0.21, 0.21):
+                self.half.square("via2", stub + offset, supply_y, 0.19)
+                self.half.square("via3", stub + offset, bundle_y(supply), 0.19)
 
 
 
