@@ -50,7 +50,8 @@ cells in parallel, one in each column. Neighbouring cells sit 5.8 um apart, wher
 substrate rings coincide. The rings are contacted along their edges next to the axis and tied
 to vss at the lag MIMs' bottom plates. Every tail and follower is drawn as two halves of the
 schematic's width, one in the upper row and one in the lower, so that the emitter nodes are
-fed symmetrically. The extraction merges the parallel halves and fingers.
+fed symmetrically. LVS merges the parallel halves and fingers, but the extracted netlist
+keeps every finger as its own device: 128 MOS devices against the schematic's 12.
 
 .. list-table:: Ports (labels in the top cell)
    :header-rows: 1
@@ -84,7 +85,9 @@ bar itself, whose Metal1 to Metal4 pads are 0.2 um by 0.8 um so that they clear 
 emitter's Metal2 by 0.245 um. The cross-coupled bases go out to one side of their column on
 Metal1 and cross the axis on Metal4 to the other half's collector stack. The varactor gates
 meet the trunk through a stack at the middle of their poly bar. The emitters leave on one
-Metal3 riser a column, through both cells, to the tail rows above and below.
+Metal3 riser a column, through both cells, to the tail rows above and below. A cell carries up
+to about 0.8 mA while it is switched on, so the risers are 0.62 um wide, the tail rows' Metal2
+bars 0.8 um, and every collector, emitter and supply connection has two vias a level.
 
 The lag network of each coupling base is an rppd at the driving trunk's end and the lag MIM
 beyond it, so that the line to the other core carries the base node and not the tank. The Q
@@ -98,8 +101,8 @@ Extraction
 
 ``signoff extract signoff/qvco_core.toml`` matches the layout in about 3 s and writes
 ``build/extracted/qvco_core.spice``. The extraction is capacitance only, as the kit's Magic
-deck gives it. The whole cell holds 297.8 fF of wiring capacitance (figure
-``qvco_core.wiring_fF`` of ``signoff run signoff/qvco_core.toml --only drc,lvs,pex,faults``).
+deck gives it. The whole cell holds 302.5 fF of wiring capacitance (figure
+``qvco_core.wiring_fF`` of ``signoff run signoff/qvco_core.toml``).
 Per node, summed from that netlist:
 
 .. list-table:: Wiring capacitance per node (fF, extracted)
@@ -110,26 +113,26 @@ Per node, summed from that netlist:
      - Total
      - Largest parts
    * - ip, qp
-     - 11.09
-     - vss 6.40, emitter node 1.60, other tank node 1.34, vtune 0.88, coupling emitter 0.52
+     - 11.29
+     - vss 6.34, emitter node 1.83, other tank node 1.34, vtune 0.88, coupling emitter 0.56
    * - in, qn
-     - 11.59
-     - vss 7.00, emitter node 1.46, other tank node 1.34, vtune 0.90, coupling emitter 0.53
+     - 11.68
+     - vss 6.95, emitter node 1.56, other tank node 1.34, vtune 0.90, coupling emitter 0.58
    * - bip, bin
-     - 4.24, 4.17
+     - 4.25, 4.18
      - vss 2.59 and 2.64, the other lag nodes 0.3 to 0.6
    * - bqp, bqn
-     - 4.96, 4.74
+     - 4.97, 4.76
      - vss 2.86 and 2.80, each other 0.69, the I core's lag nodes 0.3 to 0.6
    * - ei, eq
-     - 26.5
-     - vdd 11.3, vss 9.6 (mostly the tail and follower drains)
+     - 27.6
+     - vdd 11.6, vss 10.0 (mostly the tail and follower drains)
    * - eci, ecq
-     - 12.0
-     - vss 4.9, vdd 4.6
+     - 12.6
+     - vss 5.1, vdd 4.7
 
 The I and Q tank nodes carry equal capacitance, to 0.001 fF, because the cores are mirror
-images. The n node carries 0.5 fF more than the p node, from the fixed MIM's bottom plate. The
+images. The n node carries 0.4 fF more than the p node, mostly the fixed MIM's bottom plate. The
 capacitance between ip and in counts twice in the differential mode, so each tank sees about
 13.5 fF of wiring in effect. Magic also counts the fringe of the fixed MIM's top plate to its
 bottom plate (65.9 aF/um of the top plate's edge) as wiring between ip and in, although the
@@ -148,7 +151,8 @@ Tank capacitance and frequency
 The core bench (``benches/core.sp``: the core with its coils, the detector chain and 30 fF a
 side, vtune 1.2 V, trim code 10000) gives f_high_ghz. The schematic rows were run with
 ``signoff sim signoff/qvco_core.toml core -j 2 --schematic``, the extracted rows with the same
-command without ``--schematic``, at each corner and at 0 and 85 C, no mismatch.
+command without ``--schematic`` (and by the spec check of ``signoff run``), at each corner
+and at 0 and 85 C, no mismatch.
 
 .. list-table:: core.f_high_ghz (GHz, at 0 C and 85 C)
    :header-rows: 1
@@ -167,14 +171,14 @@ command without ``--schematic``, at each corner and at 0 and 85 C, no mismatch.
      - 44.75, 44.36
      - 45.87, 45.31
    * - Extracted core
-     - 43.24, 42.86
-     - 42.49, 42.14
-     - 43.71, 43.17
+     - 43.22, 42.83
+     - 42.47, 42.12
+     - 43.69, 43.15
 
-The wiring lowers the frequency by 2.14 to 2.26 GHz, about 4.9%, against the 1.1% that the
+The wiring lowers the frequency by 2.16 to 2.28 GHz, about 5%, against the 1.1% that the
 schematic's estimates allowed for. The 3 fF estimates moved it by 0.49 GHz, about 0.16 GHz a
 femtofarad, so the extraction behaves like 13 to 14 fF on each tank node, as the table above
-says. The row core_tune_high (at least 41 GHz) holds with 1.14 GHz to spare at slow, 85 C.
+says. The row core_tune_high (at least 41 GHz) holds with 1.12 GHz to spare at slow, 85 C.
 The same shift will lower the tune bench's f_low_ghz and f_mid_ghz by about the same
 fraction once the macro simulates the extracted core. For comparison, the dissertation on a
 CMOS rotational-spectroscopy receiver and a 300 GHz QPSK transmitter (section 3.7.3) lost
@@ -188,18 +192,38 @@ node, or 0.1 to 0.15 GHz.
 Checks
 ------
 
-``signoff run signoff/qvco_core.toml -j 2`` on the first drawn version (the same floorplan
-before the substrate rings were tied and the crossed lag lines were moved) ended SIGNOFF PASS
-in 8.1 minutes: lock, drc (zero errors in the kit's KLayout deck, 24 s), lvs (30 devices
-and 11 ports match), pex, spec (core_tune_high, 42.142 GHz at slow, 85 C) and faults.
-The present version passes ``--only drc,lvs,pex,faults`` and its extracted core bench gives
-the figures above. The core bench takes about 2 minutes a run on the extracted core and
-1 minute on the schematic, so about 4 and 2 minutes a corner.
+``signoff run signoff/qvco_core.toml -j 2`` on the present layout ended SIGNOFF PASS in
+5.7 minutes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Check
+     - Result
+   * - lock
+     - the locked limits file is an equal copy, and the configuration includes it
+   * - drc
+     - zero errors in the kit's KLayout deck and its maximal rules, 24 s (density and antenna
+       rules are not run on a block)
+   * - lvs
+     - 30 devices and 11 ports match
+   * - pex
+     - 302.5 fF of wiring, capacitance only
+   * - spec
+     - core_tune_high met, worst 42.12 GHz at slow, 85 C, on the extracted core, 333 s
+   * - faults
+     - varactor_off_axis caught by lvs, 10 s
+
+The two earlier versions of the same floorplan passed the same run. The core bench takes
+about 2 minutes a run on the extracted core and 1 minute on the schematic, so about 4 and
+2 minutes a corner. The difference is the extracted netlist's finger-by-finger MOS devices,
+which every macro bench will also carry once it simulates the extracted core.
 
 The planted fault ``tests/faults/varactor_off_axis.patch`` places the n-side varactor 1 um
 further from the axis than the mirror image of the p-side one. Its gate fingers then miss
 their contact bar, the gate floats, and LVS reports the n tank nodes without their varactor
-gates. ``signoff run signoff/qvco_core.toml --only faults`` catches it in 15 s.
+gates. ``signoff run signoff/qvco_core.toml --only faults`` catches it in 10 to 15 s.
 
 Changing the core
 -----------------
@@ -213,10 +237,9 @@ crosswise (vb_up, vb_dn) change only ``BUNDLE``, ``STRAPS`` and the labels in ``
 Tool traps
 ----------
 
-- ``db.Library.library_by_name("SG13_dev")`` is None without the technology name, and
-  ``Layout.create_cell(name, "SG13_dev", parameters)`` returns None, with no error, unless
-  ``layout.technology_name`` is ``sg13g2`` and KLAYOUT_PATH holds the kit's klayout folder.
-  The script stops with a message in that case.
+- Unless KLAYOUT_PATH holds the kit's klayout folder, klayout loads no SG13_dev library, and
+  ``Layout.create_cell(name, "SG13_dev", parameters)`` returns None with no error. The script
+  stops with a message in that case. ``make layout`` sets the variable from PDK_ROOT.
 - The nmos PCell leaves every gate finger on its own, uncontacted, and its source and drain
   strips are 0.16 um wide Metal1. The script draws a poly bar across the finger ends, and
   widens the strips to 0.21 um under each Via1. The poly bar must reach 0.15 um past the
@@ -245,16 +268,17 @@ Failures and fixes
 
 Tank capacitance of the first floorplan
   The first drawing put the tank trunks on TopMetal2 above the npn cells (y = 6.4 um), the
-  MIM and varactors in two columns, the lag resistors 8 um beyond the coupling pair and the
-  bias straps inside the core columns. ``signoff extract`` gave 12.8 to 13.3 fF on each tank
-  node, and the core bench on the extracted core (``signoff sim signoff/qvco_core.toml core
-  --corner tt``) gave 43.08 and 42.70 GHz at 0 and 85 C. The trunks were moved onto
-  TopMetal1 straight over the collector bars, which dropped every TopMetal2 pad and the
-  collectors' Metal1 extensions and shortened the cross-coupled lines, the MIM was put
-  between the varactors in one column, the resistors to the trunk ends, and the straps out of
-  the columns into the gap (they had coupled 0.66 fF of vdd onto ip). The varactors' gate
-  metal was moved 0.4 um further from their vtune strips. The tank nodes fell to 11.1 and
-  11.6 fF, and the crossed lag lines were separated to cut bqp to bqn from 1.02 to 0.69 fF.
+  MIM and varactors in two columns and the lag resistors 8 um beyond the coupling pair.
+  ``signoff extract`` gave 12.8 to 13.3 fF on each tank node, and the core bench on the
+  extracted core (``signoff sim signoff/qvco_core.toml core --corner tt``) gave 43.08 and
+  42.70 GHz at 0 and 85 C. The trunks were moved onto TopMetal1 straight over the collector
+  bars, which dropped every TopMetal2 pad and the collectors' Metal1 extensions and shortened
+  the cross-coupled lines. The MIM was put between the varactors in one column, the resistors
+  at the trunk ends, and the varactors' gate metal 0.4 um further from their vtune strips. A
+  version with the bias straps inside the core columns coupled 0.66 fF of vdd onto ip, so the
+  straps stayed in the gap. The tank nodes fell to 11.1 and 11.6 fF, and the crossed lag lines
+  were separated to cut bqp to bqn from 1.02 to 0.69 fF. Widening the emitter risers for their
+  current later added 0.2 fF on the p nodes.
 
 DRC errors of the first drawings
   Gate contacts at the ends of the poly bars (Cnt.d, Cnt.g): the bar now reaches 0.15 um past
