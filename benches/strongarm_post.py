@@ -12,7 +12,7 @@ from model.phase import read_wrdata, report  # noqa: E402
 PERIOD = 4e-9
 # decisions 1 to 12 of the deck's input sequence, in mV, then the staircase
 HELD = [1, -1, 1, -1, -1, 1, 1, -1, 20, -20, -1, 1]
-STAIR = [-4 + 0.25 * k for k in range(33)]
+STAIR = [-12 + 0.75 * k for k in range(33)]
 
 wave = read_wrdata(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "strongarm.txt")
 time, clk, q, qb = wave["time"], wave["v(clk)"], wave["v(q)"], wave["v(qb)"]

@@ -2,34 +2,75 @@
 .subckt qed vdd vss ip in qp qn outp outn vb_qed zero
 
 * cell a takes i as lo, cell b takes q as lo
-xa vdd vss ip in qp qn sp sn vb_qed gilbert
-xb vdd vss qp qn ip in sp sn vb_qed gilbert
+xa vdd vss ip in qp qn sp sn tb rfb lob zl zlb gilbert
+xb vdd vss qp qn ip in sp sn tb rfb lob zl zlb gilbert
 
-* shared loads, 2.2 kohm, 6 um x 50 um each
-xrlp vdd sp vss rppd w=6u l=49.9u
-xrln vdd sn vss rppd w=6u l=49.9u
+* local zero drivers
+* the varactor nodes and their kick compensation take about 0.7 pC a change, far more than
+* the kit buffer that drives zero can move within the 0.3 ns they are sized for
+xz1p zb zero vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xz1n zb zero vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xz2p zl zb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xz2n zl zb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xz3p zlb zero vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xz3n zlb zero vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* pmos bleed, 390 uA of the about 570 uA on each load node at rest
-* l = 0.5 um keeps the drain capacitance small, because the load node must settle within a
-* comparator cycle; the current balances the bleed's headroom at the slow corner and 85 C
-* against the quads' at the fast corner and 85 C
-xmbn pb vb_qed vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
-xmbd pb pb vdd vdd sg13_lv_pmos w=42u l=0.5u ng=6 as=10.1p ad=7.98p ps=58.9u pd=44.3u
-xmbp sp pb vdd vdd sg13_lv_pmos w=163.2u l=0.5u ng=24 as=33p ad=31p ps=187u pd=172u
-xmbm sn pb vdd vdd sg13_lv_pmos w=163.2u l=0.5u ng=24 as=33p ad=31p ps=187u pd=172u
-xcpb pb vdd cap_cmim w=8u l=8u
+* tail line at half the master's current per square, for the tails' headroom at the slow
+* corner
+xtb1 tbm vb_qed vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtb2 tbm tbm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xtb3 tb tbm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xtb4 tb tb vss vss sg13_lv_nmos w=8u l=1.04u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xctb tb vss cap_cmim w=10u l=10u
 
-* first pole at the load node, mostly the bleed's own drain capacitance
-xc1p sp vss cap_cmim w=2u l=2u
-xc1n sn vss cap_cmim w=2u l=2u
+* rf gate bias
+* a replica of the rf pair at its current density sits on 13 kohm and is fed through 6.6
+* kohm from vdd, which leaves no room for a current source at the slow corner; the pair's
+* common source, and with it the tails' drains, then lands at about two thirds of vdd less
+* the pair's gate-source voltage, 0.24 V at the slow corner and higher at the fast one
+xrt vdd rfb vss rppd w=1u l=25u
+xrr rfb rfb rrs vss sg13_lv_nmos w=0.41u l=0.13u ng=1 as=0.139p ad=0.139p ps=1.5u pd=1.5u
+xrs rrs vss vss rppd w=1u l=50u
+xcrf rfb vss cap_cmim w=10u l=10u
 
-* second pole, rc low-pass
-* the comparator's preamplifier gates, near 0.5 pF a side with their miller part, make most of
-* this pole's capacitance
-xrfp sp outp vss rppd w=1u l=3.6u
-xrfn sn outn vss rppd w=1u l=3.6u
-xc2p outp vss cap_cmim w=6u l=6u
-xc2n outn vss cap_cmim w=6u l=6u
+* quad gate bias 22 mV under vdd
+* the quads at the fast corner and the rf pair at the slow one share this headroom
+xlbr vdd lob vss rppd w=1u l=4u
+xlbm lob vb_qed vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclb lob vss cap_cmim w=8u l=8u
+
+* shared loads, 4.2 kohm
+xrlp vdd sp vss rppd w=1u l=16u
+xrln vdd sn vss rppd w=1u l=16u
+
+* pmos bleed under common-mode feedback, about 100 uA of the 160 uA on each load node
+* wide for a low saturation voltage, because its headroom and the quads' at the fast corner
+* add up to only about 0.14 V
+xmbp sp pb vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6 as=8.52p ad=6.84p ps=49.64u pd=38.28u
+xmbn sn pb vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6 as=8.52p ad=6.84p ps=49.64u pd=38.28u
+
+* reference for the load nodes' common mode, about 0.27 V under vdd
+xmrf ref vb_qed vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrrf vdd ref vss rppd w=0.5u l=30u
+xcrr ref vss cap_cmim w=8u l=8u
+
+* error amplifier, 40 uA from the tail line for its tail's headroom, its output on the bleed
+* gates
+* the load nodes drive one input pair each, so no resistive divider loads them or adds a pole
+xmat at tb vss vss sg13_lv_nmos w=8u l=0.52u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xma1 ad sp at vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1 ad sn at vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xma2 pb ref at vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb2 pb ref at vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xma3 ad ad vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xma4 pb ad vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xccm pb vdd cap_cmim w=8u l=8u
+
+* rc low-pass, the second pole
+xrfp sp outp vss rppd w=1u l=2u
+xrfn sn outn vss rppd w=1u l=2u
+xc2p outp vss cap_cmim w=3.1u l=3.1u
+xc2n outn vss cap_cmim w=3.1u l=3.1u
 
 * wire loads
 cw_sp sp vss 3f
@@ -37,4 +78,11 @@ cw_sn sn vss 3f
 cw_op outp vss 2f
 cw_on outn vss 2f
 cw_pb pb vss 2f
+cw_ad ad vss 1f
+cw_rf rfb vss 2f
+cw_tb tb vss 2f
+cw_lb lob vss 2f
+cw_zl zl vss 5f
+cw_zlb zlb vss 5f
+cw_zb zb vss 1f
 .ends qed

@@ -1,412 +1,409 @@
-Quadrature-error detector and comparator
-========================================
+Quadrature-error detector, offset store and comparator
+======================================================
 
-The detector (``qed``) turns the phase error between I and Q into a DC voltage, and the
-comparator (``strongarm``) reads its sign once a clock cycle for the successive-approximation
-search. All figures below come from the schematic and name the run that made them. The
-detector's gain and offset rows are not met (see `Attempts at the gain row`_ and
-`Open problems`_).
+The detector (``qed``) turns the phase error between I and Q into a differential DC voltage.
+The offset store (``offset_store``) amplifies it, and while ``zero`` is high it holds the
+detector's offset on series capacitors, which is then taken off every comparison. The
+comparator (``strongarm``) reads the sign once a clock cycle for the successive-approximation
+search. Every figure below comes from the schematic and names the run that made it.
 
 Detector
 --------
 
 ``qed`` holds two ``gilbert`` cells. Cell A takes I on its LO port and Q on its RF port, and
-cell B the reverse, as the Foyra architecture (Blocks) asks. Their output currents are summed
-in two shared rppd loads of 2.2 kohm, so the port delay of the two cells cancels at exact
-quadrature. The load node and an RC low-pass into the comparator's input gates make the two
-poles that keep the 80 GHz ripple under 0.4 mV.
+cell B the reverse, as in the Foyra architecture (Blocks). Their output currents are summed in
+two shared rppd loads of 4.2 kohm, so the cells' port delays cancel at quadrature. A PMOS bleed
+under common-mode feedback carries most of the cells' DC current, and a light RC low-pass
+follows the load nodes. v(outp) - v(outn) rises when I leads Q by more than 90 deg.
 
-Each ``gilbert`` cell has a pseudo-differential RF pair (sources at vss) under an NMOS
-switching quad. Both ports are AC-coupled through 96 fF cap_cmim and biased through 10 kohm
-rppd resistors. The RF pair is biased from vb through a replica at the same current density
-(100 uA into 1.4 um, so 285 uA a side at rest in 4 um). Cross-coupled 16 fF capacitors from
-each RF gate to the opposite RF drain inject a current that leads the pair's own current by
-90 deg, which brings the RF current into the quad nearly in phase with the LO switching. The
-quad's gates sit 5 mV under vdd.
-
-A PMOS bleed pair in ``qed`` (l = 0.5 um), mirrored from vb_qed, carries 390 uA of the about
-570 uA on each load node, so the load drop stays near 0.4 V while the load resistor sets the
-gain.
-
-.. list-table:: Ports of ``qed``
+.. list-table:: Ports of qed
    :header-rows: 1
+   :widths: 20 15 65
 
    * - Port
-     - Use
+     - Direction
+     - Description
    * - vdd, vss
-     - supply, 1.14 to 1.26 V
+     - supply
+     - 1.14 to 1.26 V
    * - ip, in, qp, qn
-     - tank nodes of the quadrature VCO
+     - input
+     - Tank nodes of the quadrature VCO, AC-coupled inside the cells
    * - outp, outn
-     - filtered output to the comparator, v(outp) - v(outn) rises when I leads Q by more
-       than 90 deg
+     - output
+     - Filtered detector output to the offset store, common mode about 0.28 V under vdd
    * - vb_qed
-     - gate of the 5 um / 0.26 um master carrying 100 uA
+     - input
+     - Gate line of the 5 um / 0.26 um master carrying 100 uA; every current of the chain
+       is derived from it
+   * - zero
+     - input
+     - High from en low until the search starts (CMOS levels, from a kit sg13g2_buf_1)
 
-.. list-table:: Main sizes (sg13_lv, l = 0.13 um unless given)
+Gilbert cell
+~~~~~~~~~~~~
+
+The RF transconductor is a tailed NMOS pair P on the RF gates, with a crossed copy X of the same
+size on the same gates. Two 80 uA tails feed them: one always into P, the other through a
+steering switch pair into P in normal operation and into X while zero is high. The quad's DC
+current is therefore the same in both modes, and P's gate-drain overlap cancels X's in both.
+A keeper of 1.5 uA on X's source holds it biased while it idles, so that X stops converting as
+soon as zero falls, and a second keeper on P keeps the two pairs at equal current in zero mode.
+
+At 40 GHz the quad's source node delays the RF current by 60 to 85 deg at the slow corner, and
+the summed output keeps only the cosine of that delay. Crossed MOS varactors from each RF gate
+to the opposite quad source node inject a current that leads by 90 deg and bring the
+conversion back to within a few degrees of zero delay at every corner. They are switched:
+while zero is high their source and drain are pulled to vdd and they turn off, because no tail
+steering reaches a capacitive path. Straight copies, always off, cancel the crossed ones'
+off-state capacitance. Each varactor sits behind a 100 fF MIM capacitor that separates its DC
+bias from the quad node.
+
+When zero falls, the crossed varactors' nodes drop by vdd and would push about 110 fF x 1.14 V
+into each quad source node, a common-mode kick that took the load nodes 0.14 V down. A
+matching MIM capacitor on each quad node, driven from zero's complement through the same
+3.2 kohm, pushes the charge back.
+
+The quad gates sit 22 mV under vdd and the RF gates on a replica bias, so that the RF pair's
+common source lands near 0.25 V at the slow corner. The slow corner at 85 C sets the RF pair
+and tail headroom, the fast corner at 85 C the quad and bleed headroom.
+
+.. list-table:: Devices of one cell (sg13_lv)
    :header-rows: 1
+   :widths: 25 30 45
 
    * - Device
      - Size
      - Reason
-   * - RF pair xmr1, xmr2
-     - 4 um, 2 fingers, 285 uA
-     - most RF current per fF of tank load
-   * - quad xms1 to xms4
-     - 3 um, 2 fingers, source in the middle
-     - gate load on the tank, small junction on the quad's source node
-   * - cross-coupled xcnp, xcnn
-     - cap_cmim 3.2 um x 3.2 um, about 16 fF
-     - port delay 5 to 19 deg over the corners
-   * - loads xrlp, xrln
-     - rppd 6 um x 49.9 um, 2.2 kohm
-     - gain, against the settling at the comparator input
-   * - bleed xmbp, xmbm
-     - 163.2 um / 0.5 um, 390 uA
-     - about 60 mV of headroom on the bleed at slow, 85 C and on the quads at fast, 85 C
+   * - RF pair P, crossed pair X
+     - 2.5 um / 0.13 um, 2 fingers
+     - RF gm against the tank load; equal so that their overlaps and zero-mode conversions
+       cancel
+   * - Tails
+     - 32 um / 1.04 um, 80 uA each
+     - Matching: a tail's mismatch unbalances P against X while zero is high and converts
+       with the RF pair's own 60 to 70 deg of delay, which the store then keeps
+   * - Keepers
+     - 0.6 um / 1.04 um, 1.5 uA
+     - Hold X's source while it idles
+   * - Steering switches
+     - 12 um / 0.13 um
+     - 10 mV drop at 80 uA, in the tail's DC path only
+   * - Quad
+     - 3.5 um / 0.13 um, source in the middle
+     - Speed of the source node against the gate load on the tank
+   * - Crossed and straight varactors
+     - 3 um / 0.4 um, about 20 fF on and 4 fF off
+     - Neutralisation; their on-off ratio sets what is left while zero is high
+   * - Varactor and kick capacitors
+     - cap_cmim 8.2 um x 8.2 um, 100 fF
+     - DC separation from the quad node
+   * - Varactor bias
+     - rppd 3.2 kohm
+     - 0.3 ns change when zero falls, 1% loss of the neutralising current
+   * - AC coupling, gate bias
+     - cap_cmim 96 fF, rppd 10 kohm
+     - As in the first cut
 
-Design choices
-~~~~~~~~~~~~~~
-
-The three-level stack of the plan (tail, RF pair, quad) has no room at the slow corner. With
-the quad's gates at vdd, the quad's source sits one Vgs (about 0.75 V at the slow corner) under
-vdd, which leaves about 0.4 V for a tail and an RF pair whose Vdsat are each near 0.2 V and
-0.27 V. The tail was therefore removed and the RF pair itself became the mirrored tail. The
-quad's gates are biased as close to vdd as a passive bias allows.
-
-At 40 GHz the sg13_lv devices run near their transit frequency once overlap capacitance is
-counted. The RF drain current itself is nearly in phase with the RF gate, but the quad's source
-node (its own gate-source capacitance and the junctions against 1/gm of the quad) delays the
-current by about 60 deg on its way into the quad. Summing the two cells then scales the gain by
-the cosine of that delay. The cross-coupled capacitors were sized up from the 2 fF that only
-cancels the gate-drain overlap until the delay was near zero, and the RF pair and quad were
-narrowed to give back the tank load that they add.
-
-The DC current of the cells rises by about 50 uA on each load node under the 400 mV drive,
-because the pseudo-differential pair rectifies part of it. The output common mode under drive
-is therefore about 0.11 V lower than at the operating point that margin_mv reads, and at the
-fast corner and 85 C the quads run near the edge of triode during the LO peaks. This sets the
-detector's lowest gain.
-
-Results
-~~~~~~~
-
-Runs of ``signoff sim signoff/foyra.toml detector -j 2 --corner tt,slow,fast --at temp=0,85``
-with a 400 mV peak differential drive per phase from a Q = 12 tank model and 30 fF per side.
-tau is an exponential fitted to the output's approach in the 92 deg run, a measure of the
-settling at the comparator input.
-
-.. list-table:: Detector, schematic
+.. list-table:: Devices of qed outside the cells (sg13_lv)
    :header-rows: 1
+   :widths: 25 30 45
 
-   * - Corner, temperature
-     - gain_mv_per_deg
-     - margin_mv
-     - ripple_mv
-     - out_cm_v
-     - cin_ff
-     - tau (ns)
-   * - tt, 0 C
-     - 5.45
-     - 139
-     - 0.075
-     - 0.75
-     - 24.5
-     - 1.06
-   * - tt, 85 C
-     - 4.33
-     - 119
-     - 0.060
-     - 0.77
-     - 24.3
-     - 0.99
-   * - slow, 0 C
-     - 6.82
-     - 89
-     - 0.068
-     - 0.76
-     - 24.6
-     - 1.36
-   * - slow, 85 C
-     - 5.53
-     - 63
-     - 0.053
-     - 0.78
-     - 24.4
-     - 1.28
-   * - fast, 0 C
-     - 3.72
-     - 124
-     - 0.079
-     - 0.76
-     - 24.4
-     - 0.75
-   * - fast, 85 C
-     - 2.89
-     - 61
-     - 0.063
-     - 0.78
-     - 24.2
-     - 0.72
+   * - Device
+     - Size
+     - Reason
+   * - Loads
+     - rppd 1 um x 16 um, 4.2 kohm
+     - Gain, against the settling of the load node (about 80 fF with the filter and the
+       store's gates)
+   * - Bleed
+     - 36 um / 0.5 um, about 100 uA
+     - Low saturation voltage: its headroom and the quads' add up to about 0.14 V at the
+       fast corner
+   * - Common-mode reference
+     - 20 uA into rppd 0.5 um x 30 um
+     - Load nodes about 0.28 V under vdd at every corner
+   * - Error amplifier
+     - sense and reference devices 0.5 um / 0.5 um (four), tail 8 um / 0.52 um, mirror
+       8 um / 0.5 um
+     - Each load node drives its own sense gate, so no resistive divider loads them; small
+       sense devices raise the slew rate at start-up
+   * - Compensation
+     - cap_cmim 96 fF on the bleed gates
+     - Phase margin above 60 deg with the bleed's own gate capacitance
+   * - Tail line
+     - 20 uA into 8 um / 1.04 um
+     - Half the master's current per square, for the tails' headroom at the slow corner
+   * - RF gate bias
+     - replica 0.41 um / 0.13 um on 13.2 kohm, fed through 6.6 kohm from vdd
+     - The replica sits within 0.12 V of vdd at the slow corner, which leaves no room for a
+       current source
+   * - Zero drivers
+     - inverters, last stages 8 um / 4 um
+     - The varactor nodes take about 0.7 pC a change, beyond the kit buffer
+   * - RC low-pass
+     - rppd 530 ohm, cap_cmim 14 fF
+     - Second pole for the 80 GHz ripple
 
-The specification's detector gain (at least 8 mV/deg) is missed at every corner. The headroom
-margin (at least 50 mV), the ripple (under 0.4 mV) and the input capacitance (at most about
-25 fF a side for the tank) are met. The settling time constant is within 0.15 ns of the
-previous design (0.74 to 1.23 ns). The detector draws 1.7 to 2.0 mA (hand runs at tt, 27 C and
-fast, 85 C).
-
-Ten fixed-seed mismatch samples at tt, 27 C (``--corner tt --samples 10``) give a detector
-offset of 3.0 deg sigma at exact quadrature (-4.0 to 5.5 deg, about 14 mV sigma at the
-output), against the 0.12 to 0.15 deg of the residual error budget. The same samples spread
-the gain from 3.6 to 5.3 mV/deg and the output common mode from 0.66 to 0.78 V, because the
-mismatch between the bleed and the cells' current appears across 2.2 kohm. They also move the
-phase at the tank nodes by up to 0.57 deg (0.8 deg in the first cut), because the detector's
-input admittance differs between the I and Q ports.
-
-Attempts at the gain row
-------------------------
-
-The first cut had a 1.5 kohm load, 400 uA a side in 5 um RF pairs, 4 um quads, 2 fF
-cross-coupled capacitors and 540 uA of bleed at l = 0.7 um. It lost most of its gain to the
-port delay (cos(delta) of 0.35 to 0.5). Ten mismatch samples at tt gave 6.1 deg sigma of
-offset (about 13 mV).
-
-.. list-table:: First cut, detector bench, schematic
-   :header-rows: 1
-
-   * - Corner
-     - gain_mv_per_deg, 0 C / 85 C
-     - margin_mv, 0 C / 85 C
-     - cin_ff, 0 C
-   * - tt
-     - 2.46 / 1.71
-     - 136 / 133
-     - 23.4
-   * - slow
-     - 2.43 / 1.70
-     - 71 / 67
-     - 23.3
-   * - fast
-     - 2.10 / 1.43
-     - 120 / 62
-     - 23.6
-
-Two further attempts are recorded here. Each was run with the detector bench on copies of
-``gilbert`` and ``qed``, at the three corners and at 0 and 85 C, without mismatch. Single-cell
-figures come from hand runs of ``qed`` driven by 400 mV sources through 20 ohm at tt, 27 C,
-with the cell's DC output current read at 0 and 90 deg. They give the cell's conversion
-amplitude A and port delay delta, so that the detector's slope in current is 2 A cos(delta).
-
-.. list-table:: Single-cell figures, hand runs at tt, 27 C
-   :header-rows: 1
-
-   * - Cell
-     - A (uA)
-     - delta (deg)
-     - A cos(delta) (uA)
-     - cin (fF)
-   * - first cut
-     - 150
-     - 69
-     - 53
-     - 23.2
-   * - 2 fF raised to about 25 fF, nothing else changed
-     - 118
-     - 6
-     - 118
-     - 30.5
-   * - attempt 3 (committed)
-     - 92
-     - 11
-     - 90
-     - 24.3
-
-Attempt 2
-~~~~~~~~~
-
-Changes: cross-coupled capacitors raised to about 16 fF, RF pair 4 um at 285 uA and quad 3 um
-(source in the middle) to hold the tank load near 25 fF, a 3.5 kohm load with 520 uA of bleed
-at l = 0.5 um, and a second replica device (quad-like, gate at the quad's bias) over the RF
-replica, so that the replica's drain sits at the level of the quad's source node. Without it
-the replica runs at a drain voltage 0.5 V higher than the pair at the slow corner, and the
-cells' current moved the output common mode by about 0.1 V between corners at 3.5 kohm.
-
-Why: the port delay was the largest loss, and the load was the only other factor with room, as
-the quad had 0.3 V of spare Vds at the slow corner.
-
-.. list-table:: Attempt 2, detector bench, schematic
-   :header-rows: 1
-
-   * - Corner, temperature
-     - gain_mv_per_deg
-     - margin_mv (with the new replica device)
-   * - tt, 0 C / 85 C
-     - 6.40 / 5.19
-     - 118 / 52
-   * - slow, 0 C / 85 C
-     - 7.73 / 6.20
-     - 67 / 62
-   * - fast, 0 C / 85 C
-     - 4.81 / 3.93
-     - -36 / -100
-
-The gain rose by a factor of 2.3 to 3.6 over the first cut, and the settling time constant at
-the slow corner, 0 C, was 1.55 ns. But the new replica device runs in triode at the fast
-corner: its drain (the RF replica's Vgs, 0.71 V at 85 C) sits only 0.18 V over its source,
-which follows the quad's source node (0.53 V). Its Vds minus Vdsat equals its threshold minus
-(lo_b - rf_b), so it needs a threshold above 0.55 V there, and no sizing of this device can
-fix it. A resistor in place of the device (2 kohm and 3 kohm between the replica's gate and
-drain) widened the output common-mode spread to 50 and 90 mV. Attempt 2 was not committed.
-
-Attempt 3
-~~~~~~~~~
-
-Changes from attempt 2: the plain diode replica returns, the load drops to 2.2 kohm, the bleed
-to 390 uA, and its output capacitor to 2 um x 2 um, as the bleed's own drain capacitance now
-makes most of the first pole. At 285 uA in 4 um the pair runs at a lower density than in the
-first cut, so the replica's drain-voltage error matters less and the output common mode spreads
-by only about 40 mV between corners at the operating point.
-
-Why: keep the port-delay gain of attempt 2 with every device in saturation, and hold the
-settling at the comparator input. A 3.5 kohm load with its bleed at l = 0.7 um, as in the first
-cut, had a time constant of 1.97 ns at the slow corner, 0 C, against 1.23 ns for the first cut
-and 1.55 ns for attempt 2. The 5 ns runs of the bench read the output while it is still
-settling, so a slower load also lowers the reported gain.
-
-Results: the `Results`_ table above (2.89 to 6.82 mV/deg, margin at least 61 mV, at most
-24.6 fF). The gain is above the first cut's at all six corners and temperatures by a factor of
-1.8 to 3.3, so attempt 3 replaced the cells.
-
-Reach of the row
+Common-mode loop
 ~~~~~~~~~~~~~~~~
 
-The row needs 8 mV/deg at the fast corner, 85 C, where attempt 3 gives 2.89, a factor of 2.8.
-The port delay is now 5 to 19 deg, so cos(delta) leaves at most 5%. What is left is bounded as
-follows (hand runs of single cells and detector bench runs of variants, without mismatch):
+The error amplifier compares the two load nodes with the reference and drives the bleed gates.
+Its loop has one dominant pole on the bleed gates and the load nodes' own pole near 0.7 GHz,
+and a unity-gain frequency of 77 to 124 MHz. The cells' DC current does not change with drive
+because of the tails, so the loop only has to hold the level over corners and after the zero
+transition.
 
-- Tank load. At 25 fF and within the slow corner's headroom, the cell's output current at
-  quadrature (A cos(delta)) stayed between 90 and 120 uA at tt, 27 C. Denser RF pairs (3 um at
-  500 uA) reached 120 to 140 uA at 22 to 24 fF but left the RF pair in triode at the slow
-  corner.
-- Quad headroom at the fast corner. Under drive the output common mode falls by about 0.1 V,
-  and with the quad's gates at vdd the quads reach triode on the LO peaks. A quad gate bias 100
-  mV and 200 mV lower raised the fast, 85 C cell current by 23% and 39%, and 40 uA more bleed
-  current raised it by 39%, but either takes the slow corner's margin under 50 mV (the RF pair
-  at the slow corner, and the bleed at slow, 85 C with 31 mV). A bias tracking the corner (a
-  diode-connected quad replica on a resistor, fed from vdd through a resistor or from the PMOS
-  replica) could not be made to sit near vdd at the slow corner and 100 mV lower at the fast
-  corner, because the supply itself moves by 0.12 V between the two.
-- Load. With the replica of attempt 2, a 3.5 kohm and a 5 kohm load gave 7.4 and 8.1 mV/deg at
-  the slow corner, 0 C, but 3.1 and 3.0 at the fast corner, 85 C, because the larger drop under
-  drive squeezes the quads further there. The effective load is also shunted by the quads' and
-  the bleed's output resistance.
+Offset store
+------------
 
-With these limits the row is out of reach in this topology by a factor of 2 to 2.8 at the
-fast corner and 85 C. Reaching it would need changes that go beyond sizing: a common-mode
-feedback on the bleed, so that the load node holds its level under drive and over the
-corners, a quad gate bias referred to the RF pair's headroom rather than to vdd, and then a
-larger load, whose settling with the comparator's input gates (near 0.5 pF a side) must be
-checked in the calibration bench.
+The store is a differential NMOS stage (150 uA, 8 um / 0.2 um pair, 7.4 kohm rppd loads) with
+a gain of 4 to 5.5, followed by 60 fF MIM series capacitors. While zero is high, two PMOS
+switches (0.5 um / 0.13 um, from a local inverter) tie both comparator inputs to a 0.7 vdd
+bias. When zero falls the capacitors hold the detector's and the stage's own offsets, and every
+later comparison sees only their change. The stage's gate is the only load on the detector's
+filter, so the store does not load the high-impedance node during zero (design review D1), and
+its 7.4 kohm charges the capacitors with a time constant near 0.45 ns. The stage's gain also
+divides the comparator's offset. Its transfer, comparator input over detector output, is
+2.96 to 4.08 (detector bench, below).
 
-Other ideas tried and dropped, with their hand runs at tt, 27 C:
+.. list-table:: Ports of offset_store
+   :header-rows: 1
+   :widths: 20 15 65
 
-- PMOS bleed into the RF drains (250 uA a side), so that the quad carries less DC: A cos(delta)
-  fell from 119 to 52 uA, because the quad's source node became slower.
-- Quad at l = 0.2 um for more output resistance: A cos(delta) fell from 99 to 63 uA.
-- A PMOS bleed whose gates sit at the output common mode (sensed through two 25 kohm rppd): the
-  load drop became the PMOS's Vsg, 0.5 to 0.6 V, which squeezes the quads at every corner.
-- 500 uA a side in a 4 um RF pair: no more current than 400 uA at the same tank load (104
-  against 114 uA), and less headroom at the slow corner.
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - Detector output
+   * - outp, outn
+     - output
+     - Comparator inputs, 0.7 vdd while zero is high
+   * - zero
+     - input
+     - High to store
+   * - vb
+     - input
+     - vb_qed
 
 Comparator
 ----------
 
-``strongarm`` is a resistively loaded preamplifier, an NMOS-input StrongARM latch and a NOR
-SR latch. An internal inverter drives the latch's tail, so the latch evaluates while clk is low
-and precharges high while clk is high. Two small inverters turn the precharged-high latch
-outputs into set and reset inputs that both sit low during the precharge, which the NOR latch
-holds, as the design review (R4) requires. q is 1 when v(inp) > v(inn), and q and qb hold the
-decision from the decision until the next falling edge of clk.
+``strongarm`` is an NMOS-input StrongARM latch with an internal clock inverter, output
+inverters and a NOR SR latch (design review R4). It precharges high while clk is high and
+evaluates while clk is low. Two small inverters turn the precharged-high latch outputs into set
+and reset inputs that both sit low during the precharge, which the NOR latch holds. q is 1 when
+v(inp) > v(inn), and q and qb hold the decision until the next falling edge of clk. It has no
+preamplifier: its 6 um / 0.26 um input pair (about 3 mV of threshold sigma, about 16 fF) is
+divided by the store's gain. The clock inverter (12 um / 6 um), tail (24 um) and regenerative
+pairs (6 um) are sized for decision time at the slow corner, where the input pair has little
+overdrive. This is why the store's bias is 0.7 vdd.
 
-The input pair is NMOS because the detector's output common mode is near 0.77 V, too high for
-a PMOS pair at 1.14 V. The preamplifier (gain near 8, 220 uA) keeps the latch's own offset
-and kickback away from the filter.
+Zero mode and the calibration timeline
+--------------------------------------
 
-.. list-table:: Comparator, schematic
-   :header-rows: 1
+Zero is high from en low until the search starts. In zero mode the steered tail feeds X and the
+varactors are off, so the wanted conversion cancels to the mismatch level while the quads carry
+the same DC current, see the same LO drive and leave the offset that acts on that current
+unchanged. The comparator's clock stays high until zero has fallen (design review D4), so the
+store is released with the comparator in reset. At the earliest enable, zero falls about 4 ns
+after en and the store then has about 2.5 ns of settled LO.
 
-   * - Run
-     - decision_ns
-     - wrong_decisions
-     - overlap_ps
-   * - tt, 27 C
-     - 0.37
-     - 0
-     - 0
-   * - slow, 0 C
-     - 0.55
-     - 0
-     - 0
-   * - slow, 85 C
-     - 0.53
-     - 0
-     - 0
-   * - fast, 85 C
-     - 0.27
-     - 0
-     - 0
-   * - fast, 0 C
-     - 0.26
-     - 0
-     - 0
-
-decision_ns is measured from the falling edge at the comparator's clk pin to the later of the
-q and qb edges, for 1 mV inputs, so that the hold window starts with both outputs settled. The
-bench also climbs a 0.25 mV staircase from -4 to +4 mV and prints the threshold as offset_mv.
-Ten mismatch samples at tt give an offset sigma of 0.9 mV. The decision at the slow corner
-misses the planned 0.5 ns by about 50 ps.
+What the store cannot take out is the part of the offset that exists in one mode only. A
+tail's mismatch unbalances P against X in zero mode, and that residual converts with the RF
+pair's own 60 to 70 deg of delay, because the varactors are off then. In normal operation the
+same mismatch unbalances the two cells, which converts with the neutralised delay near zero.
+The difference stays after zero falls. A 1 mV threshold step on one tail moves the detector's
+output by 0.20 mV in zero mode and by 0.06 mV in normal mode (hand runs at tt, 27 C, drive in
+exact quadrature). The tails are therefore large (33 um2). A quad's threshold, the first cut's
+main offset, is stored to within 1%.
 
 Testbenches
 -----------
 
-``benches/detector.sp`` drives one ``qed`` from two tank models (the ``coil`` cell, the rest of
-the tank capacitance, 30 fF per side and a 40 GHz current drive). Q lags I by 88 deg in the
-first transient and by 92 deg in the second, set with alterparam, so both runs see the same
-mismatch sample. The comparator is its load, with clk held high. ``detector_post.py`` measures
-phase, amplitude and the input current's fundamental with the measurement code in ``model/``.
-margin_mv is read at the operating point, without drive, where the load node sits about 0.11 V
-higher than under drive.
+``benches/detector.sp`` drives the chain as in the macro from two tank models (the ``coil``
+cell, the rest of the tank capacitance, 30 fF a side and a 40 GHz current drive of 400 mV
+peak differential). The tank capacitance, 118 fF a side, is trimmed for the detector's 29 fF so
+that the tanks resonate at 40 GHz. The drive starts at 0 V, zero falls at 3 ns through a kit
+sg13g2_buf_1, and Q lags I by 88 deg until 5.5 ns and by 92 deg after it. The comparator is
+held in reset through a kit sg13g2_buf_2. ``detector_post.py`` reads the comparator input and
+the detector output in a window before the step and one 2 ns after it, and prints:
+
+- gain_mv_per_deg at the comparator input, the detector's own gain and offset (offset_deg,
+  before the store) and the store's transfer;
+- settle_pct, the share of the 4 deg step not yet reached at the comparator input 1.5 ns after
+  the drive steps, which includes the tank's own response of about 0.1 ns, and settle_deg;
+- margin_mv, the least time average under drive of Vds - Vdsat over qed's devices, and
+  margin_peak_mv, the least single value (switches, varactors, zero drivers and the idle X
+  pairs left out);
+- ripple_mv (80 GHz, at the comparator input), cin_ff (tank load per node, both cells) and the
+  drive amplitude.
+
+``benches/zero.sp`` starts from still tanks at the earliest enable: the drive rises over 1.5 ns
+from 0.2 ns, zero falls at 4.2 ns with I and Q driven in exact quadrature, and the comparator
+is clocked at 250 MHz through sg13g2_buf_2 with 50 ps edges from 6.2 ns. After the first
+sample Q lags by 94 deg, and the input before the next sample gives this run's gain.
+``zero_post.py`` prints zero_residual_deg, the comparator input before the first sample in
+degrees at that gain, less the tanks' measured distance from quadrature, since the detector
+reports that correctly. The detector's own loading mismatch moves the tanks' phase by about
+0.2 deg sigma, which zero_raw_deg keeps. It also prints power_mw, the chain's supply power
+over one comparator cycle, with the bench's kit buffers included.
+
+``benches/cmfb.py`` is a command bench on qed and offset_store. It copies qed's schematic from
+signoff with the error amplifier's sense gates moved to new ports, closes the loop through
+10 H and drives it through 10 F, gives the load nodes back the sense gates' capacitance from
+the operating point, and prints phase_margin_deg and unity_mhz from an .ac run. A second run
+ramps supply and reference current together from zero over 1 ns, with every node at 0 V, and
+prints startup_ns, the time until the load nodes' common mode stays within 5 mV of its final
+value, and cm_error_mv against the reference.
 
 ``benches/strongarm.sp`` clocks the comparator at 250 MHz through 50 ohm, 50 ps edges and the
-kit's sg13g2_buf_2, loads q and qb with sg13g2_buf_1, and steps the input difference through
-2 kohm just after each rising edge.
+kit's sg13g2_buf_2, loads q with sg13g2_buf_1, and steps the input difference about a 0.7 vdd
+common mode through 1 kohm and 63 fF just after each rising edge. It prints decision_ns,
+wrong_decisions, overlap_ps and the threshold from a 0.25 mV staircase (offset_mv).
 
-Open problems
--------------
+``benches/qed_load.inc`` is the chain as the tanks see it in the core benches: zero low and the
+comparator's clock held high.
 
-The detector misses its gain row by a factor of 1.2 to 2.8 (worst at the fast corner and 85 C)
-and its offset budget by a factor near 20. The offset in millivolts (about 14 mV sigma) did not
-change from the first cut, so only the larger gain reduced it in degrees. A 1 mV source in
-series with one gate, or a 0.1% longer load, moves the output at exact quadrature by the
-following amounts (detector bench, tt, 27 C): 0.16 deg for one of the eight quad devices, 0.79
-deg for one bleed device, under 0.01 deg for an RF device (its error is switched to 40 GHz) and
-0.04 deg for one load. The mismatch run does not separate the sources, but with their small
-area the quads are likely to make most of the 3 deg, and the bleed has the highest
-sensitivity. Sizing cannot close a factor of 20 without
-loading the tank beyond its 25 fF. Options that need a decision above this block are an offset
-cancellation of the detector and comparator (for example, swapping the I and Q inputs on
-alternate comparisons), or a different detection principle. For the gain, see `Reach of the
-row`_.
+Results
+-------
+
+Detector, schematic: ``signoff sim signoff/foyra.toml detector --corner tt,slow,fast --at
+temp=0,85 -j 3``, no mismatch. Gain at the comparator input, detector gain before the store,
+transfer, settling at 1.5 ns, headroom under drive, ripple, tank load per node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - gain (mV/deg)
+     - detector (mV/deg)
+     - transfer
+     - settle (%)
+     - margin (mV)
+     - ripple (mV)
+     - cin (fF)
+   * - tt, 0 C
+     - 14.74
+     - 3.88
+     - 3.80
+     - 0.86
+     - 77.6
+     - 0.256
+     - 29.5
+   * - tt, 85 C
+     - 10.10
+     - 3.17
+     - 3.19
+     - 0.42
+     - 62.5
+     - 0.223
+     - 29.2
+   * - slow, 0 C
+     - 16.99
+     - 4.16
+     - 4.08
+     - 1.70
+     - 66.3
+     - 0.208
+     - 29.3
+   * - slow, 85 C
+     - 12.05
+     - 3.50
+     - 3.45
+     - 1.10
+     - 51.2
+     - 0.181
+     - 29.0
+   * - fast, 0 C
+     - 12.74
+     - 3.57
+     - 3.57
+     - 0.49
+     - 81.3
+     - 0.318
+     - 29.6
+   * - fast, 85 C
+     - 8.34
+     - 2.81
+     - 2.96
+     - 0.22
+     - 52.0
+     - 0.275
+     - 29.3
+
+The specification's detector gain (at least 8 mV/deg at the comparator input) is met at every
+corner and at 0 and 85 C in this run, with the least margin at the fast corner and 85 C. The
+aim of 10 mV/deg is missed there. The least single value of Vds - Vdsat is -37 to -68 mV at
+every point: the RF pair leaves saturation on the peaks of its own drive.
+
+Common-mode loop, schematic: ``signoff sim signoff/foyra.toml cmfb --corner tt,slow,fast --at
+temp=0,85 -j 3``. Phase margin 67.9 to 70.6 deg at a unity-gain frequency of 77 to 124 MHz and
+31 to 35 dB of DC loop gain. Start-up from zero current 24.0 to 34.6 ns, longest at the slow
+corner and 0 C, with a final common mode 5.6 to 8.1 mV under the reference.
+
+Zero residual, schematic: ``signoff sim signoff/foyra.toml zero --corner tt -j 3``, 20
+fixed-seed mismatch samples at tt, 27 C. zero_residual_deg spreads from -0.30 to +0.15 deg with
+a sigma of 0.105 deg, against the specification's 0.12 deg of the row. zero_raw_deg has a
+sigma of 0.235 deg, of which the tanks' lead accounts for 0.21 deg. The gain in these runs is
+11.1 to 13.8 mV/deg, and the power of detector, store and comparator 0.80 to 0.96 mW.
+
+Detector offset before the store, schematic: ``signoff sim signoff/foyra.toml detector --corner
+tt --samples 10 -j 3``, 10 fixed-seed samples at tt, 27 C. offset_deg spreads from -4.09 to
++4.99 deg with a sigma of 2.58 deg, about what the first cut had; the store leaves 0.105 deg of
+it. The same samples give 12.8 to 13.6 mV/deg at the comparator input and margins of 45.6 to
+83.9 mV.
+
+Comparator, schematic: ``signoff sim signoff/foyra.toml strongarm --corner tt,slow,fast --at
+temp=0,85 -j 3``. No wrong decision and no overlap of q and qb at any point. decision_ns is
+0.41 at tt, 0.64 and 0.59 at the slow corner (0 and 85 C) and 0.29 and 0.30 at the fast
+corner, so the plan's 0.5 ns (a stretch row) is missed at the slow corner. The logic samples
+the decision about 1 ns after the comparator's clock falls at the slow corner.
+
+Comparator offset, schematic: ``signoff sim signoff/foyra.toml strongarm --corner tt --samples
+10 -j 3``, 10 fixed-seed samples at tt, 27 C. The threshold from the staircase spreads from
+-7.9 to +5.6 mV with a sigma of 4.84 mV at the comparator input, or about 1.3 mV at the
+detector's output through the store's transfer of 3.6 at tt, against the 1 mV of the Foyra
+architecture (Blocks). Five samples decided the held 1 mV inputs wrongly.
+
+Open points
+-----------
+
+- The gain at the fast corner and 85 C is 8.3 mV/deg, 4% over the specification and short of
+  the aim of 10. Raising it costs settling at the slow corner (1.70% of the 2% budget) or
+  ripple at the fast corner.
+- The comparator's offset is 4.84 mV sigma at its input, about 1.3 mV at the detector's output,
+  against 1 mV. Its input pair sets most of it. A pair of twice the area brings it near 1 mV
+  but doubles the input capacitance, and the store's 60 fF then passes less; keeping the
+  transfer needs about 100 fF there, which slows the store's zero phase to 0.74 ns and the
+  chain's settling at the slow corner past its 2%. Not done.
+- The comparator's decision at 1 mV takes 0.64 ns at the slow corner, against the plan's
+  0.5 ns: at 1.14 V and 0 C the regenerative pair is barely on at the latch's midpoint.
+- The tank load is 29 fF per node for both cells together, about 15 fF per cell, against
+  24.5 fF for the first cut; the core benches see it through ``qed_load.inc``.
+- The common-mode loop starts up within 35 ns; the macro's supply is up long before en.
+- The zero residual is read at the first comparison, 2 ns after zero falls, when the load
+  nodes' common mode is still recovering; in a hand run of one mismatch sample the stored
+  difference settles a further 15% by 10 ns.
+
+Earlier design
+--------------
+
+The first design had tail-less pseudo-differential RF pairs, fixed neutralising capacitors and
+a fixed bleed into 2.2 kohm loads. Its gain was 2.9 to 6.8 mV/deg in three recorded attempts,
+its offset about 3 deg sigma, and the comparator's preamplifier put about 0.5 pF on the filter
+(design review C1, C4). Its failures stay listed below.
 
 Failures met
 ------------
 
-Each entry gives the cause and the fix, with the run that showed it. The first eight
-entries belong to the first cut.
+Each entry gives the cause and the fix, with the run that showed it. The first thirteen belong
+to the first design.
 
 #. First stack with a tail (detector, tt, 0 C): margin_mv = -178 and gain_mv_per_deg = -1.3.
-   The tail and RF pair had no room under quad gates biased from a divider. The tail was removed and the RF pair mirrored
-   through a replica.
+   The tail and RF pair had no room under quad gates biased from a divider. The tail was
+   removed and the RF pair mirrored through a replica.
 #. First stack with a tail (detector, tt, 85 C): gain_mv_per_deg = -0.23. Each cell's port
    delay was near 90 deg, so the two cells cancelled. Neutralising capacitors, a higher current
    density and the removal of the tail brought the delay to 60 to 70 deg.
@@ -417,9 +414,10 @@ entries belong to the first cut.
    in triode. It was widened to 24 um at 0.5 um.
 #. Two copies of the detector at 88 and 92 deg (detector, tt, ten samples): the copies drew
    different offsets, so their difference gave gains from -1.9 to 9.3 mV/deg. The bench now runs
-   one instance twice.
+   one instance through both leads.
 #. PMOS-input StrongARM at a 0.8 V common mode (strongarm, tt): q never moved, because the
-   input pair had only 0.4 V of Vsg. The latch became NMOS-input with an internal clock inverter.
+   input pair had only 0.4 V of Vsg. The latch became NMOS-input with an internal clock
+   inverter.
 #. SR latch straight on the latch outputs (strongarm, fast): decisions at 1 mV followed the
    previous state, because the SR latch's gate-drain coupling fed back into the regenerating
    nodes. Inverters were placed between the two.
@@ -439,3 +437,58 @@ entries belong to the first cut.
 #. Rounded bleed widths (detector, slow, 85 C): margin_mv = 45 with 168 um in 24 fingers
    against a 42 um master in 6 fingers, where the sizing run had 169 um and 42.1 um in 8. The
    bleed went to 163.2 um, which balances slow, 85 C (63 mV) against fast, 85 C (61 mV).
+#. Tailed RF pair with its crossed copy and no neutralisation (hand runs of one cell into
+   held outputs, slow, 0 C): port delay 66 to 85 deg and an output of 5 to 33 uA per cell at
+   quadrature. The quad's source node at the densities that fit the slow corner's headroom is
+   too slow. Fixed by the switched varactors.
+#. Passive (current-commutating) quad behind AC coupling (hand runs, slow): 0.2 mV/deg into
+   resistive loads, because the switches' overlap and the switched capacitance of their
+   source nodes shunt the outputs with a few hundred ohms. A passive quad needs a
+   transimpedance stage at DC with several GHz of bandwidth. Dropped.
+#. Fixed neutralising capacitors with tail steering for zero (hand estimate from single-cell
+   runs): the capacitive path keeps converting while zero is high, about 70% of the normal
+   gain, so the store would hold a share of the cores' skew at the time zero falls. The
+   neutralisation became switched varactors.
+#. Varactor as drain to the RF gate (hand run, slow): the first netlist swapped the gate and
+   drain pins, so the varactor stayed off in both modes and the delay rose to 83 deg. Fixed in
+   the netlist.
+#. PMOS current source feeding the RF gate replica (detector, tt, 85 C): margin 22 mV; the
+   replica's gate is within 0.12 V of vdd at the slow corner. It is fed through a resistor
+   from vdd.
+#. Resistive common-mode sense into the error amplifier (detector, slow): the 16 kohm divider
+   with the amplifier's gates made a pole near 0.2 GHz, and the load nodes' common mode rang
+   between 0.73 and 0.92 V for 4 ns after zero fell. Each load node now drives a sense gate.
+#. Varactor kick (detector, slow): the load nodes' common mode dropped 0.14 V when zero fell.
+   Fixed by the kick capacitors driven from zero's complement.
+#. Zero driven straight from the kit buffer (detector, slow): with 3.2 kohm to each varactor
+   node, zero took 4 ns to fall and the steered tail sat on a half-open switch (its Vds minus
+   Vdsat -152 mV). Local drivers were added in qed.
+#. Bleed at 0.26 um for less gate capacitance (detector, fast, 85 C): the detector's gain fell
+   from 3.27 to 2.52 mV/deg with the bleed's output resistance. Back to 0.5 um.
+#. RC low-pass capacitor and a 16 um store pair on the load node (detector, slow, 0 C): the
+   filter's 24 fF and the store's 42 fF sit on the load node through 0.5 to 1 kohm, and the
+   step reached only 94.6% in 1.5 ns. The filter capacitor went to 14 fF, the store pair back to
+   8 um, and the gain moved into the store's loads.
+#. Common-mode start-up with weak-inversion sense devices (cmfb, tt and slow, 0 C): the
+   amplifier slewed the bleed gates at about 50 V/us and the load nodes undershot to 0.45 V for
+   10 ns. The sense devices went to 0.5 um / 0.5 um and the amplifier's current to 40 uA.
+#. Start-up test from zero bias current with the supply present (cmfb, tt): the operating
+   point left the bleed gates floating at 0 V, a state the macro cannot reach. The test ramps
+   supply and reference from zero with every node at 0 V.
+#. Comparator at a 0.55 vdd input common mode (strongarm, slow, 0 C): decision_ns = 0.81. The
+   store's bias went to 0.7 vdd with PMOS ties, and the clock inverter, tail and regenerative
+   pairs were enlarged.
+#. Error amplifier tail headroom (detector, slow, 85 C): margin 38 to 42 mV with the tail at
+   the master's density or at 0.52 um against a 1.04 um tail line, and 27 mV at fast, 85 C with
+   a 0.26 um tail whose current ran high. The tail is 8 um / 0.52 um on the tail line and the
+   reference 10 mV lower.
+#. Zero residual with 8 um2 tails (zero, tt, 20 samples): 0.30 deg sigma. Hand runs showed
+   that a tail's mismatch converts in zero mode with the RF pair's unneutralised delay
+   (0.20 mV per mV at the detector's output). Tails and keepers went to 1.04 um for about four
+   times the area, and the residual to 0.105 deg sigma.
+#. Zero residual read against the drive's 90 deg (zero, tt, 20 samples): 0.245 deg sigma, of
+   which the tanks' own lead, moved by the detector's loading mismatch, made 0.21 deg. The
+   residual is now read against the measured lead.
+#. Comparator staircase of plus and minus 4 mV (strongarm, tt, 10 samples): five samples never
+   crossed it, so the bench could not read their offset. The staircase now climbs from -12 to
+   +12 mV in 0.75 mV steps.

@@ -64,3 +64,58 @@ def input_capacitance(time, voltage, current, frequency, start, stop):
     amplitude = phase.amplitude(time, current, start, stop)
     angle = phase.lead_deg(time, current, voltage, start, stop)
     return amplitude * math.sin(math.radians(angle)) / (2 * math.pi * frequency * drive / 2)
+
+
+def headroom(time, margins, start, stop):
+    """Least time average and least single value, over the window, of a set
+    of vds - vdsat traces given as a dict of name to samples.
+
+    Returns (least average, its name, least single value)."""
+    if not margins:
+        raise ValueError("no devices")
+    means, lows = {}, {}
+    for name, trace in margins.items():
+        means[name] = waveform.mean(time, trace, start, stop)
+        times, values = waveform.series(time, trace)
+        start, stop = waveform.window(times, start, stop)
+        lows[name] = float(np.min(values[(times >= start) & (times <= stop)]))
+    worst = min(means, key=means.get)
+    return means[worst], worst, min(lows.values())
+
+
+def step_residual(time, out, before, after, when):
+    """Share of a step not yet reached at time when.
+
+    before and after are the settled levels on either side of the step; the
+    result is (after - out(when)) / (after - before), so 0 is settled and 1 is
+    not moved at all."""
+    time, out = waveform.series(time, out)
+    before, after = waveform.number(before, "level before"), waveform.number(after, "level after")
+    when = waveform.number(when, "time")
+    if after == before:
+        raise ValueError("the step has no height")
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"{when} lies outside the data")
+    return float((after - np.interp(when, time, out)) / (after - before))
+
+
+def zero_residual(time, out, lead, before, after):
+    """Offset left at the comparator input after the store, in degrees of
+    lead, and the gain it is converted with.
+
+    out is the comparator input; before is the window just ahead of the
+    first sample after zero falls, with i and q driven in quadrature, and
+    after the window just ahead of the next sample, with the lead moved by a
+    known step. lead gives the measured lead in each window as a pair. The
+    lead's own distance from 90 deg in the first window is taken off, since
+    the detector reports it correctly."""
+    left = waveform.mean(time, out, *before)
+    moved = waveform.mean(time, out, *after)
+    lead_before, lead_after = (waveform.number(value, "lead") for value in lead)
+    if lead_after == lead_before:
+        raise ValueError("the lead did not move")
+    gain = (moved - left) / (lead_after - lead_before)
+    if gain == 0:
+        raise ValueError("no gain")
+    # the part of the output that is the lead's own distance from quadrature is signal, not offset
+    return left / gain - (lead_before - 90.0), gain
