@@ -9,7 +9,7 @@ iref vdd iref 100u
 xbias vdd vss iref vb_tail vb_qed vb_p bias
 
 * trim dac at code 10000 with trial high, bits through 1 kohm
-xdac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_ci vb_cq trim_dac
+xdac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn trim_dac
 vd4 d4_src 0 pulse(0 {vdd} 0 50p 50p 1 2)
 vd3 d3_src 0 0
 vd2 d2_src 0 0
@@ -31,7 +31,7 @@ vtun vtune_src 0 0.6
 rtun vtune_src vtune 100
 
 * vco with the macro's loads
-xvco vdd vss ip in qp qn vtune en vb_tail vb_ci vb_cq qvco
+xvco vdd vss ip in qp qn vtune en vb_tail vb_up vb_dn qvco
 cip ip 0 30f
 cin in 0 30f
 cqp qp 0 30f

@@ -12,8 +12,12 @@ WINDOW = (3e-9, 4e-9)
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    # both come from signoff, and a run without them has no defined folder or temperature
+    for name in ("SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            sys.exit(f"{name} is not set")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    temp = noise.kelvin(os.environ["SIGNOFF_TEMP"])
 
     data = phase.read_wrdata(folder / "noise_tran.txt")
     f_osc = phase.frequency(data["time"], data["vi"], *WINDOW)

@@ -1,7 +1,5 @@
 Foyra qvco start-up from the unwanted mode and from an equal split, code 10000
 
-.include ../circuits/qvco.sp
-
 * supply and reference
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -9,7 +7,7 @@ iref vdd iref 100u
 xbias vdd vss iref vb_tail vb_qed vb_p bias
 
 * trim dac at code 10000 with trial high, bits through 1 kohm
-xdac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_ci vb_cq trim_dac
+xdac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn trim_dac
 vd4 d4_src 0 pulse(0 {vdd} 0 50p 50p 1 2)
 vd3 d3_src 0 0
 vd2 d2_src 0 0
@@ -30,8 +28,22 @@ ren en_src en 100
 vtun vtune_src 0 0.6
 rtun vtune_src vtune 100
 
-* vco with the macro's loads
-xvco vdd vss ip in qp qn vtune en vb_tail vb_ci vb_cq qvco
+* the contents of qvco, with each coil's centre tap fed through its own 0 V source
+* the centre tap carries the current of every hbt on its tank, so it reads the core's tails
+* on the schematic and on an extracted core alike
+xcore vdd vss ip in qp qn vtune en_b vb_tail vb_up vb_dn qvco_core
+xli ip in tap_i coil
+xlq qp qn tap_q coil
+vtap_i vdd tap_i 0
+vtap_q vdd tap_q 0
+xinv en_b en vdd vss sg13g2_inv_4
+cw_ip ip vss 4f
+cw_in in vss 4f
+cw_qp qp vss 4f
+cw_qn qn vss 4f
+cw_en en_b vss 5f
+
+* the macro's loads
 cip ip 0 30f
 cin in 0 30f
 cqp qp 0 30f
@@ -53,7 +65,7 @@ ckin kin in 2f
 ckqp kqp qp 2f
 ckqn kqn qn 2f
 
-.save v(ip) v(in) v(qp) v(qn) v(en) @n.xvco.xcore.xti.nsg13_lv_nmos[ids]
+.save v(ip) v(in) v(qp) v(qn) v(en) i(vtap_i) i(vtap_q)
 
 .control
 set num_threads=1
@@ -67,8 +79,9 @@ tran 0.5p 12n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let en = v(en)
-let itail = @n.xvco.xcore.xti.nsg13_lv_nmos[ids]
-wrdata startup_burst.txt vi vq en itail
+let itap_i = i(vtap_i)
+let itap_q = i(vtap_q)
+wrdata startup_burst.txt vi vq en itap_i itap_q
 
 alterparam burst=0
 alterparam step=60m
@@ -77,8 +90,9 @@ tran 0.5p 12n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let en = v(en)
-let itail = @n.xvco.xcore.xti.nsg13_lv_nmos[ids]
-wrdata startup_split.txt vi vq en itail
+let itap_i = i(vtap_i)
+let itap_q = i(vtap_q)
+wrdata startup_split.txt vi vq en itap_i itap_q
 .endc
 
 .end

@@ -10,8 +10,8 @@ F_BURST = 40e9
 IDLE = (1.0e-9, 1.5e-9)
 FINAL = 2e-9
 QUADRATURE_DEG = 0.5
-TAIL_TIMES = (("tail_ma_0p5", 0.5e-9), ("tail_ma_1p0", 1.0e-9), ("tail_ma_1p5", 1.5e-9))
-TAIL_SPAN = 50e-12
+TAP_TIMES = (("tap_ma_0p5", 0.5e-9), ("tap_ma_1p0", 1.0e-9), ("tap_ma_1p5", 1.5e-9))
+TAP_SPAN = 50e-12
 
 
 def start_up(path):
@@ -25,7 +25,7 @@ def start_up(path):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     data, edge, t90, lead = start_up(folder / "startup_burst.txt")
     time, vi, vq = data["time"], data["vi"], data["vq"]
@@ -41,10 +41,11 @@ def main():
     phase.report("idle_mv", 1e3 * startup.idle_peak(time, vi, vq, *IDLE))
     phase.report("mode_wanted_mv", 1e3 * wanted)
     phase.report("mode_unwanted_mv", 1e3 * unwanted)
-    for name, delay in TAIL_TIMES:
+    # current into the i core through its coil's centre tap
+    for name, delay in TAP_TIMES:
         middle = edge + delay
-        phase.report(name, 1e3 * waveform.mean(time, data["itail"], middle - TAIL_SPAN / 2,
-                                                middle + TAIL_SPAN / 2))
+        phase.report(name, 1e3 * waveform.mean(time, data["itap_i"], middle - TAP_SPAN / 2,
+                                                middle + TAP_SPAN / 2))
 
     _, _, t90_split, lead_split = start_up(folder / "startup_split.txt")
     phase.report("t90_split_ns", t90_split * 1e9)

@@ -24,7 +24,7 @@ def amplitudes(path):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     values = [value for file in FILES for value in amplitudes(folder / file)]
     phase.report("swing_mv", 1e3 * min(values))
     phase.report("swing_max_mv", 1e3 * max(values))

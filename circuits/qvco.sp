@@ -1,7 +1,7 @@
 * qvco: core, coils and enable inverter
-.subckt qvco vdd vss ip in qp qn vtune en vb_tail vb_ci vb_cq
+.subckt qvco vdd vss ip in qp qn vtune en vb_tail vb_up vb_dn
 
-xcore vdd vss ip in qp qn vtune en_b vb_tail vb_ci vb_cq qvco_core
+xcore vdd vss ip in qp qn vtune en_b vb_tail vb_up vb_dn qvco_core
 xli ip in vdd coil
 xlq qp qn vdd coil
 xinv en_b en vdd vss sg13g2_inv_4

@@ -1,13 +1,13 @@
-* trim_dac: current steering between the two coupling-tail masters
+* trim_dac: current steering between the two lag-steering line masters
 .subckt trim_dac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn
 
-* coupling masters, 200 uA each at mid code
-xmu vb_up vb_up vss vss sg13_lv_nmos w=10u l=0.26u ng=4 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmd vb_dn vb_dn vss vss sg13_lv_nmos w=10u l=0.26u ng=4 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* line masters, 200 uA each at mid code, 20 uA/um as in the coupling tails
+xmu vb_up vb_up vss vss sg13_lv_nmos w=10u l=0.26u ng=2 as=4.8p ad=1.9p ps=21.9u pd=10.8u
+xmd vb_dn vb_dn vss vss sg13_lv_nmos w=10u l=0.26u ng=2 as=4.8p ad=1.9p ps=21.9u pd=10.8u
 
-* fixed share, 200 uA less half the steered 31.5 units of 1.25 uA
-xfu vb_up vb_p vdd vdd sg13_lv_pmos w=36u l=0.5u ng=8 as=12.2p ad=12.2p ps=72.7u pd=72.7u
-xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=36u l=0.5u ng=8 as=12.2p ad=12.2p ps=72.7u pd=72.7u
+* fixed share of each line, 140 uA at 2.5 uA/um
+xfu vb_up vb_p vdd vdd sg13_lv_pmos w=56.1u l=1u ng=8 as=14.7p ad=10.7p ps=74.3u pd=59.1u
+xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=56.1u l=1u ng=8 as=14.7p ad=10.7p ps=74.3u pd=59.1u
 
 * bit complements
 xi4 d4b d4 vdd vss sg13g2_inv_1
@@ -17,32 +17,49 @@ xi1 d1b d1 vdd vss sg13g2_inv_1
 xi0 d0b d0 vdd vss sg13g2_inv_1
 xit trialb trial vdd vss sg13g2_inv_1
 
-* unit sources, about 1.25 uA per 0.5 um at l=1u, for about 0.48 deg a code at tt
-* one device per bit keeps each weight a separate mismatch draw
-xs4 s4 vb_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xs3 s3 vb_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
-xs2 s2 vb_p vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xs1 s1 vb_p vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xs0 s0 vb_p vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* unit sources, 3.8 uA per 1.52 um, one device per bit so that each weight is its own draw
+xs4 s4 vb_p vdd vdd sg13_lv_pmos w=24.32u l=1u ng=4 as=8.15p ad=4.62p ps=39.2u pd=25.8u
+xs3 s3 vb_p vdd vdd sg13_lv_pmos w=12.16u l=1u ng=2 as=5.84p ad=2.31p ps=26.2u pd=12.9u
+xs2 s2 vb_p vdd vdd sg13_lv_pmos w=6.08u l=1u ng=2 as=2.92p ad=1.16p ps=14.1u pd=6.84u
+xs1 s1 vb_p vdd vdd sg13_lv_pmos w=3.04u l=1u ng=1 as=1.46p ad=1.46p ps=7.04u pd=7.04u
+xs0 s0 vb_p vdd vdd sg13_lv_pmos w=1.52u l=1u ng=1 as=0.73p ad=0.73p ps=4u pd=4u
 * half-size rounding cell
-xsh sh vb_p vdd vdd sg13_lv_pmos w=0.25u l=1u ng=1 as=0.085p ad=0.085p ps=1.2u pd=1.2u
+xsh sh vb_p vdd vdd sg13_lv_pmos w=0.76u l=1u ng=1 as=0.365p ad=0.365p ps=2.48u pd=2.48u
 
-* steering pairs, minimum length, sized for under 20 mV drop at 40 uA
-xu4 vb_up d4b s4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xd4 vb_dn d4 s4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xu3 vb_up d3b s3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xd3 vb_dn d3 s3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xu2 vb_up d2b s2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xd2 vb_dn d2 s2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xu1 vb_up d1b s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xd1 vb_dn d1 s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xu0 vb_up d0b s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xd0 vb_dn d0 s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* steering pairs, minimum length, under 20 mV drop at their current
+xu4 vb_up d4b s4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xd4 vb_dn d4 s4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xu3 vb_up d3b s3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xd3 vb_dn d3 s3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xu2 vb_up d2b s2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xd2 vb_dn d2 s2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xu1 vb_up d1b s1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xd1 vb_dn d1 s1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xu0 vb_up d0b s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+xd0 vb_dn d0 s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 * half cell on the lag side while trial is high, on the lead side after
-xuh vb_up trial sh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xdh vb_dn trialb sh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xuh vb_up trial sh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+xdh vb_dn trialb sh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 
 * decoupling against the tails' cgd
-xcu vb_up vss cap_cmim w=14u l=14u
-xcdn vb_dn vss cap_cmim w=14u l=14u
+* kept small, because a trial code must settle on the lines within a comparison
+xcu vb_up vss cap_cmim w=8u l=8u
+xcdn vb_dn vss cap_cmim w=8u l=8u
+
+* wire loads
+* the two lines run to both cores
+cw_vb_up vb_up vss 20f
+cw_vb_dn vb_dn vss 20f
+cw_s4 s4 vss 2f
+cw_s3 s3 vss 1.5f
+cw_s2 s2 vss 1f
+cw_s1 s1 vss 1f
+cw_s0 s0 vss 1f
+cw_sh sh vss 1f
+cw_d4b d4b vss 2f
+cw_d3b d3b vss 2f
+cw_d2b d2b vss 2f
+cw_d1b d1b vss 2f
+cw_d0b d0b vss 2f
+cw_trialb trialb vss 2f
 .ends trim_dac

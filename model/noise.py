@@ -54,6 +54,14 @@ def tank(frequency, impedance):
     return float(f_res), float(r_p), float(0.5 * f_res * abs(slope))
 
 
+def kelvin(celsius):
+    """A temperature given in degrees Celsius, as text or a number, in kelvin."""
+    value = waveform.number(celsius, "temperature")
+    if value < -273.15:
+        raise ValueError(f"temperature {value} C is below absolute zero")
+    return value + 273.15
+
+
 def noise_factor(current_density, r_p, temperature):
     """Short-circuit noise current density (A^2/Hz) of the core and tank
     over the thermal noise of the tank's parallel resistance alone."""

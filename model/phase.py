@@ -207,6 +207,45 @@ def lead_deg(time, i, q, start, stop):
     return float(_wrap(mean))
 
 
+def settled_lead(time, i, q, window, tolerance):
+    """Lead of i over the last window of the record, and its change from the
+    window before, which must be within tolerance (degrees)."""
+    time, i, q = _series(time, i, q)
+    try:
+        window, tolerance = float(window), float(tolerance)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"bad window or tolerance: {error}") from error
+    stop = float(time[-1])
+    if not (window > 0 and tolerance >= 0) or stop - 2 * window < time[0]:
+        raise ValueError(f"the record is shorter than two windows of {window}")
+    final = lead_deg(time, i, q, stop - window, stop)
+    drift = final - lead_deg(time, i, q, stop - 2 * window, stop - window)
+    drift = float(_wrap(drift))
+    if not abs(drift) <= tolerance:
+        raise ValueError(f"lead still moves by {drift:.3f} deg between the last two windows")
+    return final, drift
+
+
+def trim_span(low, high, centre=90.0, steps=31):
+    """Trim span of the weaker sign and the largest step, from the leads at
+    the lowest and highest codes, one pair per operating point.
+
+    The span of each sign is counted from centre, the lead at balanced
+    lines. The step is the largest (high - low) / steps over the points.
+    """
+    try:
+        low = np.asarray(low, dtype=float)
+        high = np.asarray(high, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"non-numeric lead: {error}") from error
+    if low.ndim != 1 or low.size == 0 or low.shape != high.shape:
+        raise ValueError("expected equal, non-empty lists of leads")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise ValueError("non-finite lead")
+    span = min(float(np.min(high - centre)), float(np.min(centre - low)))
+    return span, float(np.max(high - low)) / steps
+
+
 def _cycles(time, signal):
     rising = _crossings(time, signal, "rising")
     if rising.size < 2:

@@ -130,3 +130,16 @@ def test_leeson_rejects(position, value):
 def test_noise_factor_rejects(args):
     with pytest.raises(ValueError):
         noise.noise_factor(*args)
+
+
+# temperature
+
+@pytest.mark.parametrize("celsius, kelvin", [("27", 300.15), (85.0, 358.15), ("0", 273.15)])
+def test_kelvin(celsius, kelvin):
+    assert noise.kelvin(celsius) == pytest.approx(kelvin)
+
+
+@pytest.mark.parametrize("celsius", ["", "warm", "nan", None, "-300"])
+def test_kelvin_rejects(celsius):
+    with pytest.raises(ValueError):
+        noise.kelvin(celsius)

@@ -293,3 +293,73 @@ def test_rejects_flat_signal():
         phase.settle_time(time, flat, 1e-9)
     with pytest.raises(ValueError):
         phase.cycle_amplitudes(time, flat)
+
+
+# settled lead
+
+def turning(final=92.0, start=80.0, settle=1e-9, stop=3e-9):
+    # the lead moves linearly from start to final over the first settle seconds
+    time = np.arange(0.0, stop, STEP)
+    lead = final + (start - final) * np.clip(1 - time / settle, 0.0, 1.0)
+    i = np.sin(2 * np.pi * F0 * time)
+    q = np.sin(2 * np.pi * F0 * time - np.radians(lead))
+    return time, i, q
+
+
+@pytest.mark.parametrize("final", [92.0, 85.5])
+def test_settled_lead(final):
+    time, i, q = turning(final=final)
+    lead, drift = phase.settled_lead(time, i, q, 0.6e-9, 0.05)
+    assert lead == pytest.approx(final, abs=1e-3)
+    assert drift == pytest.approx(0.0, abs=1e-3)
+
+
+def test_settled_lead_still_moving():
+    # 12 deg over 3 ns leaves about 2.4 deg between the last two windows
+    time, i, q = turning(settle=3.2e-9)
+    with pytest.raises(ValueError):
+        phase.settled_lead(time, i, q, 0.6e-9, 0.05)
+
+
+def test_settled_lead_short_record():
+    time, i, q = turning(stop=1.1e-9)
+    with pytest.raises(ValueError):
+        phase.settled_lead(time, i, q, 0.6e-9, 0.05)
+
+
+@pytest.mark.parametrize("window", [0.0, -1e-9, "w", None])
+def test_settled_lead_bad_window(window):
+    time, i, q = turning()
+    with pytest.raises(ValueError):
+        phase.settled_lead(time, i, q, window, 0.05)
+
+
+# trim span
+
+def test_trim_span_weaker_sign():
+    # +7 and -6.5 deg at the first point, +6.2 and -8 deg at the second
+    span, step = phase.trim_span([83.5, 82.0], [97.0, 96.2])
+    assert span == pytest.approx(6.2)
+    assert step == pytest.approx(14.2 / 31)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_trim_span_takes_worst_point(order):
+    low, high = [84.0, 80.0], [96.5, 99.0]
+    if order:
+        low, high = low[::-1], high[::-1]
+    span, step = phase.trim_span(low, high)
+    assert span == pytest.approx(6.0)
+    assert step == pytest.approx(19.0 / 31)
+
+
+def test_trim_span_reversed_is_negative():
+    span, _ = phase.trim_span([96.0], [84.0])
+    assert span == pytest.approx(-6.0)
+
+
+@pytest.mark.parametrize("low, high", [([], []), ([84.0], [96.0, 97.0]),
+                                       ([math.nan], [96.0]), (["a"], [96.0])])
+def test_trim_span_rejects(low, high):
+    with pytest.raises(ValueError):
+        phase.trim_span(low, high)

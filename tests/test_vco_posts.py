@@ -1,0 +1,89 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STEP = 0.5e-12
+F0 = 40e9
+
+
+def run(script, folder=None, **extra):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    env.update(extra)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def figures(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+def write_pair(path, lead, stop=2.4e-9):
+    time = np.arange(0.0, stop, STEP)
+    i = 0.5 * np.sin(2 * np.pi * F0 * time)
+    q = 0.5 * np.sin(2 * np.pi * F0 * time - np.radians(lead))
+    rows = "\n".join(f"{t:.9e} {a:.9e} {b:.9e}" for t, a, b in zip(time, i, q))
+    path.write_text(" time vi vq\n" + rows + "\n")
+
+
+# trim bench
+
+def test_trim_known_leads(tmp_path):
+    leads = {("0", "0"): 83.0, ("0", "0.6"): 82.5, ("0", "1.2"): 83.6,
+             ("31", "0"): 97.1, ("31", "0.6"): 97.4, ("31", "1.2"): 96.3}
+    for (code, tune), lead in leads.items():
+        write_pair(tmp_path / f"trim_{code}_{tune}.txt", lead)
+    result = run("trim_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = {name: float(value) for name, value in figures(result).items()}
+    assert values["trim_span_deg"] == pytest.approx(6.3, abs=1e-3)
+    assert values["lsb_deg"] == pytest.approx(14.9 / 31, abs=1e-4)
+    assert values["lead_min_deg"] == pytest.approx(82.5, abs=1e-3)
+    assert values["lead_max_deg"] == pytest.approx(97.4, abs=1e-3)
+
+
+def test_trim_missing_file(tmp_path):
+    write_pair(tmp_path / "trim_0_0.txt", 84.0)
+    result = run("trim_post.py", tmp_path)
+    assert result.returncode != 0
+    assert not figures(result)
+
+
+# skew bench
+
+@pytest.mark.parametrize("lead", [92.5, 86.0])
+def test_skew_known_lead(tmp_path, lead):
+    write_pair(tmp_path / "skew.txt", lead)
+    result = run("skew_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(figures(result)["pretrim_error_deg"]) == pytest.approx(lead - 90.0, abs=1e-3)
+
+
+def test_skew_garbled(tmp_path):
+    (tmp_path / "skew.txt").write_text(" time vi vq\n0 1 2\n1e-12 x 3\n")
+    result = run("skew_post.py", tmp_path)
+    assert result.returncode != 0
+    assert not figures(result)
+
+
+# settings from signoff
+
+@pytest.mark.parametrize("script", ["trim_post.py", "skew_post.py", "startup_post.py",
+                                    "swing_post.py", "tune_post.py", "noise_post.py"])
+def test_needs_run_folder(script):
+    result = run(script)
+    assert result.returncode != 0
+    assert not figures(result)
+
+
+def test_noise_needs_temperature(tmp_path):
+    result = run("noise_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_TEMP" in result.stderr
+    assert not figures(result)
