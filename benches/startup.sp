@@ -1,13 +1,16 @@
 Foyra qvco start-up from the unwanted mode and from an equal split, code 10000
 
 * supply and reference
+* bias and dac take their supply through vbd, so that their current is read apart from the cores'
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref vdd iref 100u
-xbias vdd vss iref vb_tail vb_qed vb_p bias
+vref ref_sup 0 {vdd}
+iref ref_sup iref 100u
+vbd vdd vdd_bd 0
+xbias vdd_bd vss iref vb_tail vb_qed vb_p bias
 
 * trim dac at code 10000 with trial high, bits through 1 kohm
-xdac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn trim_dac
+xdac vdd_bd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn trim_dac
 vd4 d4_src 0 pulse(0 {vdd} 0 50p 50p 1 2)
 vd3 d3_src 0 0
 vd2 d2_src 0 0
@@ -65,14 +68,14 @@ ckin kin in 2f
 ckqp kqp qp 2f
 ckqn kqn qn 2f
 
-.save v(ip) v(in) v(qp) v(qn) v(en) i(vtap_i) i(vtap_q)
+.save v(ip) v(in) v(qp) v(qn) v(en) i(vtap_i) i(vtap_q) i(vbd)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-alterparam burst=9m
+alterparam burst=12m
 alterparam step=0
 reset
 tran 0.5p 12n 0 0.5p
@@ -81,7 +84,8 @@ let vq = v(qp) - v(qn)
 let en = v(en)
 let itap_i = i(vtap_i)
 let itap_q = i(vtap_q)
-wrdata startup_burst.txt vi vq en itap_i itap_q
+let ibias = i(vbd)
+wrdata startup_burst.txt vi vq en itap_i itap_q ibias
 
 alterparam burst=0
 alterparam step=60m

@@ -47,6 +47,12 @@ def main():
         phase.report(name, 1e3 * waveform.mean(time, data["itap_i"], middle - TAP_SPAN / 2,
                                                 middle + TAP_SPAN / 2))
 
+    # supply power of the two cores and of bias and dac over the final window
+    vdd = waveform.number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD", positive=True)
+    cores = waveform.time_average(time, data["itap_i"] + data["itap_q"], end - FINAL, end)
+    phase.report("core_mw", 1e3 * vdd * cores)
+    phase.report("bias_dac_mw", 1e3 * vdd * waveform.time_average(time, data["ibias"], end - FINAL, end))
+
     _, _, t90_split, lead_split = start_up(folder / "startup_split.txt")
     phase.report("t90_split_ns", t90_split * 1e9)
     phase.report("i_lead_split_deg", lead_split)

@@ -4,16 +4,18 @@
 * self-heating is off in every hbt because the thermal node stalls the solver at zero current
 * (the disabled state). each device dissipates under 1.5 mW, a rise of a few kelvin.
 
-* every hbt is one minimum device (nx=1) of its own. the kit draws each instance's emitter
-* area with a 10% sigma whatever its size, and that draw moves its junction capacitance on a
-* tank, so a second device in parallel would only add capacitance drawn at random.
+* every hbt is a minimum device (nx=1) of its own. the kit draws each instance's emitter area
+* with a 10% sigma whatever its size. on a tank that draw acts through the device's own
+* capacitance, so the cross-coupled and short-lag devices stay single. the long-lag devices
+* act mostly through their own base's lag, which follows the ratio of the draws, so those
+* are two in parallel.
 
 * i core, cross-coupled pair
 xq1 ip in ei vss npn13G2 nx=1 selft=0
 xq2 in ip ei vss npn13G2 nx=1 selft=0
 
 * i core, short-lag pair driven by +q, tail on vb_up
-* about 165 ohm into the base capacitance, so the current lags the drive by about 35 deg,
+* about 165 ohm into the base capacitance, so the current lags the drive by about 33 deg,
 * 15 deg of it the hbt's own delay
 xr3 qp b3 vss rppd w=2u l=1u
 xr4 qn b4 vss rppd w=2u l=1u
@@ -21,11 +23,14 @@ xq3 ip b3 e34 vss npn13G2 nx=1 selft=0
 xq4 in b4 e34 vss npn13G2 nx=1 selft=0
 
 * i core, long-lag pair driven by +q, tail on vb_dn
-* about 840 ohm into the base capacitance, so the current lags the drive by about 70 deg
-xr5 qp b5 vss rppd w=1u l=3u
-xr6 qn b6 vss rppd w=1u l=3u
-xq5 ip b5 e56 vss npn13G2 nx=1 selft=0
-xq6 in b6 e56 vss npn13G2 nx=1 selft=0
+* each side is two devices on one base, so that the lag follows the mean of their two area
+* draws. about 430 ohm into their base capacitance lags the current by about 67 deg.
+xr5 qp b5 vss rppd w=1u l=1.4u
+xr6 qn b6 vss rppd w=1u l=1.4u
+xq5a ip b5 e56 vss npn13G2 nx=1 selft=0
+xq5b ip b5 e56 vss npn13G2 nx=1 selft=0
+xq6a in b6 e56 vss npn13G2 nx=1 selft=0
+xq6b in b6 e56 vss npn13G2 nx=1 selft=0
 
 * q core, cross-coupled pair
 xq7 qp qn eq vss npn13G2 nx=1 selft=0
@@ -38,10 +43,12 @@ xq9 qp b9 e910 vss npn13G2 nx=1 selft=0
 xq10 qn b10 e910 vss npn13G2 nx=1 selft=0
 
 * q core, long-lag pair driven by -i, tail on vb_up
-xr11 in b11 vss rppd w=1u l=3u
-xr12 ip b12 vss rppd w=1u l=3u
-xq11 qp b11 e1112 vss npn13G2 nx=1 selft=0
-xq12 qn b12 e1112 vss npn13G2 nx=1 selft=0
+xr11 in b11 vss rppd w=1u l=1.4u
+xr12 ip b12 vss rppd w=1u l=1.4u
+xq11a qp b11 e1112 vss npn13G2 nx=1 selft=0
+xq11b qp b11 e1112 vss npn13G2 nx=1 selft=0
+xq12a qn b12 e1112 vss npn13G2 nx=1 selft=0
+xq12b qn b12 e1112 vss npn13G2 nx=1 selft=0
 
 * tails
 * each cross-coupled tail has a fixed 0.5 mA from 100 uA on vb_tail (l=0.5u) and a steered
@@ -78,8 +85,8 @@ xvqp vtune qp vtune vss sg13_lv_nmos w=18u l=0.4u ng=8 as=4.72p ad=3.42p ps=26.7
 xvqn vtune qn vtune vss sg13_lv_nmos w=18u l=0.4u ng=8 as=4.72p ad=3.42p ps=26.7u pd=21u
 
 * fixed tank capacitance
-xcti ip in cap_cmim w=3.8u l=3.8u
-xctq qp qn cap_cmim w=3.8u l=3.8u
+xcti ip in cap_cmim w=3.6u l=3.6u
+xctq qp qn cap_cmim w=3.6u l=3.6u
 
 * wire loads
 * each tank node also runs to two resistors at the other core

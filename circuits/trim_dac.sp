@@ -5,9 +5,9 @@
 xmu vb_up vb_up vss vss sg13_lv_nmos w=10u l=0.26u ng=2 as=4.8p ad=1.9p ps=21.9u pd=10.8u
 xmd vb_dn vb_dn vss vss sg13_lv_nmos w=10u l=0.26u ng=2 as=4.8p ad=1.9p ps=21.9u pd=10.8u
 
-* fixed share of each line, 140 uA at 2.5 uA/um
-xfu vb_up vb_p vdd vdd sg13_lv_pmos w=56.1u l=1u ng=8 as=14.7p ad=10.7p ps=74.3u pd=59.1u
-xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=56.1u l=1u ng=8 as=14.7p ad=10.7p ps=74.3u pd=59.1u
+* fixed share of each line, 130 uA at 2.5 uA/um
+xfu vb_up vb_p vdd vdd sg13_lv_pmos w=52u l=1u ng=8 as=13.6p ad=9.88p ps=69.2u pd=55u
+xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=52u l=1u ng=8 as=13.6p ad=9.88p ps=69.2u pd=55u
 
 * bit complements
 xi4 d4b d4 vdd vss sg13g2_inv_1
@@ -17,14 +17,14 @@ xi1 d1b d1 vdd vss sg13g2_inv_1
 xi0 d0b d0 vdd vss sg13g2_inv_1
 xit trialb trial vdd vss sg13g2_inv_1
 
-* unit sources, 3.8 uA per 1.52 um, one device per bit so that each weight is its own draw
-xs4 s4 vb_p vdd vdd sg13_lv_pmos w=24.32u l=1u ng=4 as=8.15p ad=4.62p ps=39.2u pd=25.8u
-xs3 s3 vb_p vdd vdd sg13_lv_pmos w=12.16u l=1u ng=2 as=5.84p ad=2.31p ps=26.2u pd=12.9u
-xs2 s2 vb_p vdd vdd sg13_lv_pmos w=6.08u l=1u ng=2 as=2.92p ad=1.16p ps=14.1u pd=6.84u
-xs1 s1 vb_p vdd vdd sg13_lv_pmos w=3.04u l=1u ng=1 as=1.46p ad=1.46p ps=7.04u pd=7.04u
-xs0 s0 vb_p vdd vdd sg13_lv_pmos w=1.52u l=1u ng=1 as=0.73p ad=0.73p ps=4u pd=4u
+* unit sources, 4.45 uA per 1.78 um, one device per bit so that each weight is its own draw
+xs4 s4 vb_p vdd vdd sg13_lv_pmos w=28.48u l=1u ng=4 as=9.54p ad=5.41p ps=45.4u pd=30u
+xs3 s3 vb_p vdd vdd sg13_lv_pmos w=14.24u l=1u ng=2 as=6.84p ad=2.71p ps=30.4u pd=15u
+xs2 s2 vb_p vdd vdd sg13_lv_pmos w=7.12u l=1u ng=2 as=3.42p ad=1.35p ps=16.2u pd=7.88u
+xs1 s1 vb_p vdd vdd sg13_lv_pmos w=3.56u l=1u ng=1 as=1.71p ad=1.71p ps=8.08u pd=8.08u
+xs0 s0 vb_p vdd vdd sg13_lv_pmos w=1.78u l=1u ng=1 as=0.854p ad=0.854p ps=4.52u pd=4.52u
 * half-size rounding cell
-xsh sh vb_p vdd vdd sg13_lv_pmos w=0.76u l=1u ng=1 as=0.365p ad=0.365p ps=2.48u pd=2.48u
+xsh sh vb_p vdd vdd sg13_lv_pmos w=0.89u l=1u ng=1 as=0.427p ad=0.427p ps=2.74u pd=2.74u
 
 * steering pairs, minimum length, under 20 mV drop at their current
 xu4 vb_up d4b s4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
