@@ -1,268 +1,427 @@
 Quadrature VCO
 ==============
 
+The quadrature VCO holds two npn13G2 LC cores, I and Q. The I core is driven by +Q and the Q
+core by -I, each through two coupling pairs. The short-lag pair's current lags the driving tank
+by about 33 deg and the long-lag pair's by about 67 deg. Two gate lines from the trim DAC feed
+the coupling tails: line A (``vb_dn``) feeds the I core's long-lag pair and the Q core's
+short-lag pair, line B (``vb_up``) the other two. Moving current from line A to line B shortens
+the I core's effective lag and lengthens the Q core's, and the lead of I is 90 deg plus half
+the difference of the Q and I cores' effective lags. Part of each cross-coupled tail is fed
+from the line of its own core's long-lag pair, which keeps the span of the trim nearly the
+same at every vtune (see `Steered cross-coupled current`_). All figures in these notes come
+from the schematic.
+
 Circuit
 -------
 
-The quadrature VCO (``qvco``) contains the drawn core ``qvco_core``, two lumped tank coils
-(``coil``) with their centre taps at vdd, a kit inverter (``sg13g2_inv_4``) that makes
-``en_b`` from ``en``, and wire-load estimates. Each of the two cores is a cross-coupled
-npn13G2 pair on an LC tank, and a second npn13G2 pair couples it to the other core. The I core
-is driven by +Q and the Q core by -I. Each coupling base is fed from the other tank through a
-series rppd resistor into its own base capacitance and a small MIM capacitor, so the coupling
-current lags the driving tank. This lag selects the mode in which I leads Q.
+``qvco`` contains the drawn core ``qvco_core``, two lumped tank coils (``coil``, 180 pH
+differential, Q = 12 at 40 GHz) with their centre taps at vdd, the kit inverter
+``sg13g2_inv_4`` that makes ``en_b`` from ``en``, and wire-load estimates on its outputs.
+``bias`` holds the reference and the tail masters, and ``trim_dac`` the two line masters and
+the steering cells.
 
-.. list-table:: Ports of qvco
+Every HBT has self-heating switched off (``selft=0``), because the thermal node stalls the
+solver while the HBTs carry no current. Each device dissipates under 1.5 mW.
+
+.. list-table:: Ports
    :header-rows: 1
-   :widths: 20 15 65
+   :widths: 22 78
 
-   * - Port
-     - Direction
-     - Description
-   * - vdd, vss
-     - supply
-     - 1.14 to 1.26 V
+   * - Cell
+     - Ports
+   * - ``qvco_core``
+     - vdd vss ip in qp qn vtune en_b vb_tail vb_up vb_dn
+   * - ``qvco``
+     - vdd vss ip in qp qn vtune en vb_tail vb_up vb_dn
+   * - ``trim_dac``
+     - vdd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn
+   * - ``bias``
+     - vdd vss iref vb_tail vb_qed vb_p
+
+.. list-table:: Signals
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Signal
+     - Use
    * - ip, in, qp, qn
-     - output
-     - Tank nodes, DC at vdd
+     - tank nodes, DC at vdd, each loaded by 30 fF and the detector in the macro
    * - vtune
-     - input
-     - Varactor control, 0 to 1.2 V
-   * - en
-     - input
-     - High to oscillate
+     - varactor control, 0 to 1.2 V
+   * - en, en_b
+     - en high (en_b low) lets the cores oscillate
    * - vb_tail
-     - input
-     - Gate line of the cross-coupled tails, 200 uA per 10 um
-   * - vb_ci, vb_cq
-     - input
-     - Gate lines of the I and Q coupling tails, 200 uA per 10 um at code 10000
+     - gate line of the fixed cross-coupled tails, 100 uA into a 10 um / 0.5 um master
+   * - vb_up, vb_dn
+     - lag-steering lines (B and A), 200 uA each into 10 um / 0.26 um masters at mid code.
+       More current in vb_up raises the lead of I.
+   * - vb_qed
+     - gate line of the detector's tails, 100 uA into a 5 um / 0.26 um master
+   * - vb_p
+     - PMOS gate line of the DAC and of the NMOS masters' feeds, 2.5 uA/um at l = 1 um
 
-.. list-table:: Devices of one core
+Devices of ``qvco_core``
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The I and Q cores are mirror images. Instance names of the Q core are given after a slash.
+MOS devices are sg13_lv with their junction areas in the netlist.
+
+.. list-table::
    :header-rows: 1
-   :widths: 30 25 45
+   :widths: 24 30 46
 
-   * - Device
+   * - Instances
      - Size
      - Reason
-   * - Cross-coupled pair
-     - npn13G2, nx = 2
-     - Peak collector current stays well below the knee at 1.9 mA tail (fast corner)
-   * - Coupling pair
-     - npn13G2, nx = 1
-     - Smallest device, so the least capacitance on the driving tank
-   * - Lag resistors
-     - rppd 1 um x 0.9 um, about 300 ohm
-     - Lag of 30 deg at tt, 35 deg at slow and 26 deg at fast
-   * - Base capacitors
-     - cap_cmim 1.2 um x 1.2 um
-     - Smallest legal MIM, sets the lag together with the base capacitance
-   * - Cross-coupled tail
-     - sg13_lv_nmos 70 um / 0.26 um
-     - 1.4 mA nominal, 1.65 mA in operation at tt
-   * - Coupling tail
-     - sg13_lv_nmos 30 um / 0.26 um
-     - 0.6 mA nominal
-   * - Varactors
-     - sg13_lv_nmos 16 um / 0.4 um, 8 fingers, one per tank node
-     - Inversion mode, gate on the tank, source and drain on vtune
-   * - Fixed tank capacitor
-     - cap_cmim 3.2 um x 3.2 um across each tank
-     - Narrows the tuning ratio to what the corners need
-   * - Disable followers
-     - sg13_lv_nmos 100 um / 0.13 um (cross-coupled emitters), 40 um / 0.13 um (coupling
-       emitters)
-     - Hold every HBT at about 1 uA or less while en is low
+   * - xq1, xq2 / xq7, xq8 (cross-coupled)
+     - npn13G2, nx = 1, one instance each
+     - Smallest emitter. The kit draws each instance's area with 10% sigma whatever its nx,
+       and the draw acts through the device's own base-collector capacitance across the tank,
+       so a second instance would add randomly drawn capacitance.
+   * - xq3, xq4 / xq9, xq10 (short-lag pair)
+     - npn13G2, nx = 1, one instance each
+     - As the cross-coupled devices; 1.3 mA at mid code, 1.9 mA at the end codes
+   * - xr3, xr4 / xr9, xr10
+     - rppd 2 um x 1 um, about 165 ohm
+     - With the base capacitance and the HBT's own delay (about 15 deg), the current lags
+       the drive by about 33 deg
+   * - xq5a, xq5b, xq6a, xq6b / xq11a, xq11b, xq12a, xq12b (long-lag pair)
+     - npn13G2, nx = 1, two instances per side on one base
+     - The long lag follows the ratio of the devices' own capacitance to the network, so two
+       draws average
+   * - xr5, xr6 / xr11, xr12
+     - rppd 1 um x 1.4 um, about 430 ohm
+     - Current lag about 67 deg into the two devices' base capacitance, 34 deg more than the
+       short pair at every corner
+   * - xti / xtq (fixed cross-coupled tail)
+     - 50 um / 0.5 um, 10 fingers
+     - 0.5 mA from vb_tail
+   * - xtia / xtqb (steered cross-coupled tail)
+     - 30 um / 0.26 um, 6 fingers
+     - 0.6 mA at mid code from vb_dn / vb_up, the line of the core's own long-lag pair
+   * - xt34, xt56 / xt910, xt1112 (coupling tails)
+     - 65 um / 0.26 um, 13 fingers
+     - 1.3 mA at mid code; l = 0.26 um keeps the lines' capacitance low for the search
+   * - xdi / xdq, xd34, xd56 / xd910, xd1112 (disable followers)
+     - 60 um and 100 um / 0.13 um
+     - Take the whole tail current, up to 1.9 mA on a coupling tail, while en is low
+   * - xvip, xvin / xvqp, xvqn (varactors)
+     - 18 um / 0.4 um, 8 fingers
+     - Inversion mode, gate on the tank, source and drain on vtune; sized with the fixed
+       capacitor for the tuning rows
+   * - xcti / xctq (fixed tank capacitor)
+     - cap_cmim 3.6 um x 3.6 um
+     - Sets f_low and f_high together with the varactor
+   * - cw_* (wire loads)
+     - 5 fF a tank node, 0.5 fF a base, 2 fF an emitter node
+     - Each tank node also runs to two lag resistors at the other core
 
-The coil is 180 pH differential, two halves of 90 pH with 1.885 ohm each, so its Q is 12 at
-40 GHz. Its series loss makes the tank's parallel resistance rise with the square of the
-frequency, which is the main reason for the spread of swing over the tuning range.
-
-HBT self-heating is switched off (``selft=0``) in every instance, because the thermal node
-stalls the solver when the HBTs carry no current. Each HBT dissipates about 1 mW, a rise of a
-few kelvin.
+The lag networks have no cap_cmim of their own. A capacitor at the base raises the tank's loss
+for the same lag, and the base capacitance of the HBTs, most of it diffusion capacitance that
+the area draw does not move, already sets the lag. The difference of the two lags, which sets
+the trim, stays within 33 to 35 deg from slow to fast because both networks sit on the flat
+part of the arctangent.
 
 Disable
 ~~~~~~~
 
 The tails stay biased at all times. While en is low, ``en_b`` is at vdd and an NMOS follower
-from vdd to each emitter node takes the whole tail current. The emitters rise from about 0.35 V
-to 0.48 V (slow, 0 C), 0.58 V (tt) and 0.70 V (fast, 85 C), so no HBT carries more than about
-1 uA and both tanks are still. When en rises, ``en_b`` falls, the followers turn off and the HBTs take
-the tail current within the inverter's edge. The followers load only the emitter nodes, not
-the tanks. A PMOS switch across each tank was rejected because one of a tenth of the tank's
-parallel resistance (about 18 mS) is weaker than the cross-coupled pair's negative conductance
-(about 34 mS), so the disabled tanks would still oscillate.
+from vdd to each of the six emitter nodes takes the whole tail current, so no HBT conducts and
+both tanks are still (idle_mv in `Results`_). When en rises the followers turn off within the
+inverter's edge and the HBTs take the tail currents. The followers load only the emitter nodes.
+
+Steered cross-coupled current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the lines feeding only the coupling tails, the trim spanned 16.8 deg at vtune 0.6 V but
+11.9 deg at vtune 1.2 V (tt, 0 C), a ratio of 1.55 over the corners and vtune, which the span
+and LSB rows cannot both take (they allow about 1.4). Steering between the pairs changes the
+two cores' amplitudes in opposite directions, and at mid vtune the varactors turn that into
+extra phase. With 0.6 mA of each cross-coupled tail fed from the line of the core's own
+long-lag pair, the core whose long pair gains current also gains cross-coupled current. The
+amplitude difference at the end codes fell from about 12% to about 2%, and the cross-coupled
+current ratio adds a term of its own through the coupled tanks. The span now varies by 1.14
+over the corners, temperatures and vtune.
 
 Loading
 ~~~~~~~
 
-Each tank node carries 30 fF of output load, 4 fF of wire estimate in ``qvco`` and the
-detector. An AC run of ``qed`` at its bias (tt, 40 GHz) gives 44 fF and 0.59 mS on each tank
-node, so the detector takes about 16% of the tank's loss budget. With these loads the loaded
-tank Q with the HBTs off is 7.3 to 7.7 and its differential parallel resistance 322 to 334 ohm.
+Each tank node carries 30 fF of output load, 4 fF of wire estimate in ``qvco``, 5 fF in the
+core, and the detector chain. An .ac run of ``qed``, the offset store and the comparator at
+their bias (tt, 40 GHz, I and Q driven in quadrature) gives 24.3 fF and 0.13 mS a tank node.
+The tanks are therefore loaded mostly by the coil's own loss and the lag networks.
 
-Trim direction and slope
-~~~~~~~~~~~~~~~~~~~~~~~~
+Trim DAC and bias
+-----------------
 
-More current in the I core's coupling tail (``vb_ci``) raises the lead of I. A higher trim code
-must therefore steer current into ``vb_ci``, which is the ``vb_up`` port of ``trim_dac``. The
-slope was measured with extra current sources of plus and minus 10 uA on the two coupling
-masters (200 uA each), at code 10000, with the macro's loads.
+``trim_dac`` steers binary-weighted PMOS unit currents (4.45 uA a unit, l = 1 um, one device
+a bit) between the line masters, on top of a fixed share of 130 uA in each line. A set bit
+sends its current to vb_up. The half-size cell goes to vb_dn (lag side) while trial is high
+and to vb_up after, so that the final code rounds. At code 10000 with trial high the lines
+differ by half a unit, a quarter of an LSB. The line masters and the coupling tails share
+l = 0.26 um and 20 uA/um. Each line carries 0.5 pF of MIM decoupling against the tails'
+gate-drain coupling of the 80 GHz emitter ripple, kept small because a trial code must settle
+on the lines within a comparison.
 
-.. list-table:: Lead of I per 10 uA of master-current difference (deg)
+``bias`` mirrors iref (100 uA) through a 10 um / 2 um pair, long enough that the PMOS master's
+drain voltage, which follows vdd, moves the current by under 3% from slow to fast. All PMOS
+mirrors of vb_p have l = 1 um. Each gate line carries a cw_* estimate for its run across the
+macro (10 to 20 fF) and each unit source's drain one of 1 to 2 fF.
+
+.. list-table:: Devices of ``trim_dac`` and ``bias``
    :header-rows: 1
+   :widths: 30 30 40
 
-   * - vtune
-     - tt, 27 C
-     - slow, 0 C
-     - fast, 85 C
-   * - 0 V
-     - 0.65
-     - 0.67
-     - 0.39
-   * - 0.6 V
-     - 2.39
-     - 2.08
-     - 0.45
-   * - 1.2 V
-     - 0.19
-     - 0.60
-     - 0.10
+   * - Instances
+     - Size
+     - Current
+   * - xmu, xmd (line masters)
+     - NMOS 10 um / 0.26 um
+     - 200 uA at mid code, 143 to 257 uA at the end codes
+   * - xfu, xfd (fixed shares)
+     - PMOS 52 um / 1 um
+     - 130 uA
+   * - xs4 to xs0, xsh (units)
+     - PMOS 28.48, 14.24, 7.12, 3.56, 1.78, 0.89 um / 1 um
+     - 71.2 uA to 2.2 uA
+   * - steering pairs
+     - PMOS 4 um down to 0.3 um / 0.13 um
+     - under 20 mV drop
+   * - xmr, xmn1 (reference pair)
+     - NMOS 10 um / 2 um
+     - 100 uA
+   * - xmp1 to xmp3
+     - PMOS 40 um / 1 um
+     - 100 uA each
+   * - xmn2 (vb_tail master)
+     - NMOS 10 um / 0.5 um
+     - 100 uA
+   * - xmn3 (vb_qed master)
+     - NMOS 5 um / 0.26 um
+     - 100 uA
 
-The slope depends on amplitude-to-phase conversion in the varactors and in the HBTs' junction
-capacitances, not only on the coupling lag. A coupling change alters the two tanks'
-amplitudes, and the amplitude moves each tank's mean capacitance. With fixed capacitors in
-place of the varactors the slope at vtune 0.6 V falls to about a quarter at tt, and the fast
-corner stays about three times lower than tt. Temperature and process each halve the slope
-from tt to fast, and it also falls as the swing rises beyond about 550 mV. A smaller lag raises
-the slope at tt far more than at the fast corner. With the present ``trim_dac`` at vtune 0.6 V,
-codes 0 and 31 give a lead of 79.8 and 99.8 deg at tt, 81.4 and 98.3 deg at slow and 87.7 and
-92.2 deg at fast.
+Trim
+----
+
+A higher code raises the lead of I. The trim bench runs codes 0 and 31 with trial low (half
+cell on the lead side) at vtune 0, 0.6 and 1.2 V. Its span of each sign is counted from
+90 deg, the lead of the symmetric schematic at balanced lines, so trim_span_deg is the least
+of lead(31) - 90 and 90 - lead(0) over the three vtune points, and lsb_deg is the largest
+(lead(31) - lead(0)) / 31. With trial low, code 31 sits 15.75 units and code 0 15.25 units
+from balance, so the negative side is the weaker one.
+
+.. list-table:: Span below and above 90 deg and LSB, from the trim run (schematic)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - vtune 0 V
+     - vtune 0.6 V
+     - vtune 1.2 V
+   * - tt, 0 C
+     - -7.12 / +7.39, 0.468
+     - -6.74 / +7.00, 0.443
+     - -7.20 / +7.48, 0.474
+   * - tt, 85 C
+     - -7.24 / +7.52, 0.476
+     - -7.18 / +7.45, 0.472
+     - -6.97 / +7.24, 0.459
+   * - slow, 0 C
+     - -6.96 / +7.22, 0.457
+     - -6.65 / +6.91, 0.438
+     - -6.60 / +6.85, 0.434
+   * - slow, 85 C
+     - -6.82 / +7.08, 0.448
+     - -6.84 / +7.10, 0.450
+     - -6.57 / +6.82, 0.432
+   * - fast, 0 C
+     - -7.12 / +7.40, 0.469
+     - -7.02 / +7.29, 0.462
+     - -7.13 / +7.41, 0.469
+   * - fast, 85 C
+     - -7.43 / +7.71, 0.488
+     - -7.38 / +7.66, 0.485
+     - -6.96 / +7.23, 0.458
+
+Run: ``signoff sim signoff/foyra.toml trim -j 3``, every corner at 0 and 85 C (the row's
+points). The least span is 6.57 deg (slow, 85 C, vtune 1.2 V) and the largest LSB 0.488 deg
+(fast, 85 C, vtune 0 V). I leads Q by 82.6 to 97.7 deg over all points.
+
+Skew under mismatch
+-------------------
+
+Every source of skew acts through the balance of the two tanks or the two cores' effective
+lags. The kit draws each npn13G2 instance's emitter area with a 10% sigma, and the draw scales
+every junction capacitance of the device. On the cross-coupled devices it is the
+base-collector capacitance, which sits across the tank, that matters (a 1% draw of the
+base-collector capacitance alone moved the lead by 0.038 deg, of the base-emitter by 0.013 deg
+and of the collector-substrate by 0.005 deg, tt). On the long-lag devices the same capacitance
+feeds the device's own tank into its high-impedance base, so it moves that pair's lag.
+
+The first measure was stronger coupling against the cross-coupled current (2.6 mA of
+coupling against 1.1 mA cross-coupled in each core), which lowered the cores' sensitivity to a
+tank imbalance about fourfold from the first core's. The second was one minimum device for
+every HBT whose draw acts through its absolute capacitance, and two devices for each long-lag
+side, whose draw acts through a ratio. A third device per side lowered the sigma by a further
+2% and cost 11% of the swing at slow, 85 C, so it was not taken. The varactor share could not
+be lowered, because f_high at slow, 85 C sits 0.5 GHz above its aim.
+
+.. list-table:: Skew budget, tt, vtune 0.6 V, code 10000 (schematic)
+   :header-rows: 1
+   :widths: 30 17 17 10 13 13
+
+   * - Source
+     - Sensitivity
+     - Kit sigma
+     - Count
+     - Sigma (deg)
+     - Share
+   * - Emitter area, cross-coupled HBT
+     - SENS_X
+     - 10%
+     - 4
+     - SIG_X
+     -
+   * - Emitter area, long-lag HBT
+     - SENS_L
+     - 10%
+     - 8
+     - SIG_L
+     -
+   * - Emitter area, short-lag HBT
+     - SENS_S
+     - 10%
+     - 4
+     - SIG_S
+     -
+   * - Line master (xmu, xmd), current
+     - SENS_LINE
+     - 2.3%
+     - 2
+     - SIG_LINE
+     -
+   * - Short-lag tail current
+     - SENS_TS
+     - 0.9%
+     - 2
+     - SIG_TS
+     -
+   * - Long-lag tail current
+     - SENS_TL
+     - 0.9%
+     - 2
+     - SIG_TL
+     -
+   * - Steered cross-coupled tail current
+     - SENS_TA
+     - 1.3%
+     - 2
+     - SIG_TA
+     -
+   * - Fixed cross-coupled tail current
+     - SENS_TI
+     - 0.75%
+     - 2
+     - SIG_TI
+     -
+   * - Varactor threshold
+     - SENS_V
+     - 1.45 mV
+     - 4
+     - SIG_V
+     -
+   * - Fixed tank MIM
+     - SENS_C
+     - 0.27%
+     - 2
+     - SIG_C
+     -
+   * - Lag resistors, short and long
+     - SENS_R
+     - 1.1%, 1.3%
+     - 8
+     - SIG_R
+     -
+   * - Sum of squares
+     -
+     -
+     -
+     - SIG_ALL
+     -
+
+Sensitivities are one-at-a-time runs of the core with its bias, DAC and the detector chain at
+tt (one device changed by 1%, or its varactor's source and drain moved by 1 mV, which equals a
+1 mV threshold shift), on the same circuit as the benches. The kit sigmas of the MOS currents
+are the threshold sigma of the kit's mismatch model (3.9 mV um NMOS, 2.2 mV um PMOS) times the
+device's gm/Id at its bias (9.5 for the tails and masters), those of rppd and MIM come from
+the kit's mismatch model run on the single device over 40 seeds.
+
+MISMATCH_RUNS
 
 Testbenches
 -----------
 
-Every bench instantiates ``qvco`` with the macro's loads (30 fF and ``qed`` on each output),
-``bias`` fed with 100 uA sunk into ``iref``, and ``trim_dac``. The trim bits and trial are
-driven through 1 kohm with 50 ps edges, code 10000 with trial high unless stated. The enable is
-driven through 100 ohm with 50 ps edges. Waveforms are written with ``wrdata`` and measured by
-``model/phase.py`` in the post scripts, with a maximum step of 0.5 ps.
+Every bench loads the VCO as the macro does: 30 fF and the detector chain (``qed``, offset
+store and comparator, benches/qed_load.inc) on each tank node, ``bias`` fed with 100 uA into
+``iref``, and ``trim_dac``. The trim bits and trial are driven through 1 kohm, enable through
+100 ohm with a 50 ps edge. Decks set one thread and a 0.5 ps maximum step. Phase, frequency
+and amplitude come from model/phase.py, start-up measures from model/startup.py.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 48 40
+   :widths: 12 50 38
 
    * - Bench
      - Stimulus
      - Figures
    * - tune
-     - vtune 0, 0.6 and 1.2 V, en at 1 ns, frequency over 4 to 5 ns (about 38 cycles) once the
+     - code 10000, vtune 0, 0.6 and 1.2 V, en at 1 ns, frequency over 4 to 5 ns once the
        amplitude is within 1% of its final value
      - f_low_ghz, f_mid_ghz, f_high_ghz
    * - swing
      - codes 0 and 31 at vtune 0 and 1.2 V
      - swing_mv (least of the eight amplitudes), swing_max_mv
    * - startup
-     - vtune 0.6 V, en at 3 ns. A 40 GHz burst through 2 fF into each tank node with Q leading
-       I runs from 1.5 ns to the enable edge. A second run has no burst and instead steps the
-       I tank by 1 mV at the edge.
+     - the contents of ``qvco`` with each coil's centre tap fed through a 0 V source, vtune
+       0.6 V, en at 3 ns. A 40 GHz burst through 2 fF into each tank node with Q leading I
+       runs from 1.5 ns to the enable edge and leaves about 1 mV in the Q-leading mode. A
+       second run has no burst and steps the I tank by 1 mV at the edge. Bias and DAC take
+       their supply through a source of their own.
      - t90_ns, i_lead_deg, pretrim_error_deg, quadrature_ns, idle_mv, mode_wanted_mv,
-       mode_unwanted_mv, tail_ma_0p5, tail_ma_1p0, tail_ma_1p5, t90_split_ns, i_lead_split_deg
+       mode_unwanted_mv, tap_ma_0p5, tap_ma_1p0, tap_ma_1p5 (I core's centre-tap current
+       0.5, 1 and 1.5 ns after the edge), core_mw, bias_dac_mw, t90_split_ns,
+       i_lead_split_deg
+   * - trim
+     - codes 0 and 31 with trial low at vtune 0, 0.6 and 1.2 V, static code, en at 0.1 ns,
+       2.4 ns each
+     - trim_span_deg, lsb_deg, lead_min_deg, lead_max_deg
+   * - skew
+     - the startup circuit at code 10000 with trial high, vtune 0.6 V, en at 0.1 ns, no
+       burst but the 1 mV step, 2.4 ns
+     - pretrim_error_deg, lead_drift_deg
    * - noise
      - ``.noise`` at bias with both tanks shorted by noiseless 1 ohm resistors, AC of the
        loaded tank with the HBTs off, and a transient for swing and frequency
      - pn_1mhz_dbc, a Leeson estimate, with tank_q, tank_rp_ohm and noise_factor
 
-The startup bench takes the enable edge where ``en`` crosses mid-rail. The modal amplitudes
-are the least-squares phasors of the two differential outputs at 40 GHz over the last two
-cycles before the edge. quadrature_ns is the time from the edge after which the lead of every
-cycle (mean of its rising and falling edges) stays within 0.5 deg of the final lead, which is
-averaged over the last 2 ns of a 12 ns run. The tail current is averaged over 50 ps and is
-read from the schematic device, so it has to be probed differently once the core is
-extracted.
+The trim and skew benches take the lead over the last 0.6 ns (about 23 cycles) and fail when
+it differs by more than 0.05 deg from the 0.6 ns before, so a run that has not settled gives
+no figure. Both put the same 2 fF that carries the start step onto the Q tank too, because
+1 fF of imbalance moves the lead by about 1 deg. The startup bench reads the core current at
+the coils' centre taps, outside the core, so the same deck reads an extracted core. The noise
+post script fails when SIGNOFF_DIR or SIGNOFF_TEMP is not set.
 
-The noise figure of the Leeson estimate is the short-circuit noise current of the biased core
-into its tank, taken against the thermal noise of the tank's parallel resistance. Both are
-small-signal quantities at the balanced operating point, so the estimate ignores the switching
-of the pair and is pessimistic. The rppd resistors make noise in ``.noise``, which was checked
-on a lone resistor.
+The planted fault ``coupling_swap`` (tests/faults/coupling_swap.patch) swaps the Q core's
+coupling bases, so that the Q core is driven by +I. Both couplings then have one sign and the
+cores lock in phase or in anti-phase, which the i_leads_q row catches (design review D7).
 
 Results
 -------
 
-All figures are from the schematic, run with ``signoff sim signoff/foyra.toml BENCH --corner
-CORNER``. The rows with a temperature list run at 0 and 85 C at each corner. These runs loaded
-the core with the detector's first cells; the detector's third attempt and the comparator as
-its load came later and moved the frequency by about 0.1 to 0.2 GHz. The README's results table
-holds the figures of the last whole run.
+RESULTS
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
+Design failures
+---------------
 
-   * - Figure
-     - tt (0 C, 85 C)
-     - slow (0 C, 85 C)
-     - fast (0 C, 85 C)
-   * - f_low_ghz
-     - 37.62, 37.46
-     - 37.21, 37.05
-     - 38.00, 37.81
-   * - f_mid_ghz
-     - 39.16, 38.64
-     - 39.65, 38.93
-     - 38.89, 38.57
-   * - f_high_ghz
-     - 44.56, 44.19
-     - 43.88, 43.52
-     - 44.97, 44.45
-   * - swing_mv
-     - 511, 516
-     - 432, 432
-     - 589, 591
-   * - swing_max_mv
-     - 726, 687
-     - 621, 591
-     - 798, 750
-   * - t90_ns
-     - 0.46, 0.51
-     - 0.54, 0.63
-     - 0.39, 0.43
-   * - quadrature_ns
-     - 0.80, 0.55
-     - 0.58, 0.60
-     - 0.46, 0.45
-   * - i_lead_deg
-     - 89.87, 89.97
-     - 89.98, 89.99
-     - 89.92, 89.97
-   * - mode_unwanted_mv
-     - 1.09, 1.10
-     - 1.19, 1.14
-     - 1.08, 1.11
-   * - idle_mv
-     - below 1e-9
-     - below 1e-9
-     - below 1e-9
-   * - t90_split_ns
-     - 0.38, 0.42
-     - 0.44, 0.51
-     - 0.33, 0.35
-   * - tail_ma_0p5, 1p0, 1p5
-     - 1.66, 1.65, 1.64 (0 C)
-     - 1.37, 1.50, 1.49 (85 C)
-     - 1.93, 1.91, 1.89 (85 C)
-   * - pn_1mhz_dbc (corner temperature)
-     - -88.3
-     - -87.6
-     - -89.1
-
-The i_lead_split_deg figures equal i_lead_deg to 0.01 deg at every point. The idle figures
-come from a symmetric schematic and only become meaningful with mismatch.
-
-The swing at the fast corner reaches 798 mV at vtune 1.2 V, above the 0.7 V at which
-base-collector forward bias sets in. A lower tail current would cut the least swing at the
-slow corner below a useful margin over the specification's 400 mV, because the tail current
-itself rises by a third from slow to fast (master current and channel-length modulation at the
-higher emitter voltage).
+FAILURES
