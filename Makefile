@@ -8,7 +8,7 @@ RTL_BUILD = build/rtl
 CAL_SOURCES = rtl/foyra_cal.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test logic flow calibrate calibrate-early plots ci
+.PHONY: all rtl layout test logic flow calibrate calibrate-early calibrate-vtune-ends crossed plots ci
 
 all: rtl layout
 
@@ -37,9 +37,36 @@ test: rtl
 calibrate: rtl
 	signoff sim signoff/foyra.toml calibrate --corner tt --samples 0
 
-# earliest enable from the q-leading mode at the slow corner (design review R15)
+# earliest enable from the q-leading mode at the slow and fast corners (design review R15)
 calibrate-early: rtl
 	signoff sim signoff/foyra.toml calibrate_early --corner slow
+	signoff sim signoff/foyra.toml calibrate_early --corner fast
+
+# calibrate mismatch samples at the vtune ends at the fast corner (second review S4), recorded
+# whether or not the rows are met
+VTUNE_RUN = build/signoff/calibrate-vtune-ends
+VTUNE_COMMAND = signoff sim signoff/foyra.toml calibrate --corner fast --samples 4 --at vtune=0,1.2 -j 8 --out $(VTUNE_RUN)
+calibrate-vtune-ends: rtl
+	mkdir -p doc/records
+	status=0; $(VTUNE_COMMAND) || status=$$?; \
+	$(PYTHON) doc/record.py $(VTUNE_RUN) doc/records/calibrate_vtune_ends.md \
+		"Calibrate at the vtune ends, fast corner, 4 mismatch samples" "$(VTUNE_COMMAND)" $$status
+
+# each block's shortest bench once at the crossed corners, outside CI, recorded whether or not
+# the rows are met; the temperature is pinned to the corner's own
+CROSSED = slow_hot:85 fast_hot_low:85 fast_cold:0 slow_fast_passives:0 fast_slow_passives:85
+CROSSED_BENCHES = startup trim detector strongarm cmfb
+crossed: rtl
+	mkdir -p doc/records
+	status=0; \
+	for entry in $(CROSSED); do \
+		corner=$${entry%%:*}; temp=$${entry##*:}; \
+		command="signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $$corner --at temp=$$temp -j 8 --out build/signoff/crossed-$$corner"; \
+		run=0; $$command || run=$$?; [ $$run = 0 ] || status=1; \
+		$(PYTHON) doc/record.py build/signoff/crossed-$$corner doc/records/crossed_$$corner.md \
+			"Crossed corner $$corner" "$$command" $$run || status=1; \
+	done; \
+	exit $$status
 
 # plot and results table from the last whole run (signoff run signoff/foyra.toml)
 plots:
