@@ -25,10 +25,21 @@ Module              Benches                  Measurements
                                              at each comparison
 ``noise``           noise                    tank resonance and Q, noise factor,
                                              Leeson estimate
+``loop``            cmfb                     loop gain from an ac run, unity crossing,
+                                             phase margin, settling time into a band
 =================== ======================== ==========================================
 
-The detector's headroom figure (``margin_mv``) is computed by the detector
-testbench itself at its operating point, not by the post script.
+Detector headroom
+-----------------
+
+The detector testbench writes one trace of vds - vdsat for each transistor of
+the cells, the bleed and the common-mode loop (``m_*`` vectors). ``margin_mv``
+is the least time average of these traces over the settled window before the
+lag step, while the cells are driven at 40 GHz. ``margin_peak_mv`` is the least
+single value in the same window. It is negative in the RF pairs at the peaks of
+the drive, where each device leaves saturation for a few picoseconds a cycle,
+so only the time average carries the row (qed_margin). The least device is
+printed by name.
 
 Decision instant of the comparator
 ----------------------------------
