@@ -8,7 +8,7 @@ RTL_BUILD = build/rtl
 CAL_SOURCES = rtl/foyra_cal.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test logic flow calibrate calibrate-early plots ci
+.PHONY: all rtl layout test logic flow calibrate calibrate-early comparator-offset plots ci
 
 all: rtl layout
 
@@ -40,6 +40,16 @@ calibrate: rtl
 # earliest enable from the q-leading mode at the slow corner (design review R15)
 calibrate-early: rtl
 	signoff sim signoff/foyra.toml calibrate_early --corner slow
+
+# comparator offset over 50 mismatch samples at the typical corner (design review R2), recorded
+# whether or not the row is met
+OFFSET_RUN = build/signoff/comparator-offset
+OFFSET_COMMAND = signoff sim signoff/foyra.toml strongarm --corner tt --at temp=27 --samples 50 -j 3 --out $(OFFSET_RUN)
+comparator-offset:
+	mkdir -p doc/records
+	status=0; $(OFFSET_COMMAND) || status=$$?; \
+	$(PYTHON) doc/record.py $(OFFSET_RUN) doc/records/comparator_offset.md \
+		"Comparator offset, 50 mismatch samples at tt" "$(OFFSET_COMMAND)" $$status
 
 # plot and results table from the last whole run (signoff run signoff/foyra.toml)
 plots:

@@ -56,7 +56,7 @@ set wr_vecnames
 
 * vds - vdsat of the detector's devices under drive; switches, varactors, the zero drivers
 * and the x pairs, idle in normal operation, are left out
-save v(ip) v(in) v(qp) v(qn) v(dp) v(dn) v(cp) v(cn) v(xd.sp) v(xd.sn) i(vpi) i(vni) v(zero) v(clk)
+save v(ip) v(in) v(qp) v(qn) v(dp) v(dn) v(xs.gp) v(xs.gn) v(xd.sp) v(xd.sn) i(vpi) i(vni) v(zero) v(clk)
 + @n.xd.xa.xp1.nsg13_lv_nmos[vds] @n.xd.xa.xp1.nsg13_lv_nmos[vdss]
 + @n.xd.xa.xp2.nsg13_lv_nmos[vds] @n.xd.xa.xp2.nsg13_lv_nmos[vdss]
 + @n.xd.xa.xtp.nsg13_lv_nmos[vds] @n.xd.xa.xtp.nsg13_lv_nmos[vdss]
@@ -85,7 +85,8 @@ tran 0.5p 8n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let vdet = v(dp) - v(dn)
-let vcmp = v(cp) - v(cn)
+* the comparator input is the preamplifier's, inside the store
+let vcmp = v(xs.gp) - v(xs.gn)
 let vcm = (v(xd.sp) + v(xd.sn)) / 2
 let iin = (i(vpi) - i(vni)) / 2
 let m_ap1 = @n.xd.xa.xp1.nsg13_lv_nmos[vds] - @n.xd.xa.xp1.nsg13_lv_nmos[vdss]

@@ -1,64 +1,81 @@
 Foyra strongarm testbench
 
-* supply
+* supply and the detector's master line, which biases the store
 vdd vdd 0 {vdd}
+iref vdd vb 100u
+xmaster vb vb 0 0 sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
+xcvb vb 0 cap_cmim w=14u l=14u
 
-* 250 MHz clock through 50 ohm with 50 ps edges, buffered as in the macro
-vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+* zero falls at 3 ns through the kit's buffer, as in the macro
+vzero zsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+rzero zsrc zin 50
+xbz zero zin vdd 0 sg13g2_buf_1
+cw_zero zero 0 10f
+
+* 250 MHz clock through 50 ohm with 50 ps edges and the kit's buffer, held high until zero has
+* fallen, first falling edge at 7 ns
+vclk clk_src 0 pulse({vdd} 0 7n 50p 50p 1.95n 4n)
 rclk clk_src clk_in 50
 xck clk clk_in vdd 0 sg13g2_buf_2
 cw_clk clk 0 10f
 
-* inputs at the store's bias of 0.7 vdd, each half of the difference on its own side, through
-* 1 kohm with the store's 60 fF series capacitor and its 3 fF of wire as the load
-* the difference steps just after each rising edge: decision 0 warms up, 1 to 12 hold
-* +-1 mV and +-20 mV, 13 to 45 climb from -12 mV to +12 mV in 0.75 mV steps
-vcm cm 0 {0.7*vdd}
+* inputs through the detector's 530 ohm, 14 fF low-pass at its common mode of 0.28 V under vdd
+* the detector's own settling is left out here; the detector bench judges it
+* each half of the difference on its own side, stepped just after each rising edge
+* decision 0 warms up at +0.25 mV; 1 to 12 hold +-0.25 mV, with 30 mV of one sign before
+* 0.25 mV of the other at 9 and 11; 13 to 61 climb from -1.2 mV to +1.2 mV in 0.05 mV steps
+vcm cm 0 {vdd-0.28}
 vhp src_p cm pwl(
-+ 0.00n 0.01 5.10n 0.01 5.20n 0.0005 9.10n 0.0005 9.20n -0.0005 13.10n -0.0005 13.20n 0.0005
-+ 17.10n 0.0005 17.20n -0.0005 21.10n -0.0005 21.20n -0.0005 25.10n -0.0005 25.20n 0.0005
-+ 29.10n 0.0005 29.20n 0.0005 33.10n 0.0005 33.20n -0.0005 37.10n -0.0005 37.20n 0.01
-+ 41.10n 0.01 41.20n -0.01 45.10n -0.01 45.20n -0.0005 49.10n -0.0005 49.20n 0.0005
-+ 53.10n 0.0005 53.20n -0.006 57.10n -0.006 57.20n -0.005625 61.10n -0.005625 61.20n -0.00525
-+ 65.10n -0.00525 65.20n -0.004875 69.10n -0.004875 69.20n -0.0045 73.10n -0.0045
-+ 73.20n -0.004125 77.10n -0.004125 77.20n -0.00375 81.10n -0.00375 81.20n -0.003375
-+ 85.10n -0.003375 85.20n -0.003 89.10n -0.003 89.20n -0.002625 93.10n -0.002625
-+ 93.20n -0.00225 97.10n -0.00225 97.20n -0.001875 101.10n -0.001875 101.20n -0.0015
-+ 105.10n -0.0015 105.20n -0.001125 109.10n -0.001125 109.20n -0.00075 113.10n -0.00075
-+ 113.20n -0.000375 117.10n -0.000375 117.20n 0 121.10n 0 121.20n 0.000375 125.10n 0.000375
-+ 125.20n 0.00075 129.10n 0.00075 129.20n 0.001125 133.10n 0.001125 133.20n 0.0015
-+ 137.10n 0.0015 137.20n 0.001875 141.10n 0.001875 141.20n 0.00225 145.10n 0.00225
-+ 145.20n 0.002625 149.10n 0.002625 149.20n 0.003 153.10n 0.003 153.20n 0.003375
-+ 157.10n 0.003375 157.20n 0.00375 161.10n 0.00375 161.20n 0.004125 165.10n 0.004125
-+ 165.20n 0.0045 169.10n 0.0045 169.20n 0.004875 173.10n 0.004875 173.20n 0.00525
-+ 177.10n 0.00525 177.20n 0.005625 181.10n 0.005625 181.20n 0.006)
++ 0n 0m 5.1n 0m 5.2n 0.125m 9.1n 0.125m 9.2n 0.125m 13.1n 0.125m 13.2n -0.125m 17.1n -0.125m
++ 17.2n 0.125m 21.1n 0.125m 21.2n -0.125m 25.1n -0.125m 25.2n -0.125m 29.1n -0.125m 29.2n 0.125m
++ 33.1n 0.125m 33.2n 0.125m 37.1n 0.125m 37.2n -0.125m 41.1n -0.125m 41.2n 15m 45.1n 15m
++ 45.2n -0.125m 49.1n -0.125m 49.2n -15m 53.1n -15m 53.2n 0.125m 57.1n 0.125m 57.2n -0.6m
++ 61.1n -0.6m 61.2n -0.575m 65.1n -0.575m 65.2n -0.55m 69.1n -0.55m 69.2n -0.525m 73.1n -0.525m
++ 73.2n -0.5m 77.1n -0.5m 77.2n -0.475m 81.1n -0.475m 81.2n -0.45m 85.1n -0.45m 85.2n -0.425m
++ 89.1n -0.425m 89.2n -0.4m 93.1n -0.4m 93.2n -0.375m 97.1n -0.375m 97.2n -0.35m 101.1n -0.35m
++ 101.2n -0.325m 105.1n -0.325m 105.2n -0.3m 109.1n -0.3m 109.2n -0.275m 113.1n -0.275m
++ 113.2n -0.25m 117.1n -0.25m 117.2n -0.225m 121.1n -0.225m 121.2n -0.2m 125.1n -0.2m
++ 125.2n -0.175m 129.1n -0.175m 129.2n -0.15m 133.1n -0.15m 133.2n -0.125m 137.1n -0.125m
++ 137.2n -0.1m 141.1n -0.1m 141.2n -0.075m 145.1n -0.075m 145.2n -0.05m 149.1n -0.05m
++ 149.2n -0.025m 153.1n -0.025m 153.2n 0m 157.1n 0m 157.2n 0.025m 161.1n 0.025m 161.2n 0.05m
++ 165.1n 0.05m 165.2n 0.075m 169.1n 0.075m 169.2n 0.1m 173.1n 0.1m 173.2n 0.125m 177.1n 0.125m
++ 177.2n 0.15m 181.1n 0.15m 181.2n 0.175m 185.1n 0.175m 185.2n 0.2m 189.1n 0.2m 189.2n 0.225m
++ 193.1n 0.225m 193.2n 0.25m 197.1n 0.25m 197.2n 0.275m 201.1n 0.275m 201.2n 0.3m 205.1n 0.3m
++ 205.2n 0.325m 209.1n 0.325m 209.2n 0.35m 213.1n 0.35m 213.2n 0.375m 217.1n 0.375m 217.2n 0.4m
++ 221.1n 0.4m 221.2n 0.425m 225.1n 0.425m 225.2n 0.45m 229.1n 0.45m 229.2n 0.475m 233.1n 0.475m
++ 233.2n 0.5m 237.1n 0.5m 237.2n 0.525m 241.1n 0.525m 241.2n 0.55m 245.1n 0.55m 245.2n 0.575m
++ 249.1n 0.575m 249.2n 0.6m)
 vhn src_n cm pwl(
-+ 0.00n -0.01 5.10n -0.01 5.20n -0.0005 9.10n -0.0005 9.20n 0.0005 13.10n 0.0005 13.20n -0.0005
-+ 17.10n -0.0005 17.20n 0.0005 21.10n 0.0005 21.20n 0.0005 25.10n 0.0005 25.20n -0.0005
-+ 29.10n -0.0005 29.20n -0.0005 33.10n -0.0005 33.20n 0.0005 37.10n 0.0005 37.20n -0.01
-+ 41.10n -0.01 41.20n 0.01 45.10n 0.01 45.20n 0.0005 49.10n 0.0005 49.20n -0.0005
-+ 53.10n -0.0005 53.20n 0.006 57.10n 0.006 57.20n 0.005625 61.10n 0.005625 61.20n 0.00525
-+ 65.10n 0.00525 65.20n 0.004875 69.10n 0.004875 69.20n 0.0045 73.10n 0.0045 73.20n 0.004125
-+ 77.10n 0.004125 77.20n 0.00375 81.10n 0.00375 81.20n 0.003375 85.10n 0.003375 85.20n 0.003
-+ 89.10n 0.003 89.20n 0.002625 93.10n 0.002625 93.20n 0.00225 97.10n 0.00225 97.20n 0.001875
-+ 101.10n 0.001875 101.20n 0.0015 105.10n 0.0015 105.20n 0.001125 109.10n 0.001125
-+ 109.20n 0.00075 113.10n 0.00075 113.20n 0.000375 117.10n 0.000375 117.20n -0 121.10n -0
-+ 121.20n -0.000375 125.10n -0.000375 125.20n -0.00075 129.10n -0.00075 129.20n -0.001125
-+ 133.10n -0.001125 133.20n -0.0015 137.10n -0.0015 137.20n -0.001875 141.10n -0.001875
-+ 141.20n -0.00225 145.10n -0.00225 145.20n -0.002625 149.10n -0.002625 149.20n -0.003
-+ 153.10n -0.003 153.20n -0.003375 157.10n -0.003375 157.20n -0.00375 161.10n -0.00375
-+ 161.20n -0.004125 165.10n -0.004125 165.20n -0.0045 169.10n -0.0045 169.20n -0.004875
-+ 173.10n -0.004875 173.20n -0.00525 177.10n -0.00525 177.20n -0.005625 181.10n -0.005625
-+ 181.20n -0.006)
-rinp src_p inp 1k
-rinn src_n inn 1k
-cinp inp 0 63f
-cinn inn 0 63f
++ 0n 0m 5.1n 0m 5.2n -0.125m 9.1n -0.125m 9.2n -0.125m 13.1n -0.125m 13.2n 0.125m 17.1n 0.125m
++ 17.2n -0.125m 21.1n -0.125m 21.2n 0.125m 25.1n 0.125m 25.2n 0.125m 29.1n 0.125m 29.2n -0.125m
++ 33.1n -0.125m 33.2n -0.125m 37.1n -0.125m 37.2n 0.125m 41.1n 0.125m 41.2n -15m 45.1n -15m
++ 45.2n 0.125m 49.1n 0.125m 49.2n 15m 53.1n 15m 53.2n -0.125m 57.1n -0.125m 57.2n 0.6m
++ 61.1n 0.6m 61.2n 0.575m 65.1n 0.575m 65.2n 0.55m 69.1n 0.55m 69.2n 0.525m 73.1n 0.525m
++ 73.2n 0.5m 77.1n 0.5m 77.2n 0.475m 81.1n 0.475m 81.2n 0.45m 85.1n 0.45m 85.2n 0.425m
++ 89.1n 0.425m 89.2n 0.4m 93.1n 0.4m 93.2n 0.375m 97.1n 0.375m 97.2n 0.35m 101.1n 0.35m
++ 101.2n 0.325m 105.1n 0.325m 105.2n 0.3m 109.1n 0.3m 109.2n 0.275m 113.1n 0.275m 113.2n 0.25m
++ 117.1n 0.25m 117.2n 0.225m 121.1n 0.225m 121.2n 0.2m 125.1n 0.2m 125.2n 0.175m 129.1n 0.175m
++ 129.2n 0.15m 133.1n 0.15m 133.2n 0.125m 137.1n 0.125m 137.2n 0.1m 141.1n 0.1m 141.2n 0.075m
++ 145.1n 0.075m 145.2n 0.05m 149.1n 0.05m 149.2n 0.025m 153.1n 0.025m 153.2n 0m 157.1n 0m
++ 157.2n -0.025m 161.1n -0.025m 161.2n -0.05m 165.1n -0.05m 165.2n -0.075m 169.1n -0.075m
++ 169.2n -0.1m 173.1n -0.1m 173.2n -0.125m 177.1n -0.125m 177.2n -0.15m 181.1n -0.15m
++ 181.2n -0.175m 185.1n -0.175m 185.2n -0.2m 189.1n -0.2m 189.2n -0.225m 193.1n -0.225m
++ 193.2n -0.25m 197.1n -0.25m 197.2n -0.275m 201.1n -0.275m 201.2n -0.3m 205.1n -0.3m
++ 205.2n -0.325m 209.1n -0.325m 209.2n -0.35m 213.1n -0.35m 213.2n -0.375m 217.1n -0.375m
++ 217.2n -0.4m 221.1n -0.4m 221.2n -0.425m 225.1n -0.425m 225.2n -0.45m 229.1n -0.45m
++ 229.2n -0.475m 233.1n -0.475m 233.2n -0.5m 237.1n -0.5m 237.2n -0.525m 241.1n -0.525m
++ 241.2n -0.55m 245.1n -0.55m 245.2n -0.575m 249.1n -0.575m 249.2n -0.6m)
+rfp src_p inp 530
+rfn src_n inn 530
+cfp inp 0 14f
+cfn inn 0 14f
 
-xdut vdd 0 inp inn clk q qb strongarm
-
-* loads as in the macro
+* store and comparator as in the macro, and the comparator's output buffer
+xs vdd 0 inp inn cp cn zero vb offset_store
+xdut vdd 0 cp cn clk q qb strongarm
 xlq cmp q vdd 0 sg13g2_buf_1
+cw_cp cp 0 3f
+cw_cn cn 0 3f
 cw_q q 0 3f
 cw_qb qb 0 3f
 
@@ -66,9 +83,11 @@ cw_qb qb 0 3f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q) v(qb) v(inp) v(inn)
-tran 1p 188.5n 0 5p
+save v(clk) v(q) v(qb) v(inp) v(inn) v(xs.gp) v(xs.gn) v(cp) v(cn)
+tran 1p 253.5n 0 5p
 let vin = v(inp) - v(inn)
-wrdata strongarm.txt v(clk) v(q) v(qb) vin
+let vpre = v(xs.gp) - v(xs.gn)
+let vlatch = v(cp) - v(cn)
+wrdata strongarm.txt v(clk) v(q) v(qb) vin vpre vlatch
 .endc
 .end

@@ -55,12 +55,13 @@ cw_cn cn 0 3f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ip) v(in) v(qp) v(qn) v(dp) v(dn) v(cp) v(cn) v(clk) v(q) i(vdd)
+save v(ip) v(in) v(qp) v(qn) v(dp) v(dn) v(xs.gp) v(xs.gn) v(clk) v(q) i(vdd)
 tran 0.5p 10.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let vdet = v(dp) - v(dn)
-let vcmp = v(cp) - v(cn)
+* the comparator input is the preamplifier's, inside the store
+let vcmp = v(xs.gp) - v(xs.gn)
 * supply current of the chain, the bench's 100 uA reference taken off
 let isup = -i(vdd) - 100u
 wrdata zero.txt vi vq vdet vcmp v(clk) v(q) isup

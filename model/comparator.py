@@ -112,9 +112,26 @@ def overlap(time, q, qb, level, edges, falls):
     return total
 
 
-def threshold(inputs, decided):
+def levels(time, signal, falls):
+    """signal just before each falling edge, the level that the latch then
+    compares."""
+    time, signal = waveform.series(time, signal)
+    falls = np.asarray(falls, dtype=float)
+    if falls.size == 0:
+        raise ValueError("no falling edges")
+    reads = falls - READ_GUARD
+    if reads[0] < time[0] or reads[-1] > time[-1]:
+        raise ValueError("a level is read outside the data")
+    return np.interp(reads, time, signal)
+
+
+def threshold(inputs, decided, seen=None):
     """Input at which a rising staircase first turns the decision to 1,
-    taken halfway between the two steps."""
+    taken halfway between the two steps.
+
+    Where seen gives the level at the latch for each step, the threshold is
+    read on those levels instead, halfway between the same two steps.
+    """
     decided = np.asarray(decided, dtype=bool)
     inputs = _inputs(inputs, decided.size)
     if inputs.size < 2 or np.any(np.diff(inputs) <= 0):
@@ -123,4 +140,50 @@ def threshold(inputs, decided):
     if ones.size == 0 or not decided[-1] or decided[0]:
         raise ValueError("the staircase never crossed the comparator's threshold")
     first = int(ones[0])
+    if seen is not None:
+        inputs = _inputs(seen, decided.size)
     return float(0.5 * (inputs[first - 1] + inputs[first]))
+
+
+def _after_small(seen, inputs):
+    """Levels of each input of the smallest size that follows another input
+    of that size, by input, and the decisions of that size that follow a
+    larger input of the other sign."""
+    inputs = _inputs(inputs, len(seen))
+    seen = _inputs(seen, inputs.size)
+    small = float(np.min(np.abs(inputs)))
+    settled, recovering = {}, []
+    for k in range(1, inputs.size):
+        if abs(inputs[k]) != small:
+            continue
+        before = inputs[k - 1]
+        if abs(before) == small:
+            settled.setdefault(float(inputs[k]), []).append(seen[k])
+        elif np.sign(before) != np.sign(inputs[k]):
+            recovering.append(k)
+    return settled, recovering, seen, inputs, small
+
+
+def small_gain(seen, inputs):
+    """Slope of the level at the latch over the input, from the mean levels
+    of the two signs of the smallest input, each after an input of that
+    size."""
+    settled, _, _, _, small = _after_small(seen, inputs)
+    if set(settled) != {small, -small}:
+        raise ValueError("both signs of the smallest input must follow one of that size")
+    return float((np.mean(settled[small]) - np.mean(settled[-small])) / (2 * small))
+
+
+def overload(seen, inputs):
+    """Largest distance of the level read for a small input after a larger
+    one of the other sign from the mean level of that input after small
+    ones."""
+    settled, recovering, seen, inputs, _ = _after_small(seen, inputs)
+    if not recovering:
+        raise ValueError("no small input follows a larger one of the other sign")
+    errors = []
+    for k in recovering:
+        if float(inputs[k]) not in settled:
+            raise ValueError(f"input {inputs[k]} never follows one of its own size")
+        errors.append(abs(seen[k] - np.mean(settled[float(inputs[k])])))
+    return float(max(errors))

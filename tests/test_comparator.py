@@ -199,6 +199,89 @@ def test_threshold_falling_staircase():
         comparator.threshold(STAIR[::-1], [value < 0 for value in STAIR])
 
 
+@pytest.mark.parametrize("offset, expected", [(0.3, 0.375), (-0.6, -0.625)])
+def test_threshold_on_levels(offset, expected):
+    # a gain of 12 and 5 mV of the store's own offset ahead of the latch
+    seen = [12 * value + 5 for value in STAIR]
+    decided = [value > offset for value in STAIR]
+    assert comparator.threshold(STAIR, decided, seen) == pytest.approx(12 * expected + 5)
+
+
+def test_threshold_levels_short():
+    decided = [value > 0.3 for value in STAIR]
+    with pytest.raises(ValueError):
+        comparator.threshold(STAIR, decided, STAIR[:-1])
+
+
+# levels at the latch
+
+def test_levels():
+    time = np.arange(0.0, 10e-9, STEP)
+    ramp = 2.0 * time / 1e-9
+    falls = np.array([3e-9, 7e-9])
+    expected = 2.0 * (falls - comparator.READ_GUARD) / 1e-9
+    assert comparator.levels(time, ramp, falls) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("falls", [[], [0.02e-9, 5e-9], [5e-9, 11e-9]])
+def test_levels_outside(falls):
+    time = np.arange(0.0, 10e-9, STEP)
+    with pytest.raises(ValueError):
+        comparator.levels(time, time, falls)
+
+
+# store gain and overload recovery from the held inputs
+
+HELD = [0.25, -0.25, 0.25, -0.25, -0.25, 0.25, 0.25, -0.25, 30, -0.25, -30, 0.25]
+RECOVERING = (9, 11)
+
+
+def held_levels(gain, offset, errors=(0.0, 0.0)):
+    seen = [gain * min(max(value, -2), 2) + offset for value in HELD]
+    for index, error in zip(RECOVERING, errors):
+        seen[index] += error
+    return seen
+
+
+def test_small_gain():
+    assert comparator.small_gain(held_levels(14, 3), HELD) == pytest.approx(14)
+
+
+def test_small_gain_ignores_recovery():
+    assert comparator.small_gain(held_levels(14, 3, (0.8, -0.5)), HELD) == pytest.approx(14)
+
+
+def test_small_gain_one_sign():
+    inputs = [0.25, 0.25, 0.25, 30, -0.25]
+    with pytest.raises(ValueError):
+        comparator.small_gain([3.5, 3.5, 3.5, 60, -0.5], inputs)
+
+
+@pytest.mark.parametrize("errors, expected", [((0.4, -0.1), 0.4), ((-0.1, -0.4), 0.4),
+                                              ((0.0, 0.0), 0.0)])
+def test_overload(errors, expected):
+    assert comparator.overload(held_levels(14, 3, errors), HELD) == pytest.approx(expected)
+
+
+def test_overload_same_sign_is_not_recovery():
+    inputs = [0.25, -0.25, 30, 0.25, -0.25]
+    with pytest.raises(ValueError):
+        comparator.overload([3.5, -3.5, 60, 3.5, -3.5], inputs)
+
+
+def test_overload_no_reference():
+    inputs = [0.25, 0.25, 30, -0.25]
+    with pytest.raises(ValueError):
+        comparator.overload([3.5, 3.5, 60, -3.0], inputs)
+
+
+@pytest.mark.parametrize("seen", [held_levels(14, 3)[:-1], held_levels(14, 3)[:-1] + [math.nan]])
+def test_held_rejects(seen):
+    for call in (comparator.small_gain, comparator.overload):
+        with pytest.raises(ValueError):
+            call(seen, HELD)
+
+
 # bad inputs
 
 BAD = BAD_SERIES
@@ -211,7 +294,8 @@ def test_rejects_bad_series(kind):
     calls = (lambda: comparator.clock_falls(time, signal, 1),
              lambda: comparator.output_edges(time, signal, signal, 0.0),
              lambda: comparator.decisions(time, signal, falls, 1e-12, 0.0),
-             lambda: comparator.overlap(time, signal, signal, 0.0, [], falls))
+             lambda: comparator.overlap(time, signal, signal, 0.0, [], falls),
+             lambda: comparator.levels(time, signal, falls))
     for call in calls:
         with pytest.raises(ValueError):
             call()
