@@ -44,7 +44,7 @@ calibrate-early: rtl
 # comparator offset over 50 mismatch samples at the typical corner (design review R2), recorded
 # whether or not the row is met
 OFFSET_RUN = build/signoff/comparator-offset
-OFFSET_COMMAND = signoff sim signoff/foyra.toml strongarm --corner tt --at temp=27 --samples 50 -j 3 --out $(OFFSET_RUN)
+OFFSET_COMMAND = signoff sim signoff/foyra.toml strongarm --corner tt --at temp=27 --samples 50 -j 2 --out $(OFFSET_RUN)
 comparator-offset:
 	mkdir -p doc/records
 	status=0; $(OFFSET_COMMAND) || status=$$?; \

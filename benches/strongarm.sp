@@ -23,48 +23,34 @@ cw_clk clk 0 10f
 * the detector's own settling is left out here; the detector bench judges it
 * each half of the difference on its own side, stepped just after each rising edge
 * decision 0 warms up at +0.25 mV; 1 to 12 hold +-0.25 mV, with 30 mV of one sign before
-* 0.25 mV of the other at 9 and 11; 13 to 61 climb from -1.2 mV to +1.2 mV in 0.05 mV steps
+* 0.25 mV of the other at 9 and 11; 13 to 37 climb from -0.3 mV to +0.3 mV in 0.025 mV steps
 vcm cm 0 {vdd-0.28}
 vhp src_p cm pwl(
 + 0n 0m 5.1n 0m 5.2n 0.125m 9.1n 0.125m 9.2n 0.125m 13.1n 0.125m 13.2n -0.125m 17.1n -0.125m
 + 17.2n 0.125m 21.1n 0.125m 21.2n -0.125m 25.1n -0.125m 25.2n -0.125m 29.1n -0.125m 29.2n 0.125m
 + 33.1n 0.125m 33.2n 0.125m 37.1n 0.125m 37.2n -0.125m 41.1n -0.125m 41.2n 15m 45.1n 15m
-+ 45.2n -0.125m 49.1n -0.125m 49.2n -15m 53.1n -15m 53.2n 0.125m 57.1n 0.125m 57.2n -0.6m
-+ 61.1n -0.6m 61.2n -0.575m 65.1n -0.575m 65.2n -0.55m 69.1n -0.55m 69.2n -0.525m 73.1n -0.525m
-+ 73.2n -0.5m 77.1n -0.5m 77.2n -0.475m 81.1n -0.475m 81.2n -0.45m 85.1n -0.45m 85.2n -0.425m
-+ 89.1n -0.425m 89.2n -0.4m 93.1n -0.4m 93.2n -0.375m 97.1n -0.375m 97.2n -0.35m 101.1n -0.35m
-+ 101.2n -0.325m 105.1n -0.325m 105.2n -0.3m 109.1n -0.3m 109.2n -0.275m 113.1n -0.275m
-+ 113.2n -0.25m 117.1n -0.25m 117.2n -0.225m 121.1n -0.225m 121.2n -0.2m 125.1n -0.2m
-+ 125.2n -0.175m 129.1n -0.175m 129.2n -0.15m 133.1n -0.15m 133.2n -0.125m 137.1n -0.125m
-+ 137.2n -0.1m 141.1n -0.1m 141.2n -0.075m 145.1n -0.075m 145.2n -0.05m 149.1n -0.05m
-+ 149.2n -0.025m 153.1n -0.025m 153.2n 0m 157.1n 0m 157.2n 0.025m 161.1n 0.025m 161.2n 0.05m
-+ 165.1n 0.05m 165.2n 0.075m 169.1n 0.075m 169.2n 0.1m 173.1n 0.1m 173.2n 0.125m 177.1n 0.125m
-+ 177.2n 0.15m 181.1n 0.15m 181.2n 0.175m 185.1n 0.175m 185.2n 0.2m 189.1n 0.2m 189.2n 0.225m
-+ 193.1n 0.225m 193.2n 0.25m 197.1n 0.25m 197.2n 0.275m 201.1n 0.275m 201.2n 0.3m 205.1n 0.3m
-+ 205.2n 0.325m 209.1n 0.325m 209.2n 0.35m 213.1n 0.35m 213.2n 0.375m 217.1n 0.375m 217.2n 0.4m
-+ 221.1n 0.4m 221.2n 0.425m 225.1n 0.425m 225.2n 0.45m 229.1n 0.45m 229.2n 0.475m 233.1n 0.475m
-+ 233.2n 0.5m 237.1n 0.5m 237.2n 0.525m 241.1n 0.525m 241.2n 0.55m 245.1n 0.55m 245.2n 0.575m
-+ 249.1n 0.575m 249.2n 0.6m)
++ 45.2n -0.125m 49.1n -0.125m 49.2n -15m 53.1n -15m 53.2n 0.125m 57.1n 0.125m 57.2n -0.15m
++ 61.1n -0.15m 61.2n -0.1375m 65.1n -0.1375m 65.2n -0.125m 69.1n -0.125m 69.2n -0.1125m
++ 73.1n -0.1125m 73.2n -0.1m 77.1n -0.1m 77.2n -0.0875m 81.1n -0.0875m 81.2n -0.075m
++ 85.1n -0.075m 85.2n -0.0625m 89.1n -0.0625m 89.2n -0.05m 93.1n -0.05m 93.2n -0.0375m
++ 97.1n -0.0375m 97.2n -0.025m 101.1n -0.025m 101.2n -0.0125m 105.1n -0.0125m 105.2n 0m
++ 109.1n 0m 109.2n 0.0125m 113.1n 0.0125m 113.2n 0.025m 117.1n 0.025m 117.2n 0.0375m
++ 121.1n 0.0375m 121.2n 0.05m 125.1n 0.05m 125.2n 0.0625m 129.1n 0.0625m 129.2n 0.075m
++ 133.1n 0.075m 133.2n 0.0875m 137.1n 0.0875m 137.2n 0.1m 141.1n 0.1m 141.2n 0.1125m
++ 145.1n 0.1125m 145.2n 0.125m 149.1n 0.125m 149.2n 0.1375m 153.1n 0.1375m 153.2n 0.15m)
 vhn src_n cm pwl(
 + 0n 0m 5.1n 0m 5.2n -0.125m 9.1n -0.125m 9.2n -0.125m 13.1n -0.125m 13.2n 0.125m 17.1n 0.125m
 + 17.2n -0.125m 21.1n -0.125m 21.2n 0.125m 25.1n 0.125m 25.2n 0.125m 29.1n 0.125m 29.2n -0.125m
 + 33.1n -0.125m 33.2n -0.125m 37.1n -0.125m 37.2n 0.125m 41.1n 0.125m 41.2n -15m 45.1n -15m
-+ 45.2n 0.125m 49.1n 0.125m 49.2n 15m 53.1n 15m 53.2n -0.125m 57.1n -0.125m 57.2n 0.6m
-+ 61.1n 0.6m 61.2n 0.575m 65.1n 0.575m 65.2n 0.55m 69.1n 0.55m 69.2n 0.525m 73.1n 0.525m
-+ 73.2n 0.5m 77.1n 0.5m 77.2n 0.475m 81.1n 0.475m 81.2n 0.45m 85.1n 0.45m 85.2n 0.425m
-+ 89.1n 0.425m 89.2n 0.4m 93.1n 0.4m 93.2n 0.375m 97.1n 0.375m 97.2n 0.35m 101.1n 0.35m
-+ 101.2n 0.325m 105.1n 0.325m 105.2n 0.3m 109.1n 0.3m 109.2n 0.275m 113.1n 0.275m 113.2n 0.25m
-+ 117.1n 0.25m 117.2n 0.225m 121.1n 0.225m 121.2n 0.2m 125.1n 0.2m 125.2n 0.175m 129.1n 0.175m
-+ 129.2n 0.15m 133.1n 0.15m 133.2n 0.125m 137.1n 0.125m 137.2n 0.1m 141.1n 0.1m 141.2n 0.075m
-+ 145.1n 0.075m 145.2n 0.05m 149.1n 0.05m 149.2n 0.025m 153.1n 0.025m 153.2n 0m 157.1n 0m
-+ 157.2n -0.025m 161.1n -0.025m 161.2n -0.05m 165.1n -0.05m 165.2n -0.075m 169.1n -0.075m
-+ 169.2n -0.1m 173.1n -0.1m 173.2n -0.125m 177.1n -0.125m 177.2n -0.15m 181.1n -0.15m
-+ 181.2n -0.175m 185.1n -0.175m 185.2n -0.2m 189.1n -0.2m 189.2n -0.225m 193.1n -0.225m
-+ 193.2n -0.25m 197.1n -0.25m 197.2n -0.275m 201.1n -0.275m 201.2n -0.3m 205.1n -0.3m
-+ 205.2n -0.325m 209.1n -0.325m 209.2n -0.35m 213.1n -0.35m 213.2n -0.375m 217.1n -0.375m
-+ 217.2n -0.4m 221.1n -0.4m 221.2n -0.425m 225.1n -0.425m 225.2n -0.45m 229.1n -0.45m
-+ 229.2n -0.475m 233.1n -0.475m 233.2n -0.5m 237.1n -0.5m 237.2n -0.525m 241.1n -0.525m
-+ 241.2n -0.55m 245.1n -0.55m 245.2n -0.575m 249.1n -0.575m 249.2n -0.6m)
++ 45.2n 0.125m 49.1n 0.125m 49.2n 15m 53.1n 15m 53.2n -0.125m 57.1n -0.125m 57.2n 0.15m
++ 61.1n 0.15m 61.2n 0.1375m 65.1n 0.1375m 65.2n 0.125m 69.1n 0.125m 69.2n 0.1125m 73.1n 0.1125m
++ 73.2n 0.1m 77.1n 0.1m 77.2n 0.0875m 81.1n 0.0875m 81.2n 0.075m 85.1n 0.075m 85.2n 0.0625m
++ 89.1n 0.0625m 89.2n 0.05m 93.1n 0.05m 93.2n 0.0375m 97.1n 0.0375m 97.2n 0.025m 101.1n 0.025m
++ 101.2n 0.0125m 105.1n 0.0125m 105.2n 0m 109.1n 0m 109.2n -0.0125m 113.1n -0.0125m
++ 113.2n -0.025m 117.1n -0.025m 117.2n -0.0375m 121.1n -0.0375m 121.2n -0.05m 125.1n -0.05m
++ 125.2n -0.0625m 129.1n -0.0625m 129.2n -0.075m 133.1n -0.075m 133.2n -0.0875m 137.1n -0.0875m
++ 137.2n -0.1m 141.1n -0.1m 141.2n -0.1125m 145.1n -0.1125m 145.2n -0.125m 149.1n -0.125m
++ 149.2n -0.1375m 153.1n -0.1375m 153.2n -0.15m)
 rfp src_p inp 530
 rfn src_n inn 530
 cfp inp 0 14f
@@ -84,7 +70,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q) v(qb) v(inp) v(inn) v(xs.gp) v(xs.gn) v(cp) v(cn)
-tran 1p 253.5n 0 5p
+tran 1p 157.5n 0 5p
 let vin = v(inp) - v(inn)
 let vpre = v(xs.gp) - v(xs.gn)
 let vlatch = v(cp) - v(cn)

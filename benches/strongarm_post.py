@@ -14,7 +14,7 @@ PERIOD = 4e-9
 SMALL = 0.25
 LARGE = 30.0
 HELD = [SMALL, -SMALL, SMALL, -SMALL, -SMALL, SMALL, SMALL, -SMALL, LARGE, -SMALL, -LARGE, SMALL]
-STAIR = [0.05 * k for k in range(-24, 25)]
+STAIR = [0.025 * k for k in range(-12, 13)]
 
 wave = read_wrdata(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "strongarm.txt")
 time, clk, q, qb = wave["time"], wave["v(clk)"], wave["v(q)"], wave["v(qb)"]

@@ -1,5 +1,5 @@
 * offset_store: gain stage, series capacitors and bias ties between detector and comparator,
-* and the comparator's two-stage preamplifier with its own capacitors and ties
+* and the comparator's three-stage preamplifier, each stage with its own capacitors and ties
 .subckt offset_store vdd vss inp inn outp outn zero vb
 
 * first stage, 150 uA from the master line into 7.4 kohm loads, a gain of 4 to 5.5
@@ -66,8 +66,7 @@ xmr4 cmb cmb rb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xrb rb vss vss rppd w=0.5u l=20u
 xcmb cmb vss cap_cmim w=10u l=10u
 
-* comparator input bias, 0.7 vdd, high enough for the comparator's input pair to decide within
-* about 0.6 ns at the slow corner
+* latch input bias, 0.7 vdd, for the latch's input pair's overdrive at the slow corner
 xb1 vdd cmc vss rppd w=0.5u l=22.6u
 xb2 cmc vss vss rppd w=0.5u l=52.8u
 xcb cmc vss cap_cmim w=12u l=12u

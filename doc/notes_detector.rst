@@ -3,8 +3,9 @@ Quadrature-error detector, offset store and comparator
 
 The detector (``qed``) turns the phase error between I and Q into a differential DC voltage.
 The offset store (``offset_store``) amplifies it, and while ``zero`` is high it holds the
-detector's offset on series capacitors, which is then taken off every comparison. The
-comparator (``strongarm``) reads the sign once a clock cycle for the successive-approximation
+detector's offset on series capacitors, which is then taken off every comparison. Three more
+stages in the store, each storing its own offset, form the comparator's preamplifier, and the
+latch (``strongarm``) reads the sign once a clock cycle for the successive-approximation
 search. Every figure below comes from the schematic and names the run that made it.
 
 Detector
@@ -154,18 +155,40 @@ and a unity-gain frequency of 77 to 124 MHz. The cells' DC current does not chan
 because of the tails, so the loop only has to hold the level over corners and after the zero
 transition.
 
-Offset store
-------------
+Offset store and preamplifier
+-----------------------------
 
-The store is a differential NMOS stage (150 uA, 8 um / 0.2 um pair, 7.4 kohm rppd loads) with
-a gain of 4 to 5.5, followed by 60 fF MIM series capacitors. While zero is high, two PMOS
-switches (0.5 um / 0.13 um, from a local inverter) tie both comparator inputs to a 0.7 vdd
-bias. When zero falls the capacitors hold the detector's and the stage's own offsets, and every
-later comparison sees only their change. The stage's gate is the only load on the detector's
+``offset_store`` holds four differential NMOS stages, each followed by MIM series capacitors
+whose far side is tied to a bias while zero is high. When zero falls every capacitor holds the
+offset of everything ahead of it, so each stage sees only its own input's change and the
+comparator's offset is divided by the gain of the three stages that follow the first.
+
+The first stage (150 uA, 8 um / 0.2 um pair, 7.4 kohm rppd loads) has a gain of 4 to 5.5 and
+stores the detector's offset and its own on 70 fF. Its gate is the only load on the detector's
 filter, so the store does not load the high-impedance node during zero (design review D1), and
-its 7.4 kohm charges the capacitors with a time constant near 0.45 ns. The stage's gain also
-divides the comparator's offset. Its transfer, comparator input over detector output, is
-2.96 to 4.08 (detector bench, below).
+its 7.4 kohm charges the capacitors with a time constant near 0.45 ns. The far side of these
+capacitors, behind 1 kohm gate resistors, is the comparator input (``gp``, ``gn``): the
+detector's gain row and the comparator's offset are both read there.
+
+Stages 2 to 4 form the comparator's preamplifier. Each stores its own offset on 100 fF and has a
+gain of about 3 to 3.9, so the three give 35 to 60 between the comparator input and the latch
+(strongarm bench, below). Their inputs are tied to a replica of the pairs' gate-source voltage,
+and the latch's inputs to 0.7 vdd. A large phase error clips stages 3 and 4, and a pair of
+diode-connected devices across stage 4's output holds its swing to about 0.3 V. Without the
+clamp an overload lifts a latch input above vdd, where its tie leaks and keeps part of the
+overload after it has gone.
+
+Where the gain is read
+~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator is the preamplifier and the latch together, and its input is the first stage's
+series capacitors (``gp``, ``gn``). The detector's gain row (at least 8 mV/deg at the
+comparator input, design review D5) is read at that node, as before the preamplifier existed,
+and the strongarm bench refers the comparator's offset to the same node. The comparator's offset
+in degrees at a corner is therefore ``strongarm.offset_mv`` divided by ``detector.gain_mv_per_deg``
+at that corner. The charge that the ties of ``gp`` and ``gn`` inject when zero falls belongs to
+both figures: the zero bench sees it as part of the residual and the strongarm bench as part of
+the comparator's offset.
 
 .. list-table:: Ports of offset_store
    :header-rows: 1
@@ -179,7 +202,7 @@ divides the comparator's offset. Its transfer, comparator input over detector ou
      - Detector output
    * - outp, outn
      - output
-     - Comparator inputs, 0.7 vdd while zero is high
+     - Latch inputs, 0.7 vdd while zero is high
    * - zero
      - input
      - High to store
@@ -187,18 +210,62 @@ divides the comparator's offset. Its transfer, comparator input over detector ou
      - input
      - vb_qed
 
-Comparator
-----------
+.. list-table:: Devices of offset_store (sg13_lv)
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Device
+     - Size
+     - Reason
+   * - Stage 1 pair, loads
+     - 8 um / 0.2 um, rppd 1 um x 28 um, 150 uA
+     - Gain against the load node's settling, see the failures below
+   * - Stage 1 capacitors
+     - cap_cmim 6.8 um x 6.8 um, 70 fF
+     - 87% of the stage's output reaches the comparator input against stage 2's gates
+   * - Gate resistors
+     - rppd 1 um x 3 um
+     - A pole near 10 GHz with stage 2's gates takes the 80 GHz ripple off the preamplifier
+   * - Stage 2 pair, loads
+     - 3 um / 0.13 um, rppd 0.5 um x 19 um, 150 uA
+     - Small gates, because they load the first stage's capacitors and set the gain row
+   * - Stages 3 and 4 pairs, loads
+     - 4 um / 0.13 um, rppd 0.5 um x 13 um, 200 uA
+     - Output poles of 0.06 to 0.1 ns; narrow loads keep their own capacitance off them
+   * - Stage 2 to 4 capacitors
+     - cap_cmim 8.2 um x 8.2 um, 100 fF
+     - Against 8 to 16 fF of gate at the next stage
+   * - Clamp
+     - 1 um / 0.13 um, diode-connected, one each way
+     - Off below about 0.3 V of difference
+   * - Preamplifier bias
+     - replica 1.25 um / 0.26 um at the pairs' current density
+     - Follows the pairs' threshold; a fixed 0.7 vdd put them in triode at the fast corner
+   * - Ties
+     - PMOS 0.5 um / 0.13 um, from a local inverter
+     - An NMOS has no overdrive at these levels
+
+Latch
+-----
 
 ``strongarm`` is an NMOS-input StrongARM latch with an internal clock inverter, output
 inverters and a NOR SR latch (design review R4). It precharges high while clk is high and
 evaluates while clk is low. Two small inverters turn the precharged-high latch outputs into set
 and reset inputs that both sit low during the precharge, which the NOR latch holds. q is 1 when
-v(inp) > v(inn), and q and qb hold the decision until the next falling edge of clk. It has no
-preamplifier: its 6 um / 0.26 um input pair (about 3 mV of threshold sigma, about 16 fF) is
-divided by the store's gain. The clock inverter (12 um / 6 um), tail (24 um) and regenerative
-pairs (6 um) are sized for decision time at the slow corner, where the input pair has little
-overdrive. This is why the store's bias is 0.7 vdd.
+v(inp) > v(inn), and q and qb hold the decision until the next falling edge of clk. Its
+6 um / 0.26 um input pair (about 3 mV of threshold sigma, about 16 fF) and the regenerative
+devices give about 8 mV of offset sigma at the latch's own input, which the preamplifier divides
+down to 0.15 to 0.25 mV at the comparator input. The latch's bias is 0.7 vdd, for the input pair's
+overdrive at the slow corner.
+
+The decision time is set mostly by fixed delays, not by regeneration: at the slow corner and
+85 C, 630 mV at the latch decide only 0.1 ns sooner than 35 mV. The clock inverter
+(12 um / 6 um) and the tail (24 um) start the evaluation within 70 ps of the falling clock. The
+regenerative pairs are 3 um, because the common-mode fall of the precharged outputs from vdd
+takes most of the next 150 ps and their own capacitance slows it. The output inverters are
+skewed (4 um PMOS, 0.5 um NMOS) so that they trip early on the winning side; the losing side
+dips to about 0.7 V at the slow corner, above their threshold. In the NOR latch q can rise only
+once qb has fallen, so the set and reset pull-downs are 3 um.
 
 Zero mode and the calibration timeline
 --------------------------------------
@@ -258,10 +325,23 @@ ramps supply and reference current together from zero over 1 ns, with every node
 prints startup_ns, the time until the load nodes' common mode stays within 5 mV of its final
 value, and cm_error_mv against the reference.
 
-``benches/strongarm.sp`` clocks the comparator at 250 MHz through 50 ohm, 50 ps edges and the
-kit's sg13g2_buf_2, loads q with sg13g2_buf_1, and steps the input difference about a 0.7 vdd
-common mode through 1 kohm and 63 fF just after each rising edge. It prints decision_ns,
-wrong_decisions, overlap_ps and the threshold from a 0.25 mV staircase (offset_mv).
+``benches/strongarm.sp`` drives the store and the latch as in the macro: the inputs come through
+the detector's 530 ohm and 14 fF at its output common mode, zero falls at 3 ns through
+sg13g2_buf_1, and the clock (250 MHz through 50 ohm, 50 ps edges and sg13g2_buf_2) starts at
+7 ns. q is loaded with sg13g2_buf_1. Just after each rising edge the input difference at the
+store's input steps to its next value: twelve held decisions of plus and minus 0.25 mV (about
+1 mV at the comparator input), two of them right after 30 mV of the other sign, then a staircase
+from -0.3 to +0.3 mV in 0.025 mV steps. 30 mV at the store's input is 7 to 11 deg of phase
+error, more than the search's largest trial step of about 4.4 deg. ``strongarm_post.py`` prints:
+
+- decision_ns, the longest time from the falling clock edge to the decision at about 1 mV;
+- wrong_decisions over the held inputs, and overlap_ps of q and qb while they hold;
+- offset_mv, the staircase's threshold read at the comparator input, latch_offset_mv the same
+  at the latch's input and input_offset_mv at the store's input;
+- small_mv, the held input at the comparator input, and preamp_gain from the comparator input
+  to the latch;
+- overload_mv, the largest error after 30 mV of the other sign, referred to the comparator
+  input.
 
 ``benches/qed_load.inc`` is the chain as the tanks see it in the core benches: zero low and the
 comparator's clock held high.
@@ -270,8 +350,9 @@ Results
 -------
 
 Detector, schematic: ``signoff sim signoff/foyra.toml detector --corner tt,slow,fast --at
-temp=0,85 -j 3``, no mismatch. Gain at the comparator input, detector gain before the store,
-transfer, settling at 1.5 ns, headroom under drive, ripple, tank load per node.
+temp=0,85 -j 2 --out build/signoff/det3-det``, no mismatch. Gain at the comparator input,
+detector gain before the store, transfer, settling at 1.5 ns, headroom under drive, ripple,
+tank load per node.
 
 .. list-table::
    :header-rows: 1
@@ -285,101 +366,177 @@ transfer, settling at 1.5 ns, headroom under drive, ripple, tank load per node.
      - ripple (mV)
      - cin (fF)
    * - tt, 0 C
-     - 14.74
+     - 14.72
      - 3.88
      - 3.80
-     - 0.86
+     - 0.89
      - 77.6
-     - 0.256
+     - 0.192
      - 29.5
    * - tt, 85 C
-     - 10.10
+     - 10.21
      - 3.17
-     - 3.19
-     - 0.42
+     - 3.22
+     - 0.35
      - 62.5
-     - 0.223
+     - 0.169
      - 29.2
    * - slow, 0 C
-     - 16.99
+     - 16.88
      - 4.16
-     - 4.08
-     - 1.70
-     - 66.3
-     - 0.208
+     - 4.06
+     - 1.89
+     - 66.4
+     - 0.146
      - 29.3
    * - slow, 85 C
-     - 12.05
+     - 12.12
      - 3.50
-     - 3.45
-     - 1.10
-     - 51.2
-     - 0.181
+     - 3.47
+     - 1.16
+     - 51.3
+     - 0.129
      - 29.0
    * - fast, 0 C
-     - 12.74
+     - 12.77
      - 3.57
-     - 3.57
-     - 0.49
-     - 81.3
-     - 0.318
+     - 3.58
+     - 0.41
+     - 81.5
+     - 0.254
      - 29.6
    * - fast, 85 C
-     - 8.34
+     - 8.45
      - 2.81
-     - 2.96
-     - 0.22
+     - 3.00
+     - 0.06
      - 52.0
-     - 0.275
+     - 0.222
      - 29.3
 
 The specification's detector gain (at least 8 mV/deg at the comparator input) is met at every
 corner and at 0 and 85 C in this run, with the least margin at the fast corner and 85 C. The
-aim of 10 mV/deg is missed there. The least single value of Vds - Vdsat is -37 to -68 mV at
-every point: the RF pair leaves saturation on the peaks of its own drive.
+aim of 10 mV/deg is missed there. The least single value of Vds - Vdsat is -42 to -68 mV at
+every point: the RF pair leaves saturation on the peaks of its own drive. Against the first
+stage driving the latch directly, the preamplifier's gate resistors and gates moved the settling
+at the slow corner and 0 C from 1.70% to 1.89% and took the ripple down by 20 to 30%.
 
 Common-mode loop, schematic: ``signoff sim signoff/foyra.toml cmfb --corner tt,slow,fast --at
 temp=0,85 -j 3``. Phase margin 67.9 to 70.6 deg at a unity-gain frequency of 77 to 124 MHz and
 31 to 35 dB of DC loop gain. Start-up from zero current 24.0 to 34.6 ns, longest at the slow
-corner and 0 C, with a final common mode 5.6 to 8.1 mV under the reference.
+corner and 0 C, with a final common mode 5.6 to 8.1 mV under the reference. Not rerun since
+the preamplifier was added, because the loop sees only the store's first stage, which is
+unchanged.
 
-Zero residual, schematic: ``signoff sim signoff/foyra.toml zero --corner tt -j 3``, 20
-fixed-seed mismatch samples at tt, 27 C. zero_residual_deg spreads from -0.30 to +0.15 deg with
-a sigma of 0.105 deg, against the specification's 0.12 deg of the row. zero_raw_deg has a
-sigma of 0.235 deg, of which the tanks' lead accounts for 0.21 deg. The gain in these runs is
-11.1 to 13.8 mV/deg, and the power of detector, store and comparator 0.80 to 0.96 mW.
+Zero residual, schematic: ``signoff sim signoff/foyra.toml zero --corner tt --samples 20 -j 2
+--out build/signoff/det3-zero20``, 20 fixed-seed mismatch samples at tt, 27 C, with the
+preamplifier in place. zero_residual_deg spreads from -0.30 to +0.12 deg with a sigma of
+0.103 deg, against the specification's 0.12 deg of the row. zero_raw_deg has a sigma of
+0.238 deg, of which the tanks' lead accounts for 0.21 deg. The gain in these runs is 11.2 to
+13.9 mV/deg. The power of detector, store, preamplifier and latch is 1.38 to 1.56 mW, against
+0.80 to 0.96 mW without the preamplifier. The preamplifier's stages store their offsets within
+the same zero phase: the first comparison, 2 ns after zero falls at the earliest enable, is the
+one this bench reads.
 
 Detector offset before the store, schematic: ``signoff sim signoff/foyra.toml detector --corner
-tt --samples 10 -j 3``, 10 fixed-seed samples at tt, 27 C. offset_deg spreads from -4.09 to
+tt --samples 10 -j 3``, 10 fixed-seed samples at tt, 27 C, run before the preamplifier was added
+(the detector and the store's first stage are unchanged). offset_deg spreads from -4.09 to
 +4.99 deg with a sigma of 2.58 deg, about what the first cut had; the store leaves 0.105 deg of
 it. The same samples give 12.8 to 13.6 mV/deg at the comparator input and margins of 45.6 to
 83.9 mV.
 
 Comparator, schematic: ``signoff sim signoff/foyra.toml strongarm --corner tt,slow,fast --at
-temp=0,85 -j 3``. No wrong decision and no overlap of q and qb at any point. decision_ns is
-0.41 at tt, 0.64 and 0.59 at the slow corner (0 and 85 C) and 0.29 and 0.30 at the fast
-corner, so the plan's 0.5 ns (a stretch row) is missed at the slow corner. The logic samples
-the decision about 1 ns after the comparator's clock falls at the slow corner.
+temp=0,85 -j 2 --out build/signoff/det3-sa-corners``. No wrong decision and no overlap of q and
+qb at any point, also after 30 mV of the other sign at the store's input (overload_mv at most
+0.053 mV at the comparator input, at the slow corner and 0 C). The run also started the offset
+row's samples at every corner and was stopped after those at tt, so it left no spec table; the
+figures are its per-run outputs.
 
-Comparator offset, schematic: ``signoff sim signoff/foyra.toml strongarm --corner tt --samples
-10 -j 3``, 10 fixed-seed samples at tt, 27 C. The threshold from the staircase spreads from
--7.9 to +5.6 mV with a sigma of 4.84 mV at the comparator input, or about 1.3 mV at the
-detector's output through the store's transfer of 3.6 at tt, against the 1 mV of the Foyra
-architecture (Blocks). Five samples decided the held 1 mV inputs wrongly.
+.. list-table:: Latch and preamplifier, no mismatch
+   :header-rows: 1
+
+   * - Corner, temperature
+     - decision (ns)
+     - preamplifier gain
+     - held input at the comparator input (mV)
+   * - tt, 0 C
+     - 0.310
+     - 49.5
+     - 0.95
+   * - tt, 85 C
+     - 0.324
+     - 35.1
+     - 0.79
+   * - slow, 0 C
+     - 0.433
+     - 59.2
+     - 1.02
+   * - slow, 85 C
+     - 0.453
+     - 40.3
+     - 0.86
+   * - fast, 0 C
+     - 0.227
+     - 43.5
+     - 0.89
+   * - fast, 85 C
+     - 0.242
+     - 31.8
+     - 0.72
+
+The 0.5 ns of the stretch row latch_time is met at every corner, with 47 ps to spare at the
+slow corner and 85 C. The logic's timing budget assumes it (Calibration logic through the
+OpenROAD flow, Constraints).
+
+Comparator offset, schematic: the same run, 10 fixed-seed samples at tt at each of 0 and 85 C.
+offset_mv, at the comparator input, spreads from -0.22 to +0.30 mV with a sample sigma of
+0.153 mV at 0 C, and from -0.44 to +0.42 mV with 0.246 mV at 85 C. Every sample decided the
+held 1 mV inputs correctly, within 0.34 ns. The latch's own threshold, read at its input, has a
+sigma of 7.6 and 8.4 mV, so the preamplifier divides it by its gain of 35 to 50. The 50-sample
+run of design review R2 is ``make comparator-offset`` (record: Comparator offset, 50 mismatch
+samples at tt).
+
+The comparator's offset in degrees is offset_mv over the gain at the comparator input at the
+same corner. The fast corner at 85 C has both the least gain (8.45 mV/deg) and the least
+preamplifier gain (31.8), and its offset samples were not run. Scaled from tt at 85 C by the
+preamplifier's gain, it is about 0.27 mV sigma there.
+
+.. list-table:: Comparator offset in degrees
+   :header-rows: 1
+
+   * - Corner, temperature
+     - offset sigma (mV)
+     - gain (mV/deg)
+     - offset sigma (deg)
+   * - tt, 0 C
+     - 0.153, 10 samples
+     - 14.72
+     - 0.010
+   * - tt, 85 C
+     - 0.246, 10 samples
+     - 10.21
+     - 0.024
+   * - fast, 85 C
+     - about 0.27, scaled
+     - 8.45
+     - about 0.032
+
+The Foyra architecture (Residual error budget) allows the comparator 0.1 deg sigma at
+10 mV/deg, that is 1 mV at the comparator input. At the worst corner the offset is about a
+quarter of that in degrees.
 
 Open points
 -----------
 
-- The gain at the fast corner and 85 C is 8.3 mV/deg, 4% over the specification and short of
-  the aim of 10. Raising it costs settling at the slow corner (1.70% of the 2% budget) or
+- The gain at the fast corner and 85 C is 8.45 mV/deg, 6% over the specification and short of
+  the aim of 10. Raising it costs settling at the slow corner (1.89% of the 2% budget) or
   ripple at the fast corner.
-- The comparator's offset is 4.84 mV sigma at its input, about 1.3 mV at the detector's output,
-  against 1 mV. Its input pair sets most of it. A pair of twice the area brings it near 1 mV
-  but doubles the input capacitance, and the store's 60 fF then passes less; keeping the
-  transfer needs about 100 fF there, which slows the store's zero phase to 0.74 ns and the
-  chain's settling at the slow corner past its 2%. Not done.
-- The comparator's decision at 1 mV takes 0.64 ns at the slow corner, against the plan's
-  0.5 ns: at 1.14 V and 0 C the regenerative pair is barely on at the latch's midpoint.
+- The comparator's offset was sampled at tt only (0 and 85 C). The fast corner at 85 C, where
+  the ratio to the gain is largest, is scaled from tt, not run.
+- The preamplifier costs about 0.6 mW and three stored stages. Two preamplifier stages would
+  divide the latch's 8 mV by about 13, to near 0.6 mV sigma or 0.07 deg at the fast corner and
+  85 C, but the only run of a shorter chain had the latch at 0.85 vdd (see the failures) and
+  none was repeated at 0.7 vdd with the present latch.
 - The tank load is 29 fF per node for both cells together, about 15 fF per cell, against
   24.5 fF for the first cut; the core benches see it through ``qed_load.inc``.
 - The common-mode loop starts up within 35 ns; the macro's supply is up long before en.
@@ -492,3 +649,31 @@ to the first design.
 #. Comparator staircase of plus and minus 4 mV (strongarm, tt, 10 samples): five samples never
    crossed it, so the bench could not read their offset. The staircase now climbs from -12 to
    +12 mV in 0.75 mV steps.
+#. Preamplifier gates straight on the first stage's series capacitors (``signoff sim
+   signoff/foyra.toml detector --corner tt,slow,fast --at temp=0,85``, fast, 0 C):
+   ripple_mv = 0.46 against 0.4. With about 4 fF of gate behind the 70 fF capacitors in place
+   of the latch's 16 fF, the first stage's output pole moved up and passed more of the 80 GHz
+   ripple. Gate resistors of 1 kohm were added, and the ripple fell to 0.25 mV.
+#. The same preamplifier in the strongarm bench (``--corner tt,slow,fast --at temp=0,85``,
+   fast, 0 C): overlap_ps = 195. With the gate resistors of the previous entry the overlap was
+   0 at every corner; its cause was not isolated.
+#. Three gain stages and the latch biased at 0.85 vdd (strongarm, tt, 10 samples): offset_mv
+   sigma 1.32 mV at the comparator input at a preamplifier gain of 12.1 to 13.2, and five of the
+   ten samples decided the held 1 mV inputs wrongly. The latch's threshold read at its own input
+   spread from -25.9 to +19.9 mV, four times its spread at 0.7 vdd. The latch's bias went back
+   to 0.7 vdd and a third preamplifier stage was added: 0.137 mV sigma (Results).
+#. Decision time with the preamplifier and the first latch (``signoff sim signoff/foyra.toml
+   strongarm --corner tt,slow,fast --at temp=0,85``, slow, 85 C): decision_ns = 0.51 against
+   0.5, and 0.495 at 0 C. Hand runs of the first twelve decisions with the latch's inner nodes
+   saved (slow, 0 and 85 C) split it into 70 ps of clock inverter, 160 ps to the winning
+   output's half-way fall, 110 ps of output inverter and 140 ps of NOR latch. 630 mV at the
+   latch decided in 0.37 ns, so more preamplifier gain could not help. In the same hand runs
+   the NOR latch at twice the width gained nothing, and with the output inverters also doubled
+   8 ps. An input pair at 0.13 um, or 8 um at 0.13 um, was 17 to 21 ps slower, and a 12 um tail
+   1 ps slower. Halving the regenerative pairs gained 16 ps, skewing the output inverters 26 ps,
+   both 40 ps, and wider set and reset pull-downs in the NOR latch a further 19 ps. These three
+   were kept: 0.433 and 0.453 ns at the slow corner (Results).
+#. Staircase of 0.05 mV steps at the store's input (strongarm, tt, 10 samples): with the
+   preamplifier the comparator's offset is about 0.15 mV sigma, and a step was 0.18 mV at the
+   comparator input, so the nominal run read -0.09 mV from the step alone. The staircase now
+   climbs from -0.3 to +0.3 mV in 0.025 mV steps, which still spans about eight sigma.
