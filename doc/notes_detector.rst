@@ -492,9 +492,15 @@ Comparator offset, schematic: the same run, 10 fixed-seed samples at tt at each 
 offset_mv, at the comparator input, spreads from -0.22 to +0.30 mV with a sample sigma of
 0.153 mV at 0 C, and from -0.44 to +0.42 mV with 0.246 mV at 85 C. Every sample decided the
 held 1 mV inputs correctly, within 0.34 ns. The latch's own threshold, read at its input, has a
-sigma of 7.6 and 8.4 mV, so the preamplifier divides it by its gain of 35 to 50. The 50-sample
-run of design review R2 is ``make comparator-offset`` (record: Comparator offset, 50 mismatch
-samples at tt).
+sigma of 7.6 and 8.4 mV, so the preamplifier divides it by its gain of 35 to 50.
+
+Comparator offset over 50 samples (design review R2), schematic: ``make comparator-offset``,
+that is ``signoff sim signoff/foyra.toml strongarm --corner tt --at temp=27 --samples 50 -j 2``,
+50 fixed-seed samples at tt, 27 C, recorded as Comparator offset, 50 mismatch samples at tt.
+offset_mv spreads from -0.39 to +0.32 mV with a sigma of 0.166 mV, the row comparator_offset
+(at most 1 mV) is met, and no sample decided a held input wrongly or overlapped q and qb. The
+longest decision was 0.335 ns and the preamplifier's gain 41.7 to 47.0. At the zero bench's
+gain at tt, 27 C (11.2 to 13.9 mV/deg) the offset is 0.015 deg sigma or less.
 
 The comparator's offset in degrees is offset_mv over the gain at the comparator input at the
 same corner. The fast corner at 85 C has both the least gain (8.45 mV/deg) and the least
