@@ -504,8 +504,10 @@ gain at tt, 27 C (11.2 to 13.9 mV/deg) the offset is 0.015 deg sigma or less.
 
 The comparator's offset in degrees is offset_mv over the gain at the comparator input at the
 same corner. The fast corner at 85 C has both the least gain (8.45 mV/deg) and the least
-preamplifier gain (31.8), and its offset samples were not run. Scaled from tt at 85 C by the
-preamplifier's gain, it is about 0.27 mV sigma there.
+preamplifier gain (31.8). Its offset comes from ``signoff sim signoff/foyra.toml strongarm
+--corner fast --at temp=85 --samples 10 -j 2 --out build/signoff/det3-sa-fast85``, 10
+fixed-seed samples: -0.49 to +0.61 mV with a sigma of 0.292 mV, no wrong decision, no overlap,
+decisions within 0.27 ns.
 
 .. list-table:: Comparator offset in degrees
    :header-rows: 1
@@ -523,9 +525,9 @@ preamplifier's gain, it is about 0.27 mV sigma there.
      - 10.21
      - 0.024
    * - fast, 85 C
-     - about 0.27, scaled
+     - 0.292, 10 samples
      - 8.45
-     - about 0.032
+     - 0.035
 
 The Foyra architecture (Residual error budget) allows the comparator 0.1 deg sigma at
 10 mV/deg, that is 1 mV at the comparator input. At the worst corner the offset is about a
@@ -537,8 +539,8 @@ Open points
 - The gain at the fast corner and 85 C is 8.45 mV/deg, 6% over the specification and short of
   the aim of 10. Raising it costs settling at the slow corner (1.89% of the 2% budget) or
   ripple at the fast corner.
-- The comparator's offset was sampled at tt only (0 and 85 C). The fast corner at 85 C, where
-  the ratio to the gain is largest, is scaled from tt, not run.
+- The comparator's offset was sampled at tt (0, 27 and 85 C) and at the fast corner and 85 C,
+  not at the slow corner, where both gains are higher.
 - The preamplifier costs about 0.6 mW and three stored stages. Two preamplifier stages would
   divide the latch's 8 mV by about 13, to near 0.6 mV sigma or 0.07 deg at the fast corner and
   85 C, but the only run of a shorter chain had the latch at 0.85 vdd (see the failures) and
