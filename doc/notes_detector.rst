@@ -531,7 +531,7 @@ decisions within 0.27 ns.
 
 The Foyra architecture (Residual error budget) allows the comparator 0.1 deg sigma at
 10 mV/deg, that is 1 mV at the comparator input. At the worst corner the offset is about a
-quarter of that in degrees.
+third of that in degrees.
 
 Open points
 -----------
