@@ -8,7 +8,7 @@ RTL_BUILD = build/rtl
 CAL_SOURCES = rtl/foyra_cal.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test logic flow calibrate calibrate-early calibrate-vtune-ends crossed plots ci
+.PHONY: all rtl layout test logic flow calibrate calibrate-early calibrate-vtune-ends crossed comparator-offset plots ci
 
 all: rtl layout
 
@@ -67,6 +67,16 @@ crossed: rtl
 			"Crossed corner $$corner" "$$command" $$run || status=1; \
 	done; \
 	exit $$status
+
+# comparator offset over 50 mismatch samples at the typical corner (design review R2), recorded
+# whether or not the row is met
+OFFSET_RUN = build/signoff/comparator-offset
+OFFSET_COMMAND = signoff sim signoff/foyra.toml strongarm --corner tt --at temp=27 --samples 50 -j 2 --out $(OFFSET_RUN)
+comparator-offset:
+	mkdir -p doc/records
+	status=0; $(OFFSET_COMMAND) || status=$$?; \
+	$(PYTHON) doc/record.py $(OFFSET_RUN) doc/records/comparator_offset.md \
+		"Comparator offset, 50 mismatch samples at tt" "$(OFFSET_COMMAND)" $$status
 
 # plot and results table from the last whole run (signoff run signoff/foyra.toml)
 plots:
