@@ -49,6 +49,7 @@ def main():
 
     # supply power of the two cores and of bias and dac over the final window
     vdd = waveform.number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD", positive=True)
+    end = time[-1]
     cores = waveform.time_average(time, data["itap_i"] + data["itap_q"], end - FINAL, end)
     phase.report("core_mw", 1e3 * vdd * cores)
     phase.report("bias_dac_mw", 1e3 * vdd * waveform.time_average(time, data["ibias"], end - FINAL, end))

@@ -11,8 +11,9 @@ xmn1 vb_p iref vss vss sg13_lv_nmos w=10u l=2u ng=2 as=4.8p ad=1.9p ps=21.9u pd=
 xmp1 vb_p vb_p vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43u
 
 * cross-coupled tail master, 100 uA into 10 um at l=0.5u as in the tails
+* one 10 um finger like the tails, because the kit gives a wider finger more current per um
 xmp2 vb_tail vb_p vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43u
-xmn2 vb_tail vb_tail vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=4.8p ad=1.9p ps=21.9u pd=10.8u
+xmn2 vb_tail vb_tail vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 
 * detector tail master, 100 uA into 5 um
 xmp3 vb_qed vb_p vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43u

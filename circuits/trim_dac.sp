@@ -2,8 +2,9 @@
 .subckt trim_dac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn
 
 * line masters, 200 uA each at mid code, 20 uA/um as in the coupling tails
-xmu vb_up vb_up vss vss sg13_lv_nmos w=10u l=0.26u ng=2 as=4.8p ad=1.9p ps=21.9u pd=10.8u
-xmd vb_dn vb_dn vss vss sg13_lv_nmos w=10u l=0.26u ng=2 as=4.8p ad=1.9p ps=21.9u pd=10.8u
+* one 10 um finger like the tails, because the kit gives a wider finger more current per um
+xmu vb_up vb_up vss vss sg13_lv_nmos w=10u l=0.26u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xmd vb_dn vb_dn vss vss sg13_lv_nmos w=10u l=0.26u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 
 * fixed share of each line, 130 uA at 2.5 uA/um
 xfu vb_up vb_p vdd vdd sg13_lv_pmos w=52u l=1u ng=8 as=13.6p ad=9.88p ps=69.2u pd=55u

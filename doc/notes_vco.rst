@@ -46,7 +46,7 @@ solver while the HBTs carry no current. Each device dissipates under 1.5 mW.
    * - Signal
      - Use
    * - ip, in, qp, qn
-     - tank nodes, DC at vdd, each loaded by 30 fF and the detector in the macro
+     - tank nodes, DC at vdd, each loaded by 30 fF and the detector chain in the macro
    * - vtune
      - varactor control, 0 to 1.2 V
    * - en, en_b
@@ -65,7 +65,14 @@ Devices of ``qvco_core``
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The I and Q cores are mirror images. Instance names of the Q core are given after a slash.
-MOS devices are sg13_lv with their junction areas in the netlist.
+MOS devices are sg13_lv with their junction areas in the netlist. The tails and the disable
+followers have fingers of 9.3 to 10 um, close to the 10 um that the kit's PCell allows,
+because the extracted core carries each finger as a device of its own. The varactors keep
+fingers of 2.5 um, because the kit's MOS model has no gate resistance. At 10 um a finger, the
+gate resistance of a varactor would be about 30 ohm against a reactance near 60 ohm at 45 GHz,
+a loss that no simulation of this netlist would show. The tails' masters (xmn2 in ``bias``,
+xmu and xmd in ``trim_dac``) are one finger of 10 um each, the tails' own finger width,
+because the kit's model gives a wider finger more current per um (see `Design failures`_).
 
 .. list-table::
    :header-rows: 1
@@ -95,27 +102,31 @@ MOS devices are sg13_lv with their junction areas in the netlist.
      - Current lag about 67 deg into the two devices' base capacitance, 34 deg more than the
        short pair at every corner
    * - xti / xtq (fixed cross-coupled tail)
-     - 50 um / 0.5 um, 10 fingers
+     - 50 um / 0.5 um, 5 fingers
      - 0.5 mA from vb_tail
    * - xtia / xtqb (steered cross-coupled tail)
-     - 30 um / 0.26 um, 6 fingers
+     - 30 um / 0.26 um, 3 fingers
      - 0.6 mA at mid code from vb_dn / vb_up, the line of the core's own long-lag pair
    * - xt34, xt56 / xt910, xt1112 (coupling tails)
-     - 65 um / 0.26 um, 13 fingers
+     - 65.1 um / 0.26 um, 7 fingers
      - 1.3 mA at mid code; l = 0.26 um keeps the lines' capacitance low for the search
-   * - xdi / xdq, xd34, xd56 / xd910, xd1112 (disable followers)
-     - 60 um and 100 um / 0.13 um
-     - Take the whole tail current, up to 1.9 mA on a coupling tail, while en is low
+   * - xdi / xdq (disable followers)
+     - 60 um / 0.13 um, 6 fingers
+     - Take the whole cross-coupled tail current while en is low
+   * - xd34, xd56 / xd910, xd1112 (disable followers)
+     - 100 um / 0.13 um, 10 fingers
+     - Take up to 1.9 mA of a coupling tail at the end codes
    * - xvip, xvin / xvqp, xvqn (varactors)
-     - 18 um / 0.4 um, 8 fingers
+     - 20 um / 0.4 um, 8 fingers
      - Inversion mode, gate on the tank, source and drain on vtune; sized with the fixed
        capacitor for the tuning rows
    * - xcti / xctq (fixed tank capacitor)
-     - cap_cmim 3.6 um x 3.6 um
-     - Sets f_low and f_high together with the varactor
-   * - cw_* (wire loads)
-     - 5 fF a tank node, 0.5 fF a base, 2 fF an emitter node
-     - Each tank node also runs to two lag resistors at the other core
+     - cap_cmim 2.9 um x 2.9 um
+     - Small, so that f_high keeps about 5% of margin for the extracted wiring
+
+The core carries no wire-load estimates, because the drawn core is extracted and its
+capacitors could not be matched by LVS. The extraction of the earlier drawn core added about
+11.5 fF a tank node and lowered f_high by about 5%.
 
 The lag networks have no cap_cmim of their own. A capacitor at the base raises the tank's loss
 for the same lag, and the base capacitance of the HBTs, most of it diffusion capacitance that
@@ -147,8 +158,8 @@ over the corners, temperatures and vtune.
 Loading
 ~~~~~~~
 
-Each tank node carries 30 fF of output load, 4 fF of wire estimate in ``qvco``, 5 fF in the
-core, and the detector chain. An .ac run of ``qed``, the offset store and the comparator at
+Each tank node carries 30 fF of output load, 4 fF of wire estimate in ``qvco`` and the
+detector chain. An .ac run of ``qed``, the offset store and the comparator at
 their bias (tt, 40 GHz, I and Q driven in quadrature) gives 24.3 fF and 0.13 mS a tank node.
 The tanks are therefore loaded mostly by the coil's own loss and the lag networks.
 
@@ -211,7 +222,7 @@ of lead(31) - 90 and 90 - lead(0) over the three vtune points, and lsb_deg is th
 (lead(31) - lead(0)) / 31. With trial low, code 31 sits 15.75 units and code 0 15.25 units
 from balance, so the negative side is the weaker one.
 
-.. list-table:: Span below and above 90 deg and LSB, from the trim run (schematic)
+.. list-table:: Span below and above 90 deg and LSB, previous revision (schematic)
    :header-rows: 1
    :widths: 16 28 28 28
 
@@ -244,32 +255,35 @@ from balance, so the negative side is the weaker one.
      - -7.38 / +7.66, 0.485
      - -6.96 / +7.23, 0.458
 
-Run: ``signoff sim signoff/foyra.toml trim -j 3``, every corner at 0 and 85 C (the row's
-points). The least span is 6.57 deg (slow, 85 C, vtune 1.2 V) and the largest LSB 0.488 deg
-(fast, 85 C, vtune 0 V). I leads Q by 82.6 to 97.7 deg over all points.
+Run: ``signoff sim signoff/foyra.toml trim -j 3`` on the previous revision (18 um varactors,
+3.6 um MIM, the core's wire-load estimates), every corner at 0 and 85 C (the row's points).
+The least span is 6.57 deg (slow, 85 C, vtune 1.2 V) and the largest LSB 0.488 deg (fast,
+85 C, vtune 0 V). I leads Q by 82.6 to 97.7 deg over all points. This revision's tank was run
+at slow, 85 C only (`Results`_).
 
 Skew under mismatch
 -------------------
 
 Every source of skew acts through the balance of the two tanks or the two cores' effective
 lags. The kit draws each npn13G2 instance's emitter area with a 10% sigma, and the draw scales
-every junction capacitance of the device. On the cross-coupled devices it is the
-base-collector capacitance, which sits across the tank, that matters (a 1% draw of the
-base-collector capacitance alone moved the lead by 0.038 deg, of the base-emitter by 0.013 deg
-and of the collector-substrate by 0.005 deg, tt). On the long-lag devices the same capacitance
-feeds the device's own tank into its high-impedance base, so it moves that pair's lag.
+every junction capacitance of the device. The collector of every HBT sits on a tank node, so
+each draw unbalances the tanks by its own absolute capacitance. On the long-lag devices the
+draw also moves the lag of their base network. The two effects add: raising both devices of
+one long-lag side by 10% moved the lead by 0.556 deg, twice the 0.270 deg of one device.
 
-The first measure was stronger coupling against the cross-coupled current (2.6 mA of
-coupling against 1.1 mA cross-coupled in each core), which lowered the cores' sensitivity to a
-tank imbalance about fourfold from the first core's. The second was one minimum device for
-every HBT whose draw acts through its absolute capacitance, and two devices for each long-lag
-side, whose draw acts through a ratio. A third device per side lowered the sigma by a further
-2% and cost 11% of the swing at slow, 85 C, so it was not taken. The varactor share could not
-be lowered, because f_high at slow, 85 C sits 0.5 GHz above its aim.
+Sensitivities are one-at-a-time runs of the skew bench at tt, on copies of the core with one
+device changed (nx raised by 10% for an HBT, w raised by 1% for a tail or the MIM, l by 1% for
+a lag resistor, and a 1 mV source in series with one varactor's source and drain, which equals
+a 1 mV threshold shift). A line master's 1% was run as 1% more width in every tail of line A.
+The runs are in build/signoff/vco2-sensA (core of the previous revision: 18 um varactors,
+3.6 um MIM, 2.6 mA of coupling against 1.1 mA cross-coupled) and build/signoff/vco2-B0a (line
+master). The kit sigmas of the MOS currents are the kit's threshold sigma (3.9 mV um NMOS)
+times the device's gm/Id at its bias (9.5 for the tails and masters). Those of rppd and MIM
+come from the kit's mismatch model run on the single device over 40 seeds.
 
-.. list-table:: Skew budget, tt, vtune 0.6 V, code 10000 (schematic)
+.. list-table:: Skew budget, tt, vtune 0.6 V, code 10000, previous revision (schematic)
    :header-rows: 1
-   :widths: 30 17 17 10 13 13
+   :widths: 34 17 13 8 14 14
 
    * - Source
      - Sensitivity
@@ -278,86 +292,146 @@ be lowered, because f_high at slow, 85 C sits 0.5 GHz above its aim.
      - Sigma (deg)
      - Share
    * - Emitter area, cross-coupled HBT
-     - SENS_X
+     - -0.026 deg/%
      - 10%
      - 4
-     - SIG_X
-     -
+     - 0.52
+     - 22%
    * - Emitter area, long-lag HBT
-     - SENS_L
+     - -0.027 deg/%
      - 10%
      - 8
-     - SIG_L
-     -
+     - 0.76
+     - 47%
    * - Emitter area, short-lag HBT
-     - SENS_S
+     - -0.018 deg/%
      - 10%
      - 4
-     - SIG_S
-     -
+     - 0.35
+     - 10%
    * - Line master (xmu, xmd), current
-     - SENS_LINE
+     - -0.146 deg/%
      - 2.3%
      - 2
-     - SIG_LINE
-     -
-   * - Short-lag tail current
-     - SENS_TS
-     - 0.9%
-     - 2
-     - SIG_TS
-     -
-   * - Long-lag tail current
-     - SENS_TL
-     - 0.9%
-     - 2
-     - SIG_TL
-     -
+     - 0.48
+     - 18%
    * - Steered cross-coupled tail current
-     - SENS_TA
+     - -0.060 deg/%
      - 1.3%
      - 2
-     - SIG_TA
-     -
-   * - Fixed cross-coupled tail current
-     - SENS_TI
-     - 0.75%
-     - 2
-     - SIG_TI
-     -
+     - 0.11
+     - 1%
    * - Varactor threshold
-     - SENS_V
+     - 0.035 deg/mV
      - 1.45 mV
      - 4
-     - SIG_V
-     -
+     - 0.10
+     - 1%
+   * - Lag resistors, long and short
+     - -0.030, -0.012 deg/%
+     - 1.3%, 1.1%
+     - 8
+     - 0.08
+     - 0.5%
+   * - Short-lag tail current
+     - 0.060 deg/%
+     - 0.9%
+     - 2
+     - 0.08
+     - 0.5%
+   * - Fixed cross-coupled tail current
+     - -0.054 deg/%
+     - 0.75%
+     - 2
+     - 0.06
+     - 0.3%
    * - Fixed tank MIM
-     - SENS_C
+     - -0.119 deg/%
      - 0.27%
      - 2
-     - SIG_C
-     -
-   * - Lag resistors, short and long
-     - SENS_R
-     - 1.1%, 1.3%
-     - 8
-     - SIG_R
-     -
+     - 0.05
+     - 0.2%
+   * - Long-lag tail current
+     - -0.027 deg/%
+     - 0.9%
+     - 2
+     - 0.03
+     - 0.1%
    * - Sum of squares
      -
      -
      -
-     - SIG_ALL
+     - 1.11
      -
 
-Sensitivities are one-at-a-time runs of the core with its bias, DAC and the detector chain at
-tt (one device changed by 1%, or its varactor's source and drain moved by 1 mV, which equals a
-1 mV threshold shift), on the same circuit as the benches. The kit sigmas of the MOS currents
-are the threshold sigma of the kit's mismatch model (3.9 mV um NMOS, 2.2 mV um PMOS) times the
-device's gm/Id at its bias (9.5 for the tails and masters), those of rppd and MIM come from
-the kit's mismatch model run on the single device over 40 seeds.
+The HBT area draws make four fifths of the budget and the line masters most of the rest. The
+detector chain adds its own draws through its inputs on the tanks. The skew bench with the
+detector chain replaced by 29 fF and 7.7 kohm on each tank node gave a sigma of 0.97 deg over
+15 samples at tt (build/signoff/vco2-noqed), against 1.22 deg with the chain, so about 0.7 deg
+of the sigma may come from the detector chain. With 15 samples that estimate is coarse.
 
-MISMATCH_RUNS
+The worst samples show the mechanism. In the three samples with the largest error (tt, 3.2,
+3.2 and 2.2 deg, build/signoff/vco2-skew1-tt) the I amplitude exceeds the Q amplitude by 2.2
+to 4%, and in the most negative one (-1.7 deg) the Q amplitude is 3.4% the larger. At vtune
+0.6 V the varactors sit near threshold over most of the swing, so an amplitude difference
+becomes a capacitance difference between the tanks.
+
+Measures taken in earlier revisions were stronger coupling against the cross-coupled current
+(2.6 mA against 1.1 mA in each core), which lowered the cores' sensitivity to a tank
+imbalance about fourfold from the first core's, and one minimum device for every HBT with two
+for each long-lag side. A third device per side lowered the sigma by 2% and cost 11% of the
+swing at slow, 85 C, so it was not taken. The instance count now stays fixed, because the
+layout follows the schematic's instances.
+
+.. list-table:: Skew attempts, 30 fixed-seed samples, code 10000, vtune 0.6 V (schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Design and run
+     - tt
+     - slow
+     - fast
+   * - previous revision, with the core's wire-load estimates (build/signoff/vco-skew5)
+     - -3.49 / +4.52
+     - -3.50 / +4.61, missed
+     - -3.02 / +3.87
+   * - 1: this revision's tank, no wire-load estimates, 2.4 ns bench
+       (build/signoff/vco2-skew1-tt)
+     - -3.08 / +4.22, 29 samples
+     - not run
+     - not run
+   * - 2: 2.8 mA of coupling against 0.9 mA cross-coupled, line masters of twice the area
+       (build/signoff/vco2-skewC)
+     - -2.99 / +4.23, 29 samples
+     - stopped
+     - stopped
+   * - design of attempt 1 with the masters' fix, 3 ns bench and 1 ns windows
+       (build/signoff/vco2-fix-skew-slow)
+     - not run
+     - -3.73 / +4.89, missed
+     - not run
+
+Figures are the mean less and plus three sigma, in deg, against the specification's 4.5 deg.
+Runs: ``signoff sim signoff/foyra.toml skew -j 3`` with ``--corner tt`` where only tt was run.
+The mean of the fixed-seed samples (0.4 to 0.7 deg) is far from the nominal lead error of
+0.04 deg, because the sample set is small and the few samples with the largest amplitude
+difference lie on the positive side.
+
+The skew row stays missed at slow after these attempts, and the work on it stopped there. The
+remaining levers change the instance count (one long-lag device per side, whose lag and tank
+shares could not be separated in the time) or lie in the detector chain's inputs on the tanks.
+
+Attempt 1 changed nothing for skew; the smaller MIM and the missing wire loads raised the
+varactors' share of the tank. In attempt 2 the coupling ratio rose from 2.4 to 3.1 at the same
+core current, which lowered the sensitivities of a cross-coupled and a long-lag device only to
+-0.245 and -0.264 deg per 10% (build/signoff/vco2-A), and the line masters' doubled area (0.5 mW
+more) should have lowered their share by the square root of two. The tt figure did not move,
+the two worst samples stayed at 3.1 and 3.3 deg, and the amplitude fell by about 15% with
+the smaller cross-coupled current, which would have cost the swing row at the slow corner.
+Attempt 2 was therefore not taken and its slow and fast runs were stopped. A sample in both
+attempts (tt, sample 22) kept a wobble of about 0.035 deg with a period near 1 ns after its
+amplitudes had settled, which the bench's 0.6 ns windows read as an unsettled lead (see
+`Design failures`_).
 
 Testbenches
 -----------
@@ -398,16 +472,17 @@ and amplitude come from model/phase.py, start-up measures from model/startup.py.
      - trim_span_deg, lsb_deg, lead_min_deg, lead_max_deg
    * - skew
      - the startup circuit at code 10000 with trial high, vtune 0.6 V, en at 0.1 ns, no
-       burst but the 1 mV step, 2.4 ns
+       burst but the 1 mV step, 3 ns
      - pretrim_error_deg, lead_drift_deg
    * - noise
      - ``.noise`` at bias with both tanks shorted by noiseless 1 ohm resistors, AC of the
        loaded tank with the HBTs off, and a transient for swing and frequency
      - pn_1mhz_dbc, a Leeson estimate, with tank_q, tank_rp_ohm and noise_factor
 
-The trim and skew benches take the lead over the last 0.6 ns (about 23 cycles) and fail when
-it differs by more than 0.05 deg from the 0.6 ns before, so a run that has not settled gives
-no figure. Both put the same 2 fF that carries the start step onto the Q tank too, because
+The trim bench takes the lead over the last 0.6 ns (about 23 cycles) and the skew bench over
+the last 1 ns, and each fails when the lead differs by more than 0.05 deg from the window
+before, so a run that has not settled gives no figure. The skew bench's longer window spans a
+whole period of the slow wobble that some mismatch samples keep. Both put the same 2 fF that carries the start step onto the Q tank too, because
 1 fF of imbalance moves the lead by about 1 deg. The startup bench reads the core current at
 the coils' centre taps, outside the core, so the same deck reads an extracted core. The noise
 post script fails when SIGNOFF_DIR or SIGNOFF_TEMP is not set.
@@ -419,9 +494,165 @@ cores lock in phase or in anti-phase, which the i_leads_q row catches (design re
 Results
 -------
 
-RESULTS
+All figures come from the schematic of this revision, with no wire-load estimates in the core
+and the macro's loads on the tanks. The design as committed, with the masters of one 10 um
+finger, was run at the points below, each with ``signoff sim signoff/foyra.toml BENCH
+--corner CORNER --at temp=T -j 1`` (skew with ``-j 2`` over its 30 samples).
+
+.. list-table:: Design as committed
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - Figure
+     - Limit or aim
+     - Value
+     - Point and run
+   * - tune.f_high_ghz
+     - at least 41 (aim 44.5)
+     - 45.00 GHz
+     - slow, 85 C (build/signoff/vco2-fix-tune-s85)
+   * - tune.f_low_ghz
+     - at most 39 (aim 38)
+     - 37.75 GHz
+     - fast, 0 C (build/signoff/vco2-fix-tune-f0)
+   * - trim.trim_span_deg
+     - at least 6
+     - 6.51 deg
+     - slow, 85 C, vtune 1.2 V (build/signoff/vco2-fix-trim-s85)
+   * - trim.lsb_deg
+     - at most 0.55
+     - 0.461 deg
+     - slow, 85 C, vtune 0.6 V, same run
+   * - skew.pretrim_error_deg
+     - -4.5 to 4.5
+     - -3.73 / +4.89 deg, missed
+     - slow, 30 samples (build/signoff/vco2-fix-skew-slow)
+   * - startup
+     - t90 at most 2 ns, lead 45 to 135 deg
+     - no figure
+     - fast, 0 C (build/signoff/vco2-fix-startup-f0), see `Design failures`_
+
+The span below and above 90 deg at slow, 85 C was -6.95 / +7.22 deg at vtune 0 V,
+-7.01 / +7.27 deg at 0.6 V and -6.51 / +6.76 deg at 1.2 V. Not run on the committed design:
+swing, startup other than fast at 0 C, trim and tune at the other points, and skew at tt and
+fast. The power of the committed design was not measured. From the previous revision's centre-tap
+current (3.6 mA a core at tt, 0 C, build/signoff/vco-final-startup) and 0.85 mW of bias and DAC
+it is estimated at about 9.5 mW at tt.
+
+The first whole run of this revision (``signoff sim signoff/foyra.toml skew tune swing trim
+startup -j 3``, build/signoff/vco2-final) had the tails' masters at 5 um fingers, so every tail
+carried about 17% more current than the design. Its figures show the band and the margins
+with that current, and are given for that reason only.
+
+.. list-table:: Before the masters' fix, 17% more tail current
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Figure
+     - Limit or aim
+     - Worst
+     - Where
+     - Range
+   * - tune.f_low_ghz
+     - at most 39 (aim 38)
+     - 37.69 GHz
+     - fast, 0 C
+     - 37.01 to 37.69
+   * - tune.f_high_ghz
+     - at least 41 (aim 44.5)
+     - 44.91 GHz
+     - slow, 85 C
+     - 44.91 to 46.30
+   * - swing.swing_mv
+     - at least 400
+     - 508.6 mV
+     - slow, 85 C
+     - 508.6 to 643.9
+   * - swing.swing_max_mv
+     - aim 700
+     - 832.8 mV
+     - fast, 0 C
+     - 643.8 to 832.8
+   * - startup.t90_ns
+     - at most 2
+     - 0.80 ns
+     - slow, 85 C
+     - 0.50 to 0.80, no figure at fast, 0 C
+   * - startup.i_lead_deg
+     - 45 to 135
+     - 90.04 deg
+     - slow, 85 C
+     - 90.03 to 90.04
+   * - core_mw + bias_dac_mw
+     - about 10 at tt
+     - 10.98 mW
+     - tt, 0 C
+     - 9.5 (slow, 0 C) to 12.5 (fast, 85 C)
+
+The trim and skew benches of that run were stopped when the extra current was found.
 
 Design failures
 ---------------
 
-FAILURES
+The entries name the run that showed each failure. Every run is on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Run and failure
+     - Cause
+     - Fix
+   * - ``signoff sim signoff/foyra.toml tune --corner slow --at temp=85``
+       (build/signoff/vco2-tune-s85): f_high 43.07 GHz against the aim of 44.5 GHz, which
+       leaves 41 GHz after the extracted wiring
+     - The fixed MIM and the wiring that extraction adds (about 11.5 fF a tank node, 5% of
+       the frequency) leave the varactors too small a share of the tank
+     - Varactors 18 to 20 um and MIM 3.6 to 2.9 um. The band was set from f_low at fast, 0 C
+       with a 3 um MIM (37.54 GHz, build/signoff/vco2-tune2-f0) and f_high at slow, 85 C with
+       a 2.8 um MIM (45.21 GHz, build/signoff/vco2-tune3-s85)
+   * - ``signoff sim signoff/foyra.toml skew -j 3`` (build/signoff/vco-skew5, previous
+       revision): +4.61 deg at slow against 4.5
+     - The HBTs' area draws unbalance the tanks through their own capacitance, and the
+       varactors turn the resulting amplitude difference into phase (`Skew under mismatch`_)
+     - Open after the attempts in `Skew under mismatch`_. The committed design gives
+       +4.89 deg at slow (build/signoff/vco2-fix-skew-slow).
+   * - ``signoff sim signoff/foyra.toml skew --corner tt -j 2`` (build/signoff/vco2-skew1-tt)
+       and the same at 3 ns (build/signoff/vco2-skewC): sample 22 gave no figure, its lead
+       moving by 0.076 and 0.062 deg between the last two 0.6 ns windows
+     - The sample keeps a wobble of about 0.035 deg with a period near 1 ns after both
+       amplitudes have settled. Its source was not isolated.
+     - The skew bench runs 3 ns and compares two 1 ns windows, which span a whole period of
+       the wobble. The tolerance stays 0.05 deg.
+   * - ``signoff sim build/vco2/A.toml`` and ``signoff sim signoff/foyra.toml skew --corner
+       tt`` with attempt 2 (build/signoff/vco2-A, build/signoff/vco2-skewC): tank amplitude
+       about 15% lower at tt, no gain in skew
+     - 0.9 mA of cross-coupled current against 1.1 mA
+     - Attempt 2 not taken
+   * - ``signoff sim signoff/foyra.toml startup`` (build/signoff/vco2-final, tt, 0 C): no
+       figure from the post script, ``end`` undefined where the power is read
+     - The power lines used a name that only the start-up helper defines
+     - The post script takes the end of the run itself. The tt, 0 C figures come from the
+       same script rerun on that run's waveforms.
+   * - Same run, figures of the post script: core_mw 10.13 and bias_dac_mw 0.85 at tt, 0 C,
+       against about 10 mW in all; the core draws 4.25 mA a core where 3.7 mA was meant
+     - The tails now have fingers of 9.3 to 10 um, but their masters (xmn2 in ``bias``, xmu
+       and xmd in ``trim_dac``) keep 5 um. The kit's model gives a wider finger more current
+       per um: an .op run at tt with the drains at 0.45 V (build/signoff/vco2-mirror) gave
+       0.603 mA from 50 um in 5 fingers against 0.511 mA in 10, and 1.232 mA from 65.1 um in
+       7 fingers against 1.054 mA in 13.
+     - xmn2, xmu and xmd are one finger of 10 um each. The same .op with those masters
+       (build/signoff/vco2-mirror2, about 194 uA into a line master) gave 0.515 mA from xti,
+       0.582 mA from xtia and 1.240 mA from a coupling tail, 2% under the width ratio for the
+       coupling tails' 9.3 um fingers.
+   * - ``signoff sim signoff/foyra.toml startup`` (build/signoff/vco2-final, fast, 0 C,
+       before the masters' fix): no figure, the lead of single cycles 8 to 12 ns after the
+       edge swinging by up to 1.3 deg about 90 deg and the amplitude rising from 695 to
+       737 mV between 7 and 9 ns
+     - Not isolated. The same run with the masters' fix (build/signoff/vco2-fix-startup-f0)
+       still gives no figure: the amplitude steps from 607 to 649 mV at 3.4 to 5 ns after
+       the edge, and then the lead of single cycles alternates by about 0.4 deg from cycle to
+       cycle and wanders by up to 1 deg, while the lead over 0.8 ns windows stays within
+       0.07 deg of 90. The previous revision passed this point, so the suspects are the
+       smaller MIM, the larger varactors and the followers' wider fingers.
+     - Open
