@@ -357,7 +357,7 @@ class Core:
             # the group lies aside: down to Metal2 under the row and across on the group's own track
             jog = TAIL_Y - 0.8 - 0.9 * GROUPS.index(group)
             self.sheet.box("metal3", riser - 0.31, -jog - 0.31, riser + 0.31, jog + 0.31)
-            self.half.box("metal2", riser - 0.31, jog - 0.31, landing + 0.31, jog + 0.31)
+            self.half.box("metal2", min(riser, landing) - 0.41, jog - 0.31, max(riser, landing) + 0.41, jog + 0.31)
             self.half.box("metal3", landing - 0.31, jog - 0.31, landing + 0.31, emitter_bar + 0.2)
             for x in (riser, landing):
                 for offset in (-0.21, 0.21):
