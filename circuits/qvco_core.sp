@@ -55,37 +55,43 @@ xq12b qn b12 e1112 vss npn13G2 nx=1 selft=0
 * 0.6 mA at mid code on the line of its own core's long-lag pair. the steered part keeps the
 * two cores' amplitudes together over the code, so that the varactors' amplitude-to-phase
 * conversion does not add to the trim at mid vtune.
-* coupling tails carry 1.3 mA each at mid code from 200 uA on vb_up and vb_dn. the steered
-* tails have l=0.26u to keep the lines light, because each trial code must settle on them
-* within a comparison.
-xti ei vb_tail vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=12.4p ad=9.5p ps=65u pd=53.8u
-xtia ei vb_dn vss vss sg13_lv_nmos w=30u l=0.26u ng=6 as=8.6p ad=5.7p ps=43.4u pd=32.3u
-xtq eq vb_tail vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=12.4p ad=9.5p ps=65u pd=53.8u
-xtqb eq vb_up vss vss sg13_lv_nmos w=30u l=0.26u ng=6 as=8.6p ad=5.7p ps=43.4u pd=32.3u
-xt34 e34 vb_up vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.8p ad=13.8p ps=75.5u pd=75.5u
-xt56 e56 vb_dn vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.8p ad=13.8p ps=75.5u pd=75.5u
-xt910 e910 vb_dn vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.8p ad=13.8p ps=75.5u pd=75.5u
-xt1112 e1112 vb_up vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.8p ad=13.8p ps=75.5u pd=75.5u
+* coupling tails carry 1.3 mA each at mid code from 200 uA on vb_up and vb_dn.
+* the steered tails have l=0.26u to keep the lines light, because each trial code must settle
+* on them within a comparison.
+* every tail and follower has fingers near 10 um, the pcell's widest, because the extracted
+* core carries each finger as a device of its own.
+xti ei vb_tail vss vss sg13_lv_nmos w=50u l=0.5u ng=5 as=12.4p ad=12.4p ps=62.48u pd=62.48u
+xtia ei vb_dn vss vss sg13_lv_nmos w=30u l=0.26u ng=3 as=8.6p ad=8.6p ps=41.72u pd=41.72u
+xtq eq vb_tail vss vss sg13_lv_nmos w=50u l=0.5u ng=5 as=12.4p ad=12.4p ps=62.48u pd=62.48u
+xtqb eq vb_up vss vss sg13_lv_nmos w=30u l=0.26u ng=3 as=8.6p ad=8.6p ps=41.72u pd=41.72u
+xt34 e34 vb_up vss vss sg13_lv_nmos w=65.1u l=0.26u ng=7 as=15.1p ad=15.1p ps=77.64u pd=77.64u
+xt56 e56 vb_dn vss vss sg13_lv_nmos w=65.1u l=0.26u ng=7 as=15.1p ad=15.1p ps=77.64u pd=77.64u
+xt910 e910 vb_dn vss vss sg13_lv_nmos w=65.1u l=0.26u ng=7 as=15.1p ad=15.1p ps=77.64u pd=77.64u
+xt1112 e1112 vb_up vss vss sg13_lv_nmos w=65.1u l=0.26u ng=7 as=15.1p ad=15.1p ps=77.64u pd=77.64u
 
 * disable
 * while en_b is high these followers carry the tail currents and hold the emitters near
 * 0.6 V, so no hbt carries more than about 1 uA and the tanks are still while the tails
 * stay biased. the coupling followers are sized for code 0 or 31, up to 1.9 mA.
-xdi vdd en_b ei vss sg13_lv_nmos w=60u l=0.13u ng=12 as=14.3p ad=11.4p ps=75.7u pd=64.6u
-xdq vdd en_b eq vss sg13_lv_nmos w=60u l=0.13u ng=12 as=14.3p ad=11.4p ps=75.7u pd=64.6u
-xd34 vdd en_b e34 vss sg13_lv_nmos w=100u l=0.13u ng=20 as=21.9p ad=19p ps=119u pd=108u
-xd56 vdd en_b e56 vss sg13_lv_nmos w=100u l=0.13u ng=20 as=21.9p ad=19p ps=119u pd=108u
-xd910 vdd en_b e910 vss sg13_lv_nmos w=100u l=0.13u ng=20 as=21.9p ad=19p ps=119u pd=108u
-xd1112 vdd en_b e1112 vss sg13_lv_nmos w=100u l=0.13u ng=20 as=21.9p ad=19p ps=119u pd=108u
+xdi vdd en_b ei vss sg13_lv_nmos w=60u l=0.13u ng=6 as=17.2p ad=11.4p ps=83.44u pd=62.28u
+xdq vdd en_b eq vss sg13_lv_nmos w=60u l=0.13u ng=6 as=17.2p ad=11.4p ps=83.44u pd=62.28u
+xd34 vdd en_b e34 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=24.8p ad=19p ps=125u pd=103.8u
+xd56 vdd en_b e56 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=24.8p ad=19p ps=125u pd=103.8u
+xd910 vdd en_b e910 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=24.8p ad=19p ps=125u pd=103.8u
+xd1112 vdd en_b e1112 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=24.8p ad=19p ps=125u pd=103.8u
 
 * varactors, inversion mode, gate on the tank
-xvip vtune ip vtune vss sg13_lv_nmos w=18u l=0.4u ng=8 as=4.72p ad=3.42p ps=26.7u pd=21u
-xvin vtune in vtune vss sg13_lv_nmos w=18u l=0.4u ng=8 as=4.72p ad=3.42p ps=26.7u pd=21u
-xvqp vtune qp vtune vss sg13_lv_nmos w=18u l=0.4u ng=8 as=4.72p ad=3.42p ps=26.7u pd=21u
-xvqn vtune qn vtune vss sg13_lv_nmos w=18u l=0.4u ng=8 as=4.72p ad=3.42p ps=26.7u pd=21u
+* fingers of 2.5 um keep the gate resistance near 2 ohm a device. the kit's model has no gate
+* resistance, so wider fingers would cost tank q that no simulation shows.
+xvip vtune ip vtune vss sg13_lv_nmos w=20u l=0.4u ng=8 as=5.25p ad=3.8p ps=29.2u pd=23.04u
+xvin vtune in vtune vss sg13_lv_nmos w=20u l=0.4u ng=8 as=5.25p ad=3.8p ps=29.2u pd=23.04u
+xvqp vtune qp vtune vss sg13_lv_nmos w=20u l=0.4u ng=8 as=5.25p ad=3.8p ps=29.2u pd=23.04u
+xvqn vtune qn vtune vss sg13_lv_nmos w=20u l=0.4u ng=8 as=5.25p ad=3.8p ps=29.2u pd=23.04u
 
 * fixed tank capacitance
-xcti ip in cap_cmim w=3.6u l=3.6u
-xctq qp qn cap_cmim w=3.6u l=3.6u
+* small, so that the band keeps about 5% above its aim at vtune 1.2 V for the extracted wiring
+xcti ip in cap_cmim w=2.9u l=2.9u
+xctq qp qn cap_cmim w=2.9u l=2.9u
 
 .ends qvco_core
+

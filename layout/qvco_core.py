@@ -1,5 +1,4 @@
 # runs inside klayout, whose KLAYOUT_PATH must hold the kit's klayout folder, or the SG13_dev PCells are missing
-import math
 import os
 
 import klayout.db as db
@@ -19,19 +18,19 @@ CUTS = [("via1", 0.19, 0.39, 0.39), ("via2", 0.19, 0.39, 0.39), ("via3", 0.19, 0
         ("via4", 0.19, 0.39, 0.62), ("topvia1", 0.42, 0.62, 1.64)]
 
 # device sizes, as in circuits/qvco_core.sp (um); every tail and follower row is (w, l, ng)
-VARACTOR = (18.0, 0.4, 8)
-TANK_MIM = 3.6
+VARACTOR = (20.0, 0.4, 8)
+TANK_MIM = 2.9
 LAGS = {"short": (2.0, 1.0), "long": (1.0, 1.4)}    # rppd w, l
 
 # tail rows, left to right, grouped by the emitter node they feed: group, w, l, ng, even strips, odd strips, gate
 # gates are the i core's; the q core takes vb_up for vb_dn and the reverse
-TAILS = [("cross", 50.0, 0.5, 10, "vss", "e", "vb_tail"),
-         ("cross", 30.0, 0.26, 6, "vss", "e", "vb_dn"),
-         ("cross", 60.0, 0.13, 12, "e", "vdd", "en_b"),
-         ("long", 65.0, 0.26, 13, "vss", "e", "vb_dn"),
-         ("long", 100.0, 0.13, 20, "e", "vdd", "en_b"),
-         ("short", 65.0, 0.26, 13, "vss", "e", "vb_up"),
-         ("short", 100.0, 0.13, 20, "e", "vdd", "en_b")]
+TAILS = [("cross", 50.0, 0.5, 5, "vss", "e", "vb_tail"),
+         ("cross", 30.0, 0.26, 3, "vss", "e", "vb_dn"),
+         ("cross", 60.0, 0.13, 6, "e", "vdd", "en_b"),
+         ("long", 65.1, 0.26, 7, "vss", "e", "vb_dn"),
+         ("long", 100.0, 0.13, 10, "e", "vdd", "en_b"),
+         ("short", 65.1, 0.26, 7, "vss", "e", "vb_up"),
+         ("short", 100.0, 0.13, 10, "e", "vdd", "en_b")]
 GROUPS = ["cross", "long", "short"]
 STEERED = {"vb_up": "vb_dn", "vb_dn": "vb_up"}
 
@@ -44,7 +43,7 @@ TRUNK_WIDTH = 1.64
 RING_Y = NPN_Y - 2.88            # the substrate ring's edge nearest the axis
 VARACTOR_X = 0.8
 VARACTOR_Y = 6.1
-TAIL_Y = 9.5                     # above the varactor, so that the rows start at the coil edge
+TAIL_Y = VARACTOR_Y + VARACTOR[0] / VARACTOR[2] + 1.15    # over the varactor, so that the rows start at the coil edge
 ROW_X = 1.0
 DEVICE_SPACE = 0.9               # holds the next device's gate riser
 GROUP_SPACE = 1.3
