@@ -7,15 +7,17 @@ the kit's own ``npn13G2`` cell from ``sg13g2_pr.gds``. ``make layout`` writes
 ``build/layout/qvco_core.gds`` and the picture ``doc/qvco_core_layout.png`` (made by
 ``layout/render.py``). The I core is drawn once as the cell ``qvco_half`` and the Q core is
 placed as its mirror image about the block's centre line. The configuration
-``signoff/qvco_core.toml`` judges DRC, LVS, the extraction and the core bench on it.
+``signoff/qvco_core.toml`` judges DRC, LVS, the extraction and the core bench on it, and
+``signoff/foyra.toml`` names the same GDS for ``qvco_core``, so that every macro bench
+simulates the extracted core.
 
 .. image:: qvco_core_layout.png
 
 Floorplan
 ---------
 
-The block is 70.4 um by 41.0 um (2886 um\ :sup:`2`). Within each core, y = 0 is the
-differential axis: the p tank node and its devices lie above it, the n node and its devices
+The block is 78.6 um by 56.9 um (4472 um\ :sup:`2`). Within each core, y = 0 is the
+differential axis. The p tank node and its devices lie above it, the n node and its devices
 below, each the mirror image of the other. From the coil edge inward a core contains:
 
 .. list-table::
@@ -25,37 +27,41 @@ below, each the mirror image of the other. From the coil edge inward a core cont
    * - Region
      - Contents
    * - Tank column
-     - One varactor above the p trunk and one below the n trunk, gates toward the trunks; the
-       fixed MIM (3.2 um by 3.2 um) on the axis between them, top plate to the p trunk on
-       TopMetal1, bottom plate to the n trunk on Metal5
-   * - Cross-coupled pair
-     - Two columns of npn13G2 cells. Each column holds one cell of each transistor, the upper
-       one (collector p) and the lower one (collector n), base bars toward the axis. The
-       second column is the first mirrored in x.
-   * - Coupling pair
-     - One column, upper cell collector p, lower cell collector n, bases out to the gap on
-       Metal2
-   * - Lag networks
-     - At each trunk end the rppd that the trunk drives, and beyond it the lag MIM of the node
-       it feeds. The node leaves for the other core's coupling base.
+     - One varactor above the p trunk and one below the n trunk, gates toward the trunks. The
+       fixed MIM sits on the axis between them, top plate to the p trunk on TopMetal1, bottom
+       plate to the n trunk on Metal5.
+   * - npn13G2 columns
+     - Four columns of the kit cell, 5.8 um apart so that neighbouring substrate rings
+       coincide: the cross-coupled pair, the two long-lag columns side by side, and the
+       short-lag column next to the lag resistors. Each column holds the p-side device above
+       the axis and the n-side device below, base bars toward the axis.
+   * - Lag resistors
+     - At the trunk's inner end, the short-lag rppd and then the long-lag rppd under each
+       trunk. Their lower terminals are the other core's base nodes.
+   * - Gap
+     - The lag lines between the cores, and the Metal5 straps that join the upper and lower
+       bias bundles
    * - Tail rows
-     - Above and below the core: tail, follower, coupling tail, coupling follower and a
-       substrate tie
+     - Above and below the core, from the coil edge: the cross-coupled tails and follower,
+       the long-lag tail and follower, the short-lag tail and follower, and a substrate tie.
+       Each group feeds the emitter node of its own columns.
    * - Bias bundles
-     - Metal4 lines along the top and bottom edges, joined by Metal5 straps in the gap
-       between the cores
+     - Metal4 lines along the top and bottom edges
 
-Each kit npn13G2 cell is one emitter (nx = 1), so the cross-coupled devices (nx = 2) are two
-cells in parallel, one in each column. Neighbouring cells sit 5.8 um apart, where their
-substrate rings coincide. The rings are contacted along their edges next to the axis and tied
-to vss at the lag MIMs' bottom plates. Every tail and follower is drawn as two halves of the
-schematic's width, one in the upper row and one in the lower, so that the emitter nodes are
-fed symmetrically. LVS merges the parallel halves and fingers, but the extracted netlist
-keeps every finger as its own device: 128 MOS devices against the schematic's 12.
+Every npn13G2 is one instance of the kit cell (nx = 1), as in the schematic. The two devices
+of each long-lag side share a base line and sit in adjacent columns. The substrate rings are
+contacted along their edges next to the axis and tied on Metal1 to the vss strap at the
+centre of the block.
+
+Each tail and follower is split by fingers between the upper and the lower row, the upper row
+taking the odd finger, so that the emitter nodes are fed from both halves. The room of a
+device in both rows is that of its upper part. LVS merges the parallel parts and fingers,
+but the extracted netlist keeps every finger as its own device (128 MOS devices against
+the schematic's 18).
 
 .. list-table:: Ports (labels in the top cell)
    :header-rows: 1
-   :widths: 22 18 60
+   :widths: 28 16 56
 
    * - Port
      - Layer
@@ -66,93 +72,122 @@ keeps every finger as its own device: 128 MOS devices against the schematic's 12
    * - qp, qn
      - TopMetal1
      - Trunk ends at the right edge, same heights, for the Q coil
-   * - vss, vdd, en_b, vb_tail, vtune
+   * - vss, vdd, en_b, vb_tail, vb_up, vb_dn, vtune
      - Metal4
      - Upper bundle, left edge
-   * - vb_ci, vb_cq
-     - Metal4
-     - Upper bundle, left and right edge; the line is cut at the centre line
 
-The port order is the schematic's. ``vb_ci`` and ``vb_cq`` keep the present schematic's names
-until the revised core renames them.
+The steered tails take vb_dn in the I core and vb_up in the Q core for the cross-coupled and
+long-lag tails, and the reverse for the short-lag tails. The half cell runs each steered gate
+riser past both lines on Metal3, and the top cell places one via to the line of each core.
 
-Tank nodes and matching
------------------------
+Tank nodes
+----------
 
 Each tank node runs on a TopMetal1 trunk (1.64 um, the layer's least width) straight over the
 collector bars of its cells. The collectors go up to it through a via stack on the collector
 bar itself, whose Metal1 to Metal4 pads are 0.2 um by 0.8 um so that they clear the
-emitter's Metal2 by 0.245 um. The cross-coupled bases go out to one side of their column on
-Metal1 and cross the axis on Metal4 to the other half's collector stack. The varactor gates
-meet the trunk through a stack at the middle of their poly bar. The emitters leave on one
-Metal3 riser a column, through both cells, to the tail rows above and below. A cell carries up
-to about 0.8 mA while it is switched on, so the risers are 0.62 um wide, the tail rows' Metal2
-bars 0.8 um, and every collector, emitter and supply connection has two vias a level.
+emitter's Metal2 by 0.245 um. The cross-coupled bases go out to opposite sides of their
+column on Metal1 and cross the axis on Metal4 to the other half's collector stack. With one
+device a side this pair is symmetric by a half turn about its column's centre, not by the
+mirror about the axis. The
+varactor gates meet the trunk through a stack at the middle of their poly bar. The emitters
+leave on one Metal3 riser a column, through both cells, to the bar of their group in the tail
+rows. Where the group lies aside, the riser steps down to Metal2 under the row, on a track of
+its own group, and up again under the bar. A cell carries up to about 0.8 mA while it is
+switched on, so the risers are 0.62 um wide and every collector, emitter and supply
+connection has two vias a level.
 
-The lag network of each coupling base is an rppd at the driving trunk's end and the lag MIM
-beyond it, so that the line to the other core carries the base node and not the tank. The Q
-core's nodes reach the I core's bases on straight Metal2 lines. The -I drive needs the I core's
-p node to reach the Q core's n base and the reverse, so those two lines cross in the gap
-(Metal3 verticals, Metal2 horizontals) and are about 6 um longer. All four networks use the
-same devices in mirrored places.
+Lag networks
+------------
+
+Each rppd hangs under the end of the trunk that drives it, with its upper terminal on the
+trunk. The node at its lower terminal leaves on Metal3 from a via 0.7 um to the side of the
+resistor's centre, toward the centre line for the p node and toward the coil for the n node,
+so that the lines that cross the axis stay apart.
+
+The base lines run on Metal2 from the coupling columns inward, the short-lag line at
+y = 2.2 um and the long-lag line at 1.6 um (mirrored below the axis). The Q core drives the I
+core's bases straight, so its nodes drop onto the continuation of the I core's base lines.
+The -I drive needs the I core's p node to reach the Q core's n bases and the reverse, so the
+I core's nodes cross the axis on Metal3 and run inward on Metal4, straight above the straight
+drive's Metal2 on the same track, to a stack onto the Q core's base line near its short-lag
+column. The straight and the crossed lines thus have the same horizontal length and the same
+neighbours, and each crossed line couples to the straight line under it, which carries the
+other core's base of the same side.
 
 Extraction
 ----------
 
-``signoff extract signoff/qvco_core.toml`` matches the layout in about 3 s and writes
+``signoff extract signoff/qvco_core.toml`` matches the layout in about 4 s and writes
 ``build/extracted/qvco_core.spice``. The extraction is capacitance only, as the kit's Magic
-deck gives it. The whole cell holds 302.5 fF of wiring capacitance (figure
-``qvco_core.wiring_fF`` of ``signoff run signoff/qvco_core.toml``).
-Per node, summed from that netlist:
+deck gives it. The whole cell holds 456.7 fF of wiring capacitance (figure
+``qvco_core.wiring_fF`` of ``signoff run signoff/qvco_core.toml``). Per node, summed from
+that netlist:
 
 .. list-table:: Wiring capacitance per node (fF, extracted)
    :header-rows: 1
-   :widths: 16 14 70
+   :widths: 18 14 68
 
    * - Node
      - Total
      - Largest parts
    * - ip, qp
-     - 11.29
-     - vss 6.34, emitter node 1.83, other tank node 1.34, vtune 0.88, coupling emitter 0.56
+     - 13.03
+     - vss 7.14, other tank node 1.37, long-lag emitters 1.10, vtune 1.02, cross-coupled
+       emitters 0.96, short-lag emitters 0.57
    * - in, qn
-     - 11.68
-     - vss 6.95, emitter node 1.56, other tank node 1.34, vtune 0.90, coupling emitter 0.58
-   * - bip, bin
-     - 4.25, 4.18
-     - vss 2.59 and 2.64, the other lag nodes 0.3 to 0.6
-   * - bqp, bqn
-     - 4.97, 4.76
-     - vss 2.86 and 2.80, each other 0.69, the I core's lag nodes 0.3 to 0.6
+     - 13.12
+     - vss 7.40, other tank node 1.37, long-lag emitters 1.07, vtune 1.03, cross-coupled
+       emitters 0.83, short-lag emitters 0.57
+   * - b3, b4 (I short-lag bases)
+     - 4.53, 4.81
+     - the long-lag base of the same side 2.31 and 2.52, vss 1.16 and 1.21, e34 0.31
+   * - b9, b10 (Q short-lag bases)
+     - 5.43, 5.28
+     - the long-lag base of the same side 2.48 and 2.26, vss 1.24 and 1.16, e910 0.32,
+       each other 0.25
+   * - b5, b6 (I long-lag bases)
+     - 5.68, 5.95
+     - the short-lag base 2.31 and 2.52, vss 1.79 and 1.85, e56 0.56, each other 0.36
+   * - b11, b12 (Q long-lag bases)
+     - 6.56, 6.22
+     - the short-lag base 2.48 and 2.26, vss 1.75 and 1.80, each other 0.57, e1112 0.56
    * - ei, eq
-     - 27.6
-     - vdd 11.6, vss 10.0 (mostly the tail and follower drains)
-   * - eci, ecq
-     - 12.6
-     - vss 5.1, vdd 4.7
+     - 20.5
+     - vss 9.35, vdd 6.65 (mostly the tail and follower drains)
+   * - e34, e910
+     - 23.9
+     - vdd 11.0, vss 8.6
+   * - e56, e1112
+     - 26.6
+     - vdd 11.0, vss 9.7
 
-The I and Q tank nodes carry equal capacitance, to 0.001 fF, because the cores are mirror
-images. The n node carries 0.4 fF more than the p node, mostly the fixed MIM's bottom plate. The
-capacitance between ip and in counts twice in the differential mode, so each tank sees about
-13.5 fF of wiring in effect. Magic also counts the fringe of the fixed MIM's top plate to its
-bottom plate (65.9 aF/um of the top plate's edge) as wiring between ip and in, although the
-kit's MIM model holds its own fringe. That is about 0.66 fF of the 1.34 fF.
+The I and Q nodes carry equal capacitance because the cores are mirror images. The n node
+carries a little more than the p node, mostly the fixed MIM's bottom plate. The capacitance
+between the p and n nodes counts twice in the differential mode. Magic also counts the fringe
+of the fixed MIM's top plate to its bottom plate as wiring between the tank nodes, although
+the kit's MIM model holds its own fringe.
 
-The Q core's lag nodes carry 0.5 to 0.7 fF more than the I core's because of the longer
-crossed lines, and bqp to bqn 0.69 fF against 0.31 fF between bip and bin. With about 12 to
-15 fF on each coupling base (device, MIM and wiring), this makes the Q core's lag about 2 deg
-longer than the I core's, which raises the lead of I by about 1 deg before trim. This is an
-estimate, not a run, and the quadrature rows of the macro will measure it once the macro
-simulates the extracted core.
+The lag lines differ between the cores by what the crossing adds: the Metal3 run across the
+axis, the stack onto the base line, and the closer spacing of the crossed lines at the
+resistors. The Q core's bases carry 0.6 to 0.9 fF more than the I core's, and 0.25 and
+0.57 fF between their p and n bases against 0.02 and 0.36 fF in the I core. The
+couplings between cores are 0.17 fF or less. Taken against the base capacitance that the
+schematic's lags imply (about 8 fF for the short-lag pair, 165 ohm and 18 deg beyond the
+device's own delay, and 12 fF for the long-lag pair, 430 ohm and 52 deg), the wiring
+lengthens the short lag by about 9 deg and the long lag by about 11 deg in both cores, and the
+Q core's lags by about 2.1 deg (short) and 1.3 deg (long) more than the I core's. These are
+estimates from the extracted capacitance, not runs. The macro's quadrature benches (trim,
+skew, calibrate) now simulate the extracted core but were not run on it here.
 
 Tank capacitance and frequency
 ------------------------------
 
 The core bench (``benches/core.sp``: the core with its coils, the detector chain and 30 fF a
-side, vtune 1.2 V, trim code 10000) gives f_high_ghz. The schematic rows were run with
-``signoff sim signoff/qvco_core.toml core -j 2 --schematic``, the extracted rows with the same
-command without ``--schematic`` (and by the spec check of ``signoff run``), at each corner
-and at 0 and 85 C, no mismatch.
+side, vtune 1.2 V, trim code 10000) gives f_high_ghz. The extracted rows come from
+``signoff run signoff/qvco_core.toml`` (its spec check), the schematic row from
+``signoff sim signoff/qvco_core.toml core --corner slow --at temp=85 --schematic``, no
+mismatch.
 
 .. list-table:: core.f_high_ghz (GHz, at 0 C and 85 C)
    :header-rows: 1
@@ -162,38 +197,73 @@ and at 0 and 85 C, no mismatch.
      - tt
      - slow
      - fast
-   * - Schematic with its former wire-load estimates (3 fF a tank node)
-     - 44.95, 44.56
-     - 44.27, 43.89
-     - 45.37, 44.82
-   * - Schematic without wire loads (as committed)
-     - 45.45, 45.05
-     - 44.75, 44.36
-     - 45.87, 45.31
-   * - Extracted core
-     - 43.22, 42.83
-     - 42.47, 42.12
-     - 43.69, 43.15
+   * - Extracted core, present sizes
+     - 43.76, 43.49
+     - 43.18, 42.88
+     - 44.19, 43.78
+   * - Extracted core, first sizes
+     - 42.47, 42.19
+     - 41.64, 41.36
+     - 43.16, 42.76
+   * - Schematic, first sizes
+     -
+     - 85 C only: 43.72
+     -
 
-The wiring lowers the frequency by 2.16 to 2.28 GHz, about 5%, against the 1.1% that the
-schematic's estimates allowed for. The 3 fF estimates moved it by 0.49 GHz, about 0.16 GHz a
-femtofarad, so the extraction behaves like 13 to 14 fF on each tank node, as the table above
-says. The row core_tune_high (at least 41 GHz) holds with 1.12 GHz to spare at slow, 85 C.
-The same shift will lower the tune bench's f_low_ghz and f_mid_ghz by about the same
-fraction once the macro simulates the extracted core. For comparison, the dissertation on a
-CMOS rotational-spectroscopy receiver and a 300 GHz QPSK transmitter (section 3.7.3) lost
-about 8% of its oscillator frequency to under-estimated varactor and interconnect
-capacitance.
+The first sizes are those of the revised schematic before the tank was resized for the
+extracted wiring (varactors 18 um, tank MIM 3.6 um, tails and followers on 5 um fingers). The
+present sizes have 20 um varactors, a 2.9 um tank MIM and 10 um fingers. With the first sizes
+the wiring lowered the frequency by 2.36 GHz (5.4%) at slow, 85 C, against the schematic.
+The row core_tune_high holds with 1.88 GHz to spare at slow, 85 C.
 
-The revised core adds a coupling column and a second lag network at each trunk end. With the
-figures above, each added collector stack and 5.8 um of trunk costs about 0.5 to 1 fF a tank
-node, or 0.1 to 0.15 GHz.
+Macro on the extracted core
+---------------------------
+
+With the layout key in ``signoff/foyra.toml``, every macro bench simulates the extracted
+core. The tune bench (vtune 0, 0.6 and 1.2 V at code 10000) was run with
+``signoff sim signoff/foyra.toml tune --corner CORNER --at temp=0,85`` at slow and fast, each
+run with its own ``--out`` folder, no mismatch. The schematic row adds ``--schematic`` at
+85 C only.
+
+.. list-table:: Tune bench on the extracted core (GHz, at 0 C and 85 C)
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - f_low_ghz
+     - f_mid_ghz
+     - f_high_ghz
+   * - slow, present sizes
+     - 36.00, 35.85
+     - 38.45, 37.72
+     - 42.65, 42.35
+   * - fast, present sizes
+     - 36.55, 36.42
+     - 37.46, 37.19
+     - 43.64, 43.24
+   * - slow, first sizes
+     - 35.55, 35.40
+     - 37.51, 36.89
+     - 41.17, 40.89
+   * - fast, first sizes
+     - 36.42, 36.29
+     - 37.13, 36.93
+     - 42.65, 42.26
+   * - slow, schematic, first sizes
+     - 85 C only: 36.56
+     - 38.38
+     - 43.17
+
+With the present sizes, tune_low (f_low_ghz) and tune_high (f_high_ghz) hold at slow and
+fast on the extracted core. The tt corner was not run on the extracted core. A tune run (three
+transients of 5 ns) took 7.6 minutes on the extracted core with the present sizes (128 MOS
+devices), 10 to 11 minutes with the first sizes (220), and 3.8 minutes on the schematic, each
+on one thread.
 
 Checks
 ------
 
-``signoff run signoff/qvco_core.toml -j 2`` on the present layout ended SIGNOFF PASS in
-5.7 minutes:
+``signoff run signoff/qvco_core.toml -j 1`` on the present layout ended SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -204,35 +274,35 @@ Checks
    * - lock
      - the locked limits file is an equal copy, and the configuration includes it
    * - drc
-     - zero errors in the kit's KLayout deck and its maximal rules, 24 s (density and antenna
-       rules are not run on a block)
+     - zero errors in the kit's KLayout deck and its maximal rules, 375 s on a loaded machine
+       (density and antenna rules are not run on a block)
    * - lvs
-     - 30 devices and 11 ports match
+     - the netlists match uniquely (51 devices as netgen counts them, 11 ports)
    * - pex
-     - 302.5 fF of wiring, capacitance only
+     - 456.7 fF of wiring, capacitance only
    * - spec
-     - core_tune_high met, worst 42.12 GHz at slow, 85 C, on the extracted core, 333 s
+     - core_tune_high met, worst 42.88 GHz at slow, 85 C, on the extracted core, 969 s
    * - faults
-     - varactor_off_axis caught by lvs, 10 s
+     - varactor_off_axis caught by lvs, 9 s
 
-The two earlier versions of the same floorplan passed the same run. The core bench takes
-about 2 minutes a run on the extracted core and 1 minute on the schematic, so about 4 and
-2 minutes a corner. The difference is the extracted netlist's finger-by-finger MOS devices,
-which every macro bench will also carry once it simulates the extracted core.
+On this shared machine the core bench took 2.5 to 3 minutes a run on the extracted core, so
+the spec check took 596 s at -j 2 and 969 s at -j 1, and the core bench on the schematic
+took 1.5 minutes (slow, 85 C).
 
-The planted fault ``tests/faults/varactor_off_axis.patch`` places the n-side varactor 1 um
+The planted fault ``tests/faults/varactor_off_axis.patch`` places the n-side varactor 0.8 um
 further from the axis than the mirror image of the p-side one. Its gate fingers then miss
 their contact bar, the gate floats, and LVS reports the n tank nodes without their varactor
-gates. ``signoff run signoff/qvco_core.toml --only faults`` catches it in 10 to 15 s.
+gates.
 
 Changing the core
 -----------------
 
-The npn13G2 columns come from the table ``COLUMNS`` (role, x, side of the emitter riser), the
-tail rows from ``TAILS``, the bias lines from ``BUNDLE`` and ``STRAPS``. A split device is
-more columns or more rows, and a second coupling pair is one more ``coupling`` column with
-one more lag network at each trunk end. Gate lines that change names or feed the two cores
-crosswise (vb_up, vb_dn) change only ``BUNDLE``, ``STRAPS`` and the labels in ``main``.
+Every size is in the tables at the top of ``layout/qvco_core.py``: ``VARACTOR`` (w, l, ng),
+``TANK_MIM``, ``LAGS`` (rppd w and l), and ``TAILS``, one row a tail or follower with its
+group, w, l, ng, strip nets and gate. A size change is an edit of those numbers. The rows,
+the bundle heights and the block's width follow from them. Longer lag resistors move the
+nodes down and may need ``LAG_X`` and the base tracks checked by DRC. The npn13G2 columns come
+from ``COLUMNS`` (group, x, side of the emitter riser).
 
 Tool traps
 ----------
@@ -244,20 +314,17 @@ Tool traps
   strips are 0.16 um wide Metal1. The script draws a poly bar across the finger ends, and
   widens the strips to 0.21 um under each Via1. The poly bar must reach 0.15 um past the
   outer fingers, or the end contacts fail Cnt.d and Cnt.g.
-- The cmim PCell's TopMetal1 plate is narrower than TopMetal1's least width (2.52 um on the
-  3.2 um MIM), and 0.03 um wider than the MIM on the 1.2 um one. A tab that covers only part
-  of the plate fails TM1.a, so the lag MIM's tab covers all of it. Its Metal5 plate reaches
-  0.6 um past the MIM, and a TopVia1 may not land on it, so the top plate leaves through a
-  TopMetal1 tab to a TopVia1 beyond the Metal5 plate. TopMetal1's spacing of 1.64 um between
-  that tab and the trunk decides where the lag MIM can go.
+- The cmim PCell's TopMetal1 plate is 2.52 um wide on the 3.2 um and 3.6 um MIMs. A tab that
+  covers only part of a plate fails TM1.a. Its Metal5 plate reaches 0.6 um past the MIM.
 - The rppd PCell's SalBlock and EXTBlock reach 0.2 um past its poly. EXTB.c wants 0.31 um
-  from EXTBlock to any pSD, the npn13G2's substrate ring included.
+  from EXTBlock to any pSD, the npn13G2's substrate ring included, and Sal.b wants 0.42 um
+  between the SalBlocks of two resistors.
 - The kit's npn13G2 cell needs N+ Activ 1.21 um from its TRANS marker, poly 0.9 um and any
   other contact 0.27 um (npnG2.d, npnG2.d1, npnG2.e). Its collector and base bars are
-  0.24 um tall Metal1, and its substrate ring has no contacts: Magic leaves an uncontacted
+  0.24 um tall Metal1, and its substrate ring has no contacts. Magic leaves an uncontacted
   ring as a floating net.
-- Magic counts the fringe of a MIM's top plate to its own bottom plate as wiring capacitance,
-  which the kit's MIM model already holds (about 0.66 fF on the 3.2 um MIM).
+- A Via2 at the end of a Metal2 line needs 0.05 um of Metal2 beyond it on one side (V2.c1),
+  so a jog's Metal2 reaches 0.41 um past the centre of each end.
 - The GDS is written without PCell context (``write_context_info = False``), so that every
   reader sees plain cells.
 - Magic leaves a small floating node in each rppd's body, which signoff ties to ground through
@@ -266,30 +333,58 @@ Tool traps
 Failures and fixes
 ------------------
 
-Tank capacitance of the first floorplan
-  The first drawing put the tank trunks on TopMetal2 above the npn cells (y = 6.4 um), the
-  MIM and varactors in two columns and the lag resistors 8 um beyond the coupling pair.
-  ``signoff extract`` gave 12.8 to 13.3 fF on each tank node, and the core bench on the
-  extracted core (``signoff sim signoff/qvco_core.toml core --corner tt``) gave 43.08 and
-  42.70 GHz at 0 and 85 C. The trunks were moved onto TopMetal1 straight over the collector
-  bars, which dropped every TopMetal2 pad and the collectors' Metal1 extensions and shortened
-  the cross-coupled lines. The MIM was put between the varactors in one column, the resistors
-  at the trunk ends, and the varactors' gate metal 0.4 um further from their vtune strips. A
-  version with the bias straps inside the core columns coupled 0.66 fF of vdd onto ip, so the
-  straps stayed in the gap. The tank nodes fell to 11.1 and 11.6 fF, and the crossed lag lines
-  were separated to cut bqp to bqn from 1.02 to 0.69 fF. Widening the emitter risers for their
-  current later added 0.2 fF on the p nodes.
+Gate risers short of the gate bar
+  The first drawing of the revised rows stopped each gate riser's Metal1 at 0.4 um into the
+  device, which reaches the gate bar only for short fingers. ``signoff extract
+  signoff/qvco_core.toml`` reported both halves of the cross-coupled fixed tail (l = 0.5 um)
+  with a floating gate and vb_tail short of two gates. The Metal1 now runs to the first
+  finger's contact.
 
-DRC errors of the first drawings
-  Gate contacts at the ends of the poly bars (Cnt.d, Cnt.g): the bar now reaches 0.15 um past
-  the outer fingers. TM1.a on the lag MIM's tab: the tab covers the whole plate. EXTB.c
-  between the rppd and the coupling column's ring: the resistor moved 0.1 um. M2.b, M4.a and
-  TM1.b at crossings and corners of the lag lines and the cross-coupled lines: the lines were
-  spaced or squared off. Each was found by ``signoff run signoff/qvco_core.toml --only drc``.
+DRC errors of the revised core
+  Sal.b between the short-lag and long-lag rppd, drawn 0.4 um apart: the long-lag one moved
+  0.15 um. V2.a, V2.b and M3.b where an emitter jog landed within 0.3 um of its own riser:
+  a jog now lands at least 1 um away. V2.c1 at jogs toward the coil edge, whose Metal2 was
+  drawn from the riser's outer edge to the landing's outer edge and so missed the vias at both
+  ends when the jog ran leftward: the Metal2 now spans both ends with 0.41 um to spare. Each was
+  found by ``signoff run signoff/qvco_core.toml --only drc``, the last one on a trial drawing
+  with wider fingers.
 
-Shorts found by LVS
-  A Metal5 tab from the lag MIMs to the vss strap first reached across all the straps and
-  joined every bias net (``signoff extract``: vdd shorted to vss, vtune, en_b and the gate
-  lines); it now stops at the nearer vss strap. The via stack that ties the substrate rings to
-  vss first sat at the rings' height, where its Metal2 pad touched the crossed lag lines of the
-  Q core, and LVS reported two coupling bases on vss; the stack now sits on the axis.
+Coupling between the lag lines
+  The first lag routing ran all four lines of a half side by side on Metal2, 0.24 um apart.
+  The extraction gave 3.3 fF between b9 and b5 and between b10 and b6 (lines of different
+  cores and phases), 4.4 fF between the short and long lines of one network, and 6.8 fF on b3
+  against 10.8 fF on b9. The crossed lines then moved to Metal4 on tracks of their own, which
+  removed the coupling between cores but left 1.6 fF between b11 and b12 (their tracks faced
+  each other across the axis) against 0.5 fF between b5 and b6. A vss line on Metal4 along the
+  axis halved that, but added 2.6 fF to vss on b11 and b12 and was dropped. The crossed lines
+  now run on Metal4 straight above the straight lines' Metal2, and the node vias moved from
+  0.27 um to 0.7 um beside the resistors' centres, which cut b11 to b12 from 1.23 to 0.69 fF.
+
+Emitter riser moved off the collector stack
+  To cut the tank nodes' capacitance to the emitter nodes, a trial moved each emitter riser to
+  1.2 um from its column on a Metal2 tab. ``signoff extract`` gave the same 12.7 fF on ip and
+  0.1 fF more from ip to ei, so the riser stayed at 0.65 um.
+
+Planted fault read as an error
+  With the 20 um varactors, the fault's shift of 1 um left a varactor that the extraction
+  wrote with a missing node, and ``signoff run signoff/qvco_core.toml -j 2`` ended with
+  faults failed, because LVS stopped with an error ("X68 (sg13_lv_nmos) needs 4 nodes") in
+  place of a mismatch. Shifts of 1.5 and 2 um short vtune to vss through the substrate. The
+  shift is now 0.8 um, which floats the gates of the n-side varactors and fails LVS with the
+  tank nodes in and qn each short of a varactor gate.
+
+Tune row missed with the first sizes
+  The tune bench on the extracted core with the first sizes (``signoff sim signoff/foyra.toml
+  tune --corner slow --at temp=0,85 -j 2``) gave f_high_ghz 41.17 and 40.89 GHz, so
+  tune_high missed at slow, 85 C, while the core bench still met core_tune_high with
+  41.36 GHz. The cause is the wiring of 12.7 fF on each tank node, which the schematic's
+  sizes did not yet allow for. The tank was resized (tank MIM 2.9 um, varactors 20 um), and
+  tune_high now reads 42.35 GHz at slow, 85 C.
+
+First core
+  The first core (one coupling pair a core, lag MIMs) met these, which the present script
+  still avoids. The first floorplan put the trunks on TopMetal2 and gave 12.8 to 13.3 fF a
+  tank node; the trunks moved onto TopMetal1 over the collector bars. Gate contacts at the
+  ends of the poly bars failed Cnt.d and Cnt.g until the bar reached 0.15 um past the outer
+  fingers. A Metal5 tab that reached across all the straps joined every bias net in LVS, and
+  a ring-tie stack whose Metal2 touched the crossed lag lines put two coupling bases on vss.
