@@ -94,3 +94,4 @@ xcti ip in cap_cmim w=2.9u l=2.9u
 xctq qp qn cap_cmim w=2.9u l=2.9u
 
 .ends qvco_core
+
