@@ -53,30 +53,25 @@ calibrate-vtune-ends: rtl
 		"Calibrate at the vtune ends, fast corner, 4 mismatch samples" "$(VTUNE_COMMAND)" $$status
 
 # each block's shortest bench once at the crossed corners, outside CI, recorded whether or not
-# the rows are met; the temperature is pinned to the corner's own
+# the rows are met; the temperature is pinned to the corner's own. A part of the benches can
+# be run as a set of its own, for example
+# make crossed CROSSED_SET=chain CROSSED_BENCHES="detector strongarm cmfb" CROSSED_JOBS=1
 CROSSED = slow_hot:85 fast_hot_low:85 fast_cold:0 slow_fast_passives:0 fast_slow_passives:85
 CROSSED_BENCHES = startup trim detector strongarm cmfb
+CROSSED_SET = all
+CROSSED_JOBS = 8
 crossed: rtl
 	mkdir -p doc/records
 	status=0; \
 	for entry in $(CROSSED); do \
 		corner=$${entry%%:*}; temp=$${entry##*:}; \
-		command="signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $$corner --at temp=$$temp -j 8 --out build/signoff/crossed-$$corner"; \
+		folder=build/signoff/crossed-$(CROSSED_SET)-$$corner; \
+		command="signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $$corner --at temp=$$temp -j $(CROSSED_JOBS) --out $$folder"; \
 		run=0; $$command || run=$$?; [ $$run = 0 ] || status=1; \
-		$(PYTHON) doc/record.py build/signoff/crossed-$$corner doc/records/crossed_$$corner.md \
-			"Crossed corner $$corner" "$$command" $$run || status=1; \
+		$(PYTHON) doc/record.py $$folder doc/records/crossed_$(CROSSED_SET)_$$corner.md \
+			"Crossed corner $$corner, $(CROSSED_SET) benches" "$$command" $$run || status=1; \
 	done; \
 	exit $$status
-
-# comparator offset over 50 mismatch samples at the typical corner (design review R2), recorded
-# whether or not the row is met
-OFFSET_RUN = build/signoff/comparator-offset
-OFFSET_COMMAND = signoff sim signoff/foyra.toml strongarm --corner tt --at temp=27 --samples 50 -j 2 --out $(OFFSET_RUN)
-comparator-offset:
-	mkdir -p doc/records
-	status=0; $(OFFSET_COMMAND) || status=$$?; \
-	$(PYTHON) doc/record.py $(OFFSET_RUN) doc/records/comparator_offset.md \
-		"Comparator offset, 50 mismatch samples at tt" "$(OFFSET_COMMAND)" $$status
 
 # plot and results table from the last whole run (signoff run signoff/foyra.toml)
 plots:

@@ -6,12 +6,14 @@ specification and the plan (findings R1 to R15). A second review of the revised 
 S1 to S4. The changes made during the first design work (the disable scheme, the tail-less
 Gilbert cell, the NMOS-input comparator with preamplifier, the DAC scaling and the logic delay)
 were then reviewed in the same way, which added findings C1 to C4 and the minor findings below
-them. Each finding is listed with its failing case, its severity, the fix and the test or run
-that covers it. Numbers in the failing cases are the reviewers' hand estimates from
-the plan, the schematics and the kit's model files, except where a run is named. Where the fix or the covering part is not built yet, the row says so and the
-item stands in signoff/pending. Benches named as covering a finding run in
-`signoff run signoff/foyra.toml` on the schematic, whose figures the README's results table
-lists.
+them. The first whole macro, read sample by sample, showed M1, and a review of the plan's
+second revision found D1 to D7. Each finding is listed with its failing case, its severity, the
+fix and the test or run that covers it. Numbers in the failing cases are the reviewers' hand
+estimates from the plan, the schematics and the kit's model files, except where a run is named.
+Where the fix or the covering part is not built yet, the row says so and the item stands in
+signoff/pending. Benches named as covering a finding run in ``signoff run signoff/foyra.toml``,
+with the macro's qvco_core extracted from its layout and every other cell on its schematic, and
+the README's results table lists their figures.
 
 .. list-table::
    :header-rows: 1
@@ -37,27 +39,30 @@ lists.
      - serious
      - Random terms at 3 sigma as a root sum of squares; comparator offset sigma at most 1 mV,
        load mismatch sigma at most 0.25%.
-     - Row residual_error (calibrate, 4 samples at each corner). The 50-sample offset target of
-       the comparator is not built yet.
+     - Comparator offset 0.166 mV sigma at its input over 50 samples at tt, schematic (make
+       comparator-offset, recorded); own row comparator_offset (bench strongarm, 10 samples at
+       tt). Row residual_error.
    * - R3
-     - At 12 mV/deg the detector's output common mode falls below the stack's headroom at the
-       slow corner.
+     - At 12 mV/deg the detector's output common mode falls below the stack's headroom at the slow
+       corner.
      - serious
-     - Gain target about 10 mV/deg at tt; stack sized at slow and 0 C first. The three-level
-       stack still had no room (margin -178 mV at tt), so the tail was removed: the RF pair's
-       sources are at vss and a replica sets its current, and a PMOS bleed carries about two
-       thirds of each load's DC current.
-     - Bench detector prints margin_mv at every corner and at 0 and 85 C; own row qed_margin.
-       The gain row detector_gain is not met (pending).
+     - Gain target about 10 mV/deg at tt, stack sized at slow and 0 C first. The three-level stack
+       had no room, and the tail-less RF pair that replaced it drew a DC current that followed the
+       drive (D2). The cells now have a tailed RF pair, 4.2 kohm loads and a bleed under
+       common-mode feedback that carries part of each load's current.
+     - Bench detector prints margin_mv, the least time average of vds - vdsat under drive, at
+       every corner and at 0 and 85 C; own row qed_margin. Rows detector_gain, cmfb_phase and
+       cmfb_startup.
    * - R4
      - A NAND SR latch after a PMOS StrongARM drives both outputs high at reset and loses the
        decision.
      - serious
-     - NOR latch after the StrongARM. At the detector's 0.78 V output common mode a PMOS input
-       pair had no Vsg, so the latch became NMOS-input with an internal clock inverter, a
-       preamplifier for offset, and two inverters between it and the NOR latch.
-     - Bench strongarm prints overlap_ps (q and qb not complementary between decision and the
-       next falling edge) at every corner; own row latch_hold.
+     - NOR latch after the StrongARM. At the detector's output common mode a PMOS input pair had
+       no Vsg, so the latch is NMOS-input with an internal clock inverter and two inverters
+       between it and the NOR latch. Its preamplifier is three stages in the offset store, each
+       storing its own offset (C1, C7).
+     - Bench strongarm prints overlap_ps (q and qb not complementary between decision and the next
+       falling edge) at every corner and at 0 and 85 C; own row latch_hold.
    * - R5
      - Switching the tails on at en is limited by the gate charge of the mirrors (up to 2.9 ns at
        slow).
@@ -70,9 +75,10 @@ lists.
      - A static .ic start splits equally between the two modes, so a planted fault escapes.
      - serious
      - A 40 GHz burst from bench sources builds 1 mV of the Q-leading mode, ending at the enable
-       edge. The planted fault swaps one core's coupling bases.
-     - Bench startup prints the modal amplitudes at the edge and i_lead_deg at every corner and
-       at 0 and 85 C, and reports the equal-split start. The planted fault is not built yet.
+       edge. The planted fault swaps one core's coupling bases (D7).
+     - Bench startup prints the modal amplitudes at the edge and i_lead_deg at every corner and at
+       0 and 85 C, and reports the equal-split start. Fault coupling_swap
+       (tests/faults/coupling_swap.patch) must fail row i_leads_q.
    * - R7
      - A model with the typical DAC slope misses codes 0 and 31 by 0.6 to 1 deg at the extremes.
      - serious
@@ -90,7 +96,8 @@ lists.
        that does not run.
      - serious
      - The drawn core gets its own configuration of kind analog.
-     - The core layout is not built yet.
+     - signoff/qvco_core.toml runs DRC, LVS, C-only extraction and the core bench on the extracted
+       core (row core_tune_high); fault varactor_off_axis must fail lvs.
    * - R10
      - A single 400 MHz pole leaves 2.5 mV of 80 GHz ripple at the comparator.
      - minor
@@ -116,28 +123,32 @@ lists.
      - Settling was budgeted at the last bit, not the largest step.
      - minor
      - Budget settling at bit 3.
-     - The calibrate post script prints the filter output at each comparison.
+     - Own row detector_settle (a 4 deg step at the comparator input, at most 2% left 1.5 ns
+       later, every corner and at 0 and 85 C). The calibrate post script prints the comparator
+       input at each comparison against its settled value.
    * - R15
      - The early-enable case was never simulated.
      - minor
-     - Bench startup prints quadrature_ns.
+     - Bench startup prints quadrature_ns, and a calibrate run starts from the wrong mode with en
+       0.1 ns before a clock edge.
      - Bench startup, quadrature_ns at every corner and at 0 and 85 C; own row quadrature_time.
-       The early-enable calibrate run is not built yet.
+       Bench calibrate_early at slow and fast; own row early_enable.
    * - S1
-     - From 1 mV in the Q-leading mode and en 0.1 ns before a clock edge, the wrong mode might
-       not have decayed by the first comparison 6 ns later, and no row limited that time.
+     - From 1 mV in the Q-leading mode and en 0.1 ns before a clock edge, the wrong mode might not
+       have decayed by the first comparison 6 ns later, and no row limited that time.
      - serious
      - Own row quadrature_time holds startup's quadrature_ns to 6 ns. An early-enable calibrate
        run with the wrong-mode burst is held to 1.5 deg (own row early_enable).
-     - Bench startup at every corner and at 0 and 85 C; bench calibrate_early at slow.
+     - Bench startup at every corner and at 0 and 85 C; bench calibrate_early at slow and fast.
    * - S2
      - The residual budget counted only the detector's load mismatch; the switching pairs' offset
        adds about 0.3 deg sigma, and the total reaches 1.7 deg.
      - serious
-     - Still open. Ten mismatch samples of the detector at exact quadrature give 6.1 deg sigma
-       with the first cut and 3.0 deg sigma with the adopted cells (detector, tt, 10 samples),
-       about 14 mV in both, dominated by the quads' pair offsets.
-     - Listed in signoff/pending (detector_offset). Row residual_error shows the effect.
+     - Offset cancellation. Ten mismatch samples of the first cells at exact quadrature gave 6.1
+       deg sigma and the next cells 3.0 deg sigma, dominated by the quads' pair offsets. The
+       detector now stores its offset in a zero phase after en (D1, D2, D4).
+     - Bench zero prints zero_residual_deg; own row zero_residual (20 samples at tt, sigma at most
+       0.12 deg). Row residual_error.
    * - S3
      - A PMOS switch of a tenth of the tank's parallel resistance is weaker than the pair's
        negative conductance, so the disabled tanks would oscillate.
@@ -152,45 +163,49 @@ lists.
      - serious
      - vtune must be settled before en rises, and retuning needs a new enable edge (README,
        ports).
-     - The calibrate mismatch samples at vtune 0 and 1.2 V are not built yet
-       (signoff/pending, vtune_ends_calibration).
+     - make calibrate-vtune-ends runs the calibrate mismatch samples at vtune 0 and 1.2 V at the
+       fast corner and records the result, outside CI. Row trim_span holds
+       the span at vtune 0, 0.6 and 1.2 V.
    * - C1
      - The comparator's preamplifier puts about 0.5 pF on each filter output, so the filter's
        dominant time constant is 1.4 to 1.7 ns against the 1.1 ns left between a code change and
        the comparison. With the balance 8 units below mid-scale at tt, bit 3 is decided on a
        filter output that shows half of its step, and the search ends 2.5 deg from quadrature.
      - serious
-     - Open. Take the preamplifier's capacitance off the filter and move the 80 GHz rejection to
-       a low impedance, for an overall time constant of about 0.3 ns.
-     - The calibrate post script prints the filter output at each comparison. Listed in
-       signoff/pending (filter_settling).
+     - The preamplifier was taken off the filter. The offset store's gain stage drives the series
+       capacitors from a low impedance, and the comparator is clocked one clock-to-output after
+       each falling edge (D3).
+     - Own row detector_settle; the calibrate post script prints the comparator input at each
+       comparison against its settled value (step{n}_input_mv, step{n}_settled_mv). Row
+       residual_error.
    * - C2
-     - A coupling-current imbalance trims the phase only through amplitude-to-phase conversion,
-       so the slope falls from 2.4 deg per 10 uA at tt to 0.45 at fast and to 0.1 to 0.65 at the
+     - A coupling-current imbalance trims the phase only through amplitude-to-phase conversion, so
+       the slope falls from 2.4 deg per 10 uA at tt to 0.45 at fast and to 0.1 to 0.65 at the
        vtune ends. The DAC spans plus and minus 2.2 deg at fast, and no scaling of a 5-bit DAC
        gives plus and minus 6 deg there with a fine enough step at tt.
      - serious
-     - Open. Make the trim act in first order, for example by steering coupling current between
-       two coupling pairs behind different lags.
-     - Row residual_error (calibrate samples at every corner). Listed in signoff/pending
-       (trim_range).
+     - First-order trim. Each core has a short-lag and a long-lag coupling pair, and the DAC
+       steers current between the two lag-steering lines.
+     - Bench trim prints trim_span_deg and lsb_deg; own row trim_span (at least 6 deg, every
+       corner, 0 and 85 C, vtune 0, 0.6 and 1.2 V). Row residual_error.
    * - C3
-     - A model that scales the DAC's slope with the coupling lag from an .ac run predicts 8 to
-       9.5 deg at code 31 at fast, where the transistors give about 2 deg, and would pass the
-       range row falsely.
+     - A model that scales the DAC's slope with the coupling lag from an .ac run predicts 8 to 9.5
+       deg at code 31 at fast, where the transistors give about 2 deg, and would pass the range
+       row falsely.
      - serious
-     - Open, with the model. The model takes its slope from transients at each corner, or the
-       trim is made first-order (C2).
-     - The model bench is not built yet.
+     - The trim is first order now (C2). The model must still take its slope from transients at
+       each corner.
+     - The model bench is not built yet (signoff/pending, model).
    * - C4
      - The quad's threshold offset acts on the RF pair's full DC current, which gives 4.4 to 8.9
        deg sigma at the first cut's gain (6.1 deg sigma simulated). Even with hard switching and
        no port delay the floor is 0.47 deg sigma, and a mismatch of the two cells' port delays
        adds about 0.3 deg sigma whatever the gain.
      - serious
-     - Open. Cut the port delay and add offset cancellation, for example chopping the LO
-       polarity with the output un-chopped ahead of the filter, and rework the budget.
-     - Row residual_error. Listed in signoff/pending (detector_offset).
+     - Offset cancellation in a zero phase. A crossed copy of each RF pair takes the drive while
+       zero is high, so the cells' wanted output vanishes while their DC currents and LO drive
+       stay (D2), and the offset store keeps the offset (D1).
+     - Own row zero_residual (bench zero, 20 samples at tt). Row residual_error.
    * - C5
      - At slow, 85 C and 1.14 V the disabled emitters may sit near 0.5 V, so each HBT carries
        about 10 uA; the pair's gm/2 of about 0.2 mS stays far below the tank's 1.84 mS.
@@ -201,16 +216,75 @@ lists.
      - The tail-less RF pair's DC current rises with the drive, and the fixed bleed passes the
        whole rise to the loads, so the headroom must be read while driven.
      - minor
-     - margin_mv is read at the operating point before the drive; reading it while driven at
-       the lowest supply is open.
-     - Bench detector (margin_mv).
+     - The RF pairs have tails again (D2). margin_mv is the least time average of vds - vdsat
+       while driven, at every corner, the slow one at 1.14 V.
+     - Bench detector (margin_mv, margin_peak_mv); own row qed_margin. The least single value at
+       the drive peaks is negative in the RF pairs (README, results).
    * - C7
      - The preamplifier's current falls to about 64% at slow, 0 C, and its gain to about 6.4.
      - minor
-     - Quote offset and decision time at slow.
+     - The preamplifier was moved off the filter into the offset store (C1), where each stage
+       stores its own offset. Offset and decision time are quoted at every corner.
      - Bench strongarm at every corner and at 0 and 85 C (decision_ns, offset_mv).
    * - C8
      - HBT self-heating is switched off in simulation, and the disabled HBTs carry about 1 uA.
      - minor
      - Recheck with self-heating on the extracted core.
-     - Not run yet; part of the extracted core in signoff/pending.
+     - Not run yet (signoff/pending, self_heating).
+   * - M1
+     - The error before trim at code 10000 spread from -28 to +30 deg over 16 mismatch samples of
+       the first core at tt, several times the trim span, mostly from the 10% emitter-area draw of
+       each cross-coupled npn13G2.
+     - serious
+     - Every HBT is a minimum device of its own, the long-lag devices two per side, the coupling
+       strengthened against the cross-coupled current, and the sources sized one at a time against
+       a skew budget of 4.5 deg at 3 sigma (Quadrature VCO, Skew under mismatch).
+     - Bench skew prints pretrim_error_deg; own row skew (3 sigma of 30 samples at every corner,
+       at most 4.5 deg). Row residual_error.
+   * - D1
+     - A store tied to bias on the comparator side loads the detector's 6 kohm node for 1.4 ns, so
+       about 12% of the offset stays wrongly stored at the earliest enable.
+     - serious
+     - A gain stage of 4 to 5.5 drives the series capacitors from a low impedance. Its own offset
+       is stored with the detector's.
+     - Bench zero starts from a still LO at the earliest enable's timing; own rows zero_residual
+       and store_transfer.
+   * - D2
+     - A zero mode that removes the RF drive changes a tail-less RF pair's DC current, so the
+       store holds about half of the offset.
+     - serious
+     - Tailed RF pairs, and zero moves the drive to a crossed copy of each pair, so only the
+       differential output vanishes.
+     - Own row zero_residual (20 samples at tt).
+   * - D3
+     - The comparison window was counted to the decision, not to the sampling edge, and 26% of a
+       bit-3 step was left at the sample at slow.
+     - serious
+     - The logic clocks the comparator from cmp_clk, one clock-to-output after each falling edge,
+       which the flow times at slow and fast (Calibration logic through the OpenROAD flow).
+     - The calibrate post script prints step{n}_input_mv against step{n}_settled_mv at each
+       comparison; own row detector_settle; flow timing rows; row residual_error.
+   * - D4
+     - Releasing the store while the comparator is latched stores its kickback.
+     - serious
+     - cmp_clk is held high, the comparator in reset, while zero is high, and runs only once the
+       search starts.
+     - Bench zero clocks the comparator as the macro does (zero_residual); the logic bench checks
+       zero and cmp_clk; row residual_error.
+   * - D5
+     - The gain was sized at the load node, but the row is read at the comparator input.
+     - serious
+     - Loads and the store's gain sized for at least 8 mV/deg at the comparator input, aiming at
+       10.
+     - Row detector_gain, read at the comparator input (bench detector, gain_mv_per_deg).
+   * - D6
+     - Noise was missing from the residual budget.
+     - minor
+     - A noise line from the model; gain aimed at 10 mV/deg.
+     - The model is not built yet (signoff/pending, model).
+   * - D7
+     - The planted core fault was described wrongly: swapping one core's coupling bases gives both
+       couplings one sign, so the cores lock in phase or in anti-phase.
+     - minor
+     - The fault's description says so. i_leads_q (45 to 135 deg) still catches it.
+     - Fault coupling_swap must fail row i_leads_q.

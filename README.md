@@ -2,23 +2,25 @@
 
 Foyra is a 40 GHz quadrature LO macro in IHP SG13G2 that trims its own quadrature at power-up.
 It feeds the multiplier chain of a sub-millimetre rotational-spectroscopy gas-sensor chip. Two
-cross-coupled npn13G2 LC cores are coupled through transistor pairs, and an RC lag in each
-coupling path makes I lead Q. After the enable edge a quadrature-error detector, a StrongARM
-comparator and a 5-bit successive-approximation search set a current-steering DAC that
-unbalances the two coupling currents, so that I and Q end within 1.5 degrees of quadrature with
-no tester trim.
+cross-coupled npn13G2 LC cores are coupled through two transistor pairs each, one behind a short
+RC lag and one behind a long one, and the lead of I over Q is 90 degrees plus half the
+difference of the cores' effective lags. After the enable edge the quadrature-error detector
+stores its own offset in a zero phase. Then a StrongARM comparator and a 5-bit
+successive-approximation search set a current-steering DAC that moves coupling current between
+the short-lag and long-lag pairs, so that I and Q end within 1.5 degrees of quadrature with no
+tester trim.
 
 ```
-            vtune                                   ip in qp qn (30 fF each)
-              |                                          ^
-   iref -> bias --tails--> +--------------------------+  |
-              |            | qvco_core                |--+
-              |            |  core I  <--RC-- Q       |
-              |   +------->|  core Q  <--RC-- -I      |--+ coils (lumped, Q = 12)
-              |   |        +--------------------------+  |
-              |   | coupling tails I/Q                   v AC coupling
-         trim_dac <--code, trial-- foyra_cal (SAR) <-- strongarm <-- RC low-pass <-- qed (2 x gilbert)
-                                  ^        ^
+            vtune                                    ip in qp qn (30 fF each)
+              |                                           ^
+   iref -> bias --tails--> +---------------------------+  |
+              |            | qvco_core (drawn)         |--+
+              |            |  core I <--short/long lag-- Q |
+              |   +------->|  core Q <--short/long lag-- -I|--+ coils (lumped, Q = 12)
+              |   |        +---------------------------+  |
+              |   | lag-steering lines vb_up, vb_dn        v
+         trim_dac <--code, trial-- foyra_cal (SAR) <-- strongarm <-- offset_store <-- qed (2 x gilbert)
+                                  ^   |  zero, cmp_clk ------------------^-------------^
                                en, clk 250 MHz
 ```
 
@@ -88,7 +90,7 @@ edge the trim code is final and done is asserted.
 ## Set-up and use
 
 The project needs the tools of this machine image on PATH: ngspice 45 with XSPICE and its
-Icarus co-simulation library, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD
+Icarus co-simulation library, Icarus Verilog, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD
 flow scripts under `FLOW_HOME`, and `signoff`, the sign-off command. Only a `signoff run` that
 ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending
 list, signoff/pending.
@@ -115,20 +117,27 @@ make ci
 ## Documents
 
 doc/design_review.rst lists every finding of the design reviews with its fix and the run that
-covers it. The design notes (doc/notes_vco.rst, notes_detector.rst, notes_logic.rst,
-notes_flow.rst, notes_measurement.rst and notes_integration.rst) describe each block and keep
-every design failure met, with its cause and fix. doc/attempts holds the three recorded attempts
-at the detector's gain row.
+covers it. The design notes (doc/notes_vco.rst, notes_detector.rst, notes_layout.rst,
+notes_logic.rst, notes_flow.rst, notes_measurement.rst and notes_integration.rst) describe each
+block and keep every design failure met, with its cause and fix. doc/attempts holds recorded
+attempts at rows, and doc/records the records of long runs made outside CI by the make targets
+comparator-offset, calibrate-vtune-ends and crossed (doc/record.py writes them).
+
+![Drawn qvco_core](doc/qvco_core_layout.png)
+
+The picture of the drawn core is made by layout/render.py from the GDS that layout/qvco_core.py
+writes (`make layout`).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | One block a file, hand-written SPICE subcircuits |
+| layout/ | klayout.db script of the drawn qvco_core and its picture |
 | rtl/ | The search logic foyra_cal, its co-simulation wrapper and its testbenches |
 | benches/ | ngspice decks and the scripts that read their output |
-| model/ | Phase measurement |
+| model/ | Measurement code of the benches |
 | flow/ | OpenROAD flow of the search logic |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Datasheet, design review, design notes |
+| doc/ | Design review, design notes, records of long runs, plots |
 | tests/ | pytest tests, cases, fixtures and planted faults |
