@@ -16,7 +16,8 @@ Circuit
 -------
 
 ``qvco`` contains the drawn core ``qvco_core``, two lumped tank coils (``coil``, 180 pH
-differential, Q = 12 at 40 GHz) with their centre taps at vdd, the kit inverter
+differential, Q = 12 at 40 GHz) with their centre taps fed from vdd through about 1.6 ohm
+each (see `Common-mode damping`_), the kit inverter
 ``sg13g2_inv_4`` that makes ``en_b`` from ``en``, and wire-load estimates on its outputs.
 ``bias`` holds the reference and the tail masters, and ``trim_dac`` the two line masters and
 the steering cells.
@@ -162,6 +163,29 @@ Each tank node carries 30 fF of output load, 4 fF of wire estimate in ``qvco`` a
 detector chain. An .ac run of ``qed``, the offset store and the comparator at
 their bias (tt, 40 GHz, I and Q driven in quadrature) gives 24.3 fF and 0.13 mS a tank node.
 The tanks are therefore loaded mostly by the coil's own loss and the lag networks.
+
+Common-mode damping
+~~~~~~~~~~~~~~~~~~~
+
+The common mode of a tank (the mean of its two nodes) carries no differential current, and
+without damping of its own it is loaded only by the coil's series loss and the lag networks.
+The coupling pairs join the two tanks' common modes. A common-mode swing on one tank moves the
+bases of the other core's coupling pairs through the lag resistors, the pairs' emitter nodes
+follow, and the capacitance on those nodes (tail drains and disable followers) draws a current
+through the pairs' collectors from the other tank. Behind the lag, part of that current is in
+phase with the driving swing. When the two tanks' common modes move in anti-phase it acts as a
+negative conductance, which the cross-coupled pairs' own emitter nodes only partly damp. The
+77 GHz ripple of the cores is in anti-phase between I and Q too, so it pumps that mode.
+
+At the fast corner and 0 C the anti-phase common mode grew near 36.5 GHz with a time constant
+of about 0.5 ns, and its beat with the oscillation at 38.5 GHz gave the lead a wobble of
+1.9 GHz (`Design failures`_). The in-phase common mode near 40.5 GHz, the other sideband of
+the 77 GHz ripple, showed on vtune and en_b.
+
+Each coil's centre tap is therefore fed from vdd through an rsil resistor of 20 um by 3.3 um
+(``xrti``, ``xrtq`` in ``qvco``), about 1.6 ohm at 0.2 mA/um. It adds to the common mode's
+series loss of about 0.94 ohm, so the mode's damping rises about 2.7 times, while the DC drop
+is about 6 mV at 4 mA a core. The differential current does not pass through it.
 
 Trim DAC and bias
 -----------------
@@ -529,15 +553,65 @@ finger, was run at the points below, each with ``signoff sim signoff/foyra.toml 
      - slow, 30 samples (build/signoff/vco2-fix-skew-slow)
    * - startup
      - t90 at most 2 ns, lead 45 to 135 deg
-     - no figure
+     - no figure without the centre-tap feeds
      - fast, 0 C (build/signoff/vco2-fix-startup-f0), see `Design failures`_
+
+The startup figures with the centre-tap feeds come from a copy of the startup bench whose two
+centre-tap sources feed the taps through the same rsil resistors as ``qvco``
+(build/vco3/startup_tap.sp, bench startup_tap), run with ``signoff sim
+build/vco3/startup_tap.toml startup_tap --corner CORNER -j 1 --schematic``. The project's
+startup and skew benches, which copy the contents of ``qvco``, still feed the taps straight
+from vdd.
+
+.. list-table:: Start-up with the centre-tap feeds (schematic)
+   :header-rows: 1
+   :widths: 24 19 19 38
+
+   * - Figure
+     - fast, 0 C
+     - tt, 27 C
+     - Limit
+   * - t90_ns
+     - 0.497
+     - 0.635
+     - at most 2
+   * - i_lead_deg
+     - 90.019
+     - 90.034
+     - 45 to 135
+   * - quadrature_ns
+     - 0.259
+     - 0.302
+     -
+   * - mode_unwanted_mv
+     - 0.983
+     - 1.041
+     -
+   * - t90_split_ns
+     - 0.438
+     - 0.552
+     -
+   * - i_lead_split_deg
+     - 90.019
+     - 90.034
+     -
+   * - core_mw
+     - 9.91
+     - 8.64
+     -
+   * - bias_dac_mw
+     - 0.92
+     - 0.84
+     -
+
+Runs: build/signoff/vco3-fix-startup-f0 (``--at temp=0``) and build/signoff/vco3-fix-startup-tt
+(the kit's default 27 C). In both runs the lead of single cycles stays within 0.003 deg peak
+to peak from 4 to 12 ns, and the amplitude is 606 mV at fast, 0 C and 566 mV at tt.
 
 The span below and above 90 deg at slow, 85 C was -6.95 / +7.22 deg at vtune 0 V,
 -7.01 / +7.27 deg at 0.6 V and -6.51 / +6.76 deg at 1.2 V. Not run on the committed design:
-swing, startup other than fast at 0 C, trim and tune at the other points, and skew at tt and
-fast. The power of the committed design was not measured. From the previous revision's centre-tap
-current (3.6 mA a core at tt, 0 C, build/signoff/vco-final-startup) and 0.85 mW of bias and DAC
-it is estimated at about 9.5 mW at tt.
+swing, startup at slow, trim and tune at the other points, and skew at tt and fast. Every other figure in these notes was taken without the centre-tap feeds, and none
+was rerun with them. The power at tt, 27 C is 9.48 mW (core_mw and bias_dac_mw above).
 
 The first whole run of this revision (``signoff sim signoff/foyra.toml skew tune swing trim
 startup -j 3``, build/signoff/vco2-final) had the tails' masters at 5 um fingers, so every tail
@@ -646,13 +720,58 @@ The entries name the run that showed each failure. Every run is on the schematic
        0.582 mA from xtia and 1.240 mA from a coupling tail, 2% under the width ratio for the
        coupling tails' 9.3 um fingers.
    * - ``signoff sim signoff/foyra.toml startup`` (build/signoff/vco2-final, fast, 0 C,
-       before the masters' fix): no figure, the lead of single cycles 8 to 12 ns after the
-       edge swinging by up to 1.3 deg about 90 deg and the amplitude rising from 695 to
-       737 mV between 7 and 9 ns
-     - Not isolated. The same run with the masters' fix (build/signoff/vco2-fix-startup-f0)
-       still gives no figure: the amplitude steps from 607 to 649 mV at 3.4 to 5 ns after
-       the edge, and then the lead of single cycles alternates by about 0.4 deg from cycle to
-       cycle and wanders by up to 1 deg, while the lead over 0.8 ns windows stays within
-       0.07 deg of 90. The previous revision passed this point, so the suspects are the
-       smaller MIM, the larger varactors and the followers' wider fingers.
-     - Open
+       before the masters' fix, and build/signoff/vco2-fix-startup-f0 after it): no figure,
+       quadrature_time finds the lead outside its band at the end of the run. From about
+       6 ns the lead of single cycles wobbles with a period of 0.52 ns and reaches 1.9 deg
+       peak to peak, and the amplitude steps from 607 to 649 mV.
+     - The two tanks' common modes oscillate in anti-phase near 36.5 GHz, fed through the
+       coupling pairs' emitter nodes and pumped by the 77 GHz ripple (`Common-mode
+       damping`_). The runs that isolated it are listed below.
+     - About 1.6 ohm of rsil in each coil's centre-tap feed in ``qvco``. No size in
+       ``qvco_core``, ``bias`` or ``trim_dac`` changed.
+
+The runs that isolated the start-up failure at the fast corner are copies of the startup
+bench's burst run in build/vco3, each with one change and with the tank common modes, the
+emitter nodes and the bias lines saved. Each was run with ``signoff sim build/vco3/NAME.toml
+NAME --corner fast --at temp=0 -j 1 --schematic --out build/signoff/vco3-NAME``. The lead's
+peak-to-peak value is over single cycles from 11.5 to 12 ns, where the startup post script
+allows 0.5 deg about the final lead.
+
+.. list-table:: Start-up at fast, 0 C, one change a run (schematic)
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Run
+     - Change
+     - Lead at 11.5 to 12 ns and common mode
+   * - vco3-probe
+     - none (design as committed)
+     - 1.96 deg peak to peak, growing from 6 ns. 150 mV at 36.5 GHz in each tank's common
+       mode (sum of the two nodes), I in anti-phase with Q, 35 to 50 mV on every emitter
+       node, 2.3 mV on vb_up and vb_dn.
+   * - vco3-fingers5
+     - tails and followers on the previous revision's 5 um fingers, masters of two fingers
+     - 2.43 deg, growing from 5 ns. The fingers are not the cause.
+   * - vco3-wire5
+     - 5 fF more on each tank node, as in the previous revision's core
+     - 2.43 deg. The missing wire loads are not the cause.
+   * - vco3-tapr
+     - a plain 5 ohm resistor in each centre-tap feed, as a probe
+     - 0.001 deg, no common-mode component
+   * - vco3-fcpl60
+     - coupling pairs' followers 60 um in 6 fingers instead of 100 um in 10
+     - 0.18 deg and still growing, time constant about 0.9 ns against 0.5 ns
+   * - vco3-fxc100
+     - cross-coupled pairs' followers 100 um in 10 fingers instead of 60 um in 6
+     - 0.005 deg and still growing, time constant about 2 ns
+   * - vco3-tapsil
+     - rsil 10 um by 1 um (about 1.6 ohm) in each centre-tap feed
+     - 0.001 deg, no common-mode component
+
+The gate lines carry a fifteenth of the emitter nodes' common-mode swing, and the centre-tap
+resistors remove the wobble without touching the lines, so the shared lines are not the path.
+The two follower runs show the mechanism: less capacitance on the coupling pairs' emitter
+nodes or more on the cross-coupled pairs' slows the growth, but neither stops it. The
+previous revision passed this point (build/signoff/vco-final-startup). Neither its fingers nor
+its tank wire loads alone restore that, and which of its differences kept the mode below its
+threshold was not isolated. The extracted core was not run at this point.
