@@ -184,8 +184,9 @@ the 77 GHz ripple, showed on vtune and en_b.
 
 Each coil's centre tap is therefore fed from vdd through an rsil resistor of 20 um by 3.3 um
 (``xrti``, ``xrtq`` in ``qvco``), about 1.6 ohm at 0.2 mA/um. It adds to the common mode's
-series loss of about 0.94 ohm, so the mode's damping rises about 2.7 times, while the DC drop
-is about 6 mV at 4 mA a core. The differential current does not pass through it.
+series loss of about 0.94 ohm (the coil's two halves in parallel), which should raise the
+mode's damping about 2.7 times, and it drops about 6 mV at 4 mA a core. The differential
+current does not pass through it.
 
 Trim DAC and bias
 -----------------
@@ -610,8 +611,9 @@ to peak from 4 to 12 ns, and the amplitude is 606 mV at fast, 0 C and 566 mV at 
 
 The span below and above 90 deg at slow, 85 C was -6.95 / +7.22 deg at vtune 0 V,
 -7.01 / +7.27 deg at 0.6 V and -6.51 / +6.76 deg at 1.2 V. Not run on the committed design:
-swing, startup at slow, trim and tune at the other points, and skew at tt and fast. Every other figure in these notes was taken without the centre-tap feeds, and none
-was rerun with them. The power at tt, 27 C is 9.48 mW (core_mw and bias_dac_mw above).
+swing, startup at slow, trim and tune at the other points, and skew at tt and fast. Every
+other figure in these notes was taken without the centre-tap feeds, and none was rerun with
+them. The power at tt, 27 C is 9.48 mW (core_mw and bias_dac_mw above).
 
 The first whole run of this revision (``signoff sim signoff/foyra.toml skew tune swing trim
 startup -j 3``, build/signoff/vco2-final) had the tails' masters at 5 um fingers, so every tail
@@ -721,9 +723,10 @@ The entries name the run that showed each failure. Every run is on the schematic
        coupling tails' 9.3 um fingers.
    * - ``signoff sim signoff/foyra.toml startup`` (build/signoff/vco2-final, fast, 0 C,
        before the masters' fix, and build/signoff/vco2-fix-startup-f0 after it): no figure,
-       quadrature_time finds the lead outside its band at the end of the run. From about
-       6 ns the lead of single cycles wobbles with a period of 0.52 ns and reaches 1.9 deg
-       peak to peak, and the amplitude steps from 607 to 649 mV.
+       quadrature_time finds the lead outside its band at the end of the run. In the run
+       after the masters' fix the lead of single cycles starts to wobble about 3 ns after
+       the enable edge, with a period of 0.52 ns, and reaches 1.9 deg peak to peak, while
+       the amplitude steps from 607 to 649 mV.
      - The two tanks' common modes oscillate in anti-phase near 36.5 GHz, fed through the
        coupling pairs' emitter nodes and pumped by the 77 GHz ripple (`Common-mode
        damping`_). The runs that isolated it are listed below.
@@ -763,7 +766,7 @@ allows 0.5 deg about the final lead.
      - 0.18 deg and still growing, time constant about 0.9 ns against 0.5 ns
    * - vco3-fxc100
      - cross-coupled pairs' followers 100 um in 10 fingers instead of 60 um in 6
-     - 0.005 deg and still growing, time constant about 2 ns
+     - 0.005 deg and still growing, time constant roughly 1.6 ns
    * - vco3-tapsil
      - rsil 10 um by 1 um (about 1.6 ohm) in each centre-tap feed
      - 0.001 deg, no common-mode component
