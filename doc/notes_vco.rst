@@ -566,54 +566,73 @@ from vdd.
 
 .. list-table:: Start-up with the centre-tap feeds (schematic)
    :header-rows: 1
-   :widths: 24 19 19 38
+   :widths: 22 13 13 13 13 26
 
    * - Figure
      - fast, 0 C
+     - tt, 0 C
      - tt, 27 C
+     - tt, 85 C
      - Limit
    * - t90_ns
      - 0.497
+     - 0.608
      - 0.635
+     - 0.702
      - at most 2
    * - i_lead_deg
      - 90.019
+     - 90.032
      - 90.034
+     - 90.037
      - 45 to 135
    * - quadrature_ns
      - 0.259
      - 0.302
+     - 0.302
+     - 0.316
      -
    * - mode_unwanted_mv
      - 0.983
+     - 1.033
      - 1.041
+     - 1.048
      -
    * - t90_split_ns
      - 0.438
+     - 0.531
      - 0.552
+     - 0.602
      -
    * - i_lead_split_deg
      - 90.019
+     - 90.032
      - 90.034
+     - 90.037
      -
    * - core_mw
      - 9.91
+     - 8.51
      - 8.64
+     - 8.89
      -
    * - bias_dac_mw
      - 0.92
+     - 0.85
+     - 0.84
      - 0.84
      -
 
-Runs: build/signoff/vco3-fix-startup-f0 (``--at temp=0``) and build/signoff/vco3-fix-startup-tt
-(the kit's default 27 C). In both runs the lead of single cycles stays within 0.003 deg peak
-to peak from 4 to 12 ns, and the amplitude is 606 mV at fast, 0 C and 566 mV at tt.
+Runs: build/signoff/vco3-fix-startup-f0 (``--at temp=0``), build/signoff/vco3-fix-startup-tt2
+(``--at temp=0,85``) and build/signoff/vco3-fix-startup-tt (the kit's default 27 C). In every
+run the lead of single cycles stays within 0.003 deg peak to peak from 4 to 12 ns, and the
+amplitude is 606 mV at fast, 0 C, 566 to 567 mV at tt, 0 and 27 C, and 552 mV at tt, 85 C.
 
 The span below and above 90 deg at slow, 85 C was -6.95 / +7.22 deg at vtune 0 V,
 -7.01 / +7.27 deg at 0.6 V and -6.51 / +6.76 deg at 1.2 V. Not run on the committed design:
 swing, startup at slow, trim and tune at the other points, and skew at tt and fast. Every
 other figure in these notes was taken without the centre-tap feeds, and none was rerun with
-them. The power at tt, 27 C is 9.48 mW (core_mw and bias_dac_mw above).
+them. The power at tt is 9.36 to 9.73 mW from 0 to 85 C (core_mw and bias_dac_mw above).
 
 The first whole run of this revision (``signoff sim signoff/foyra.toml skew tune swing trim
 startup -j 3``, build/signoff/vco2-final) had the tails' masters at 5 um fingers, so every tail
