@@ -78,10 +78,21 @@ plots:
 	$(PYTHON) doc/plot_calibration.py build/signoff/foyra/spec/calibrate/tt doc/calibration_tt.png
 	$(PYTHON) doc/results_table.py build/signoff/foyra
 
-# every configuration is run even after one fails, and the pending list is printed last
+# every configuration is run, side by side so that the core's checks fill the cores the macro
+# leaves idle, and the logs and the pending list are printed last
 ci: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/ci; rm -f build/ci/*; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		(signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/ci/$$name.log; \
+		[ "$$(cat build/ci/$$name.status 2>/dev/null)" = 0 ] || { echo "$$config: signoff run failed"; status=1; }; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

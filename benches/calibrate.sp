@@ -13,9 +13,12 @@ let vq = v(qp) - v(qn)
 let vf = v(xm.dp) - v(xm.dn)
 let vs = v(xm.sp) - v(xm.sn)
 let isup = -i(vsup)
+let saq = v(xm.sa_q)
+let saqb = v(xm.sa_qb)
+let clksa = v(xm.clk_sa)
 set wr_singlescale
 set wr_vecnames
-wrdata calibrate.txt vi vq vf vs c4 c3 c2 c1 c0 ctrial cclk czero clk en iref isup
+wrdata calibrate.txt vi vq vf vs c4 c3 c2 c1 c0 ctrial cclk czero clk en iref isup saq saqb clksa cmp
 .endc
 
 .end

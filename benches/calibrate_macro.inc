@@ -34,3 +34,4 @@ about [cclk_d czero_d done_d trial_d c4_d c3_d c2_d c1_d c0_d] [cclk czero done 
 cdone done 0 5f
 
 .save v(ip) v(in) v(qp) v(qn) v(xm.dp) v(xm.dn) v(xm.sp) v(xm.sn) v(cclk) v(czero) v(c4) v(c3) v(c2) v(c1) v(c0) v(ctrial) v(clk) v(en) v(iref) i(vsup)
+.save v(xm.sa_q) v(xm.sa_qb) v(xm.clk_sa) v(cmp)

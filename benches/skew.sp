@@ -32,8 +32,10 @@ rtun vtune_src vtune 100
 xcore vdd vss ip in qp qn vtune en_b vb_tail vb_up vb_dn qvco_core
 xli ip in tap_i coil
 xlq qp qn tap_q coil
-vtap_i vdd tap_i 0
-vtap_q vdd tap_q 0
+vtap_i vdd tap_i_feed 0
+vtap_q vdd tap_q_feed 0
+xrti tap_i_feed tap_i vss rsil w=20u l=3.3u
+xrtq tap_q_feed tap_q vss rsil w=20u l=3.3u
 xinv en_b en vdd vss sg13g2_inv_4
 cw_ip ip vss 4f
 cw_in in vss 4f

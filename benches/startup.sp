@@ -31,14 +31,17 @@ ren en_src en 100
 vtun vtune_src 0 0.6
 rtun vtune_src vtune 100
 
-* the contents of qvco, with each coil's centre tap fed through its own 0 V source
+* the contents of qvco, with each coil's centre tap fed through its own 0 V source and its
+* damping resistor
 * the centre tap carries the current of every hbt on its tank, so it reads the core's tails
 * on the schematic and on an extracted core alike
 xcore vdd vss ip in qp qn vtune en_b vb_tail vb_up vb_dn qvco_core
 xli ip in tap_i coil
 xlq qp qn tap_q coil
-vtap_i vdd tap_i 0
-vtap_q vdd tap_q 0
+vtap_i vdd tap_i_feed 0
+vtap_q vdd tap_q_feed 0
+xrti tap_i_feed tap_i vss rsil w=20u l=3.3u
+xrtq tap_q_feed tap_q vss rsil w=20u l=3.3u
 xinv en_b en vdd vss sg13g2_inv_4
 cw_ip ip vss 4f
 cw_in in vss 4f

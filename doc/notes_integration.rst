@@ -2,7 +2,7 @@ Integration notes
 =================
 
 Design failures met while putting the macro together, each with its cause and fix. Figures are
-from the schematic at the typical corner (tt, 1.2 V, 27 C).
+from the schematic at the typical corner (tt, 1.2 V, 27 C) unless a section says otherwise.
 
 Trim DAC wired the wrong way round
 ----------------------------------
@@ -61,3 +61,25 @@ zero. The whole run gave f_ghz = 38.663 at tt against f_mid_ghz = 38.889 from th
 trial state made no difference in hand runs of the tune deck (38.894 and 38.892 GHz). The
 cause was the four 2 fF capacitors that couple the burst into the tanks, which load them even
 at zero burst. The burst and its capacitors now sit in the early-enable deck alone.
+
+Comparisons that repeat the one before at the slow corner
+---------------------------------------------------------
+
+The first whole run with qvco_core extracted (``signoff run signoff/foyra.toml`` on the merged
+revised core, detector chain and layout, stopped after its calibrate runs) left 14 of the 15
+calibrate runs between 0.10 and 0.86 deg, and slow sample 4 at 1.61 deg (code 24), against
+1.5. Its post script prints the comparator's input (the store's output, ``sp - sn``) at each
+comparison. At code 24 the input was +188 mV, so the search had to go down, but it set the
+next bit and went up to code 28, the move that the comparison before (-281 mV at code 16)
+called for. The three later comparisons went the right way, and the search ended one code from
+where a right second decision would have put it.
+
+The same pattern shows in two more runs at slow: the nominal run (+72 mV at code 14, the search
+went up) and sample 2 (-25 mV at code 4, it went down), each time the move of the comparison
+before. None of the runs at tt and fast shows it. Each wrong move is the one that the latch
+would give if the logic read its output before the new decision reached it, while the strongarm
+bench at slow, 0 C (every sample right, decision within 0.45 ns) shows no such fault. The
+calibrate deck saves neither the latch's outputs nor the logic's input, so the cause is not
+found yet. The next run saves ``sa_q``, ``sa_qb``, ``clk_sa`` and ``cmp`` in slow sample 4.
+Row residual_error stays open (signoff/pending).
+
