@@ -77,8 +77,8 @@ the README's results table lists their figures.
      - A 40 GHz burst from bench sources builds 1 mV of the Q-leading mode, ending at the enable
        edge. The planted fault swaps one core's coupling bases (D7).
      - Bench startup prints the modal amplitudes at the edge and i_lead_deg at every corner and at
-       0 and 85 C, and reports the equal-split start. Fault coupling_swap
-       (tests/faults/coupling_swap.patch) must fail row i_leads_q.
+       0 and 85 C, and reports the equal-split start. Fault coupling_swap must fail row
+       i_leads_q; open on the extracted core (D7).
    * - R7
      - A model with the typical DAC slope misses codes 0 and 31 by 0.6 to 1 deg at the extremes.
      - serious
@@ -164,8 +164,8 @@ the README's results table lists their figures.
      - vtune must be settled before en rises, and retuning needs a new enable edge (README,
        ports).
      - make calibrate-vtune-ends runs the calibrate mismatch samples at vtune 0 and 1.2 V at the
-       fast corner and records the result, outside CI. Row trim_span holds
-       the span at vtune 0, 0.6 and 1.2 V.
+       fast corner and records the result, outside CI; not run yet (signoff/pending). Row
+       trim_span holds the span at vtune 0, 0.6 and 1.2 V.
    * - C1
      - The comparator's preamplifier puts about 0.5 pF on each filter output, so the filter's
        dominant time constant is 1.4 to 1.7 ns against the 1.1 ns left between a code change and
@@ -187,7 +187,8 @@ the README's results table lists their figures.
      - First-order trim. Each core has a short-lag and a long-lag coupling pair, and the DAC
        steers current between the two lag-steering lines.
      - Bench trim prints trim_span_deg and lsb_deg; own row trim_span (at least 6 deg, every
-       corner, 0 and 85 C, vtune 0, 0.6 and 1.2 V). Row residual_error.
+       corner, 0 and 85 C, vtune 0, 0.6 and 1.2 V), met on the schematic and open on the
+       extracted core (signoff/pending). Row residual_error.
    * - C3
      - A model that scales the DAC's slope with the coupling lag from an .ac run predicts 8 to 9.5
        deg at code 31 at fast, where the transistors give about 2 deg, and would pass the range
@@ -239,8 +240,8 @@ the README's results table lists their figures.
      - Every HBT is a minimum device of its own, the long-lag devices two per side, the coupling
        strengthened against the cross-coupled current, and the sources sized one at a time against
        a skew budget of 4.5 deg at 3 sigma (Quadrature VCO, Skew under mismatch).
-     - Bench skew prints pretrim_error_deg; own row skew (3 sigma of 30 samples at every corner,
-       at most 4.5 deg). Row residual_error.
+     - Bench skew prints pretrim_error_deg; own row skew (3 sigma of 20 samples at every corner,
+       at most 4.5 deg), open (signoff/pending). Row residual_error.
    * - D1
      - A store tied to bias on the comparator side loads the detector's 6 kohm node for 1.4 ns, so
        about 12% of the offset stays wrongly stored at the earliest enable.
@@ -287,4 +288,5 @@ the README's results table lists their figures.
        couplings one sign, so the cores lock in phase or in anti-phase.
      - minor
      - The fault's description says so. i_leads_q (45 to 135 deg) still catches it.
-     - Fault coupling_swap must fail row i_leads_q.
+     - Fault coupling_swap must fail row i_leads_q. It patches the schematic, which the macro
+       benches no longer simulate since qvco_core is extracted, so it is open (signoff/pending).

@@ -388,3 +388,23 @@ First core
   ends of the poly bars failed Cnt.d and Cnt.g until the bar reached 0.15 um past the outer
   fingers. A Metal5 tab that reached across all the straps joined every bias net in LVS, and
   a ring-tie stack whose Metal2 touched the crossed lag lines put two coupling bases on vss.
+
+Trim span and lead settling on the extracted core (open)
+  The trim bench through ``signoff/foyra.toml`` at slow, 85 C (``signoff sim
+  signoff/foyra.toml trim --corner slow --at temp=85 -j 1``, extracted core) gave no figure,
+  because the lead still moved by 0.07 to 0.14 deg between the last two 0.6 ns windows, against
+  the bench's 0.05 deg. Read by hand from the same run's waveforms, the lead at code 0 is 85.4,
+  85.4 and 86.1 deg at vtune 0, 0.6 and 1.2 V, and at code 31 96.6, 96.6 and 96.1 deg. On the
+  schematic the span was 6.51 deg of each sign at this point, so the drawn core lost about
+  2.2 deg on the low side and moved the centre up by about 1 deg, close to what the longer
+  lags of the Q core's crossed lines predict (Lag networks). The skew bench at slow did not
+  settle either (lead moving 0.10 to 0.15 deg between its last two 1 ns windows in each of the
+  15 samples that had run when the run was stopped).
+  Both are open. The crossed lines' extra capacitance must be matched on the I core's lines,
+  and the lags and the DAC's span sized again on the extracted core.
+
+Swing on the extracted core (open)
+  The swing bench at slow, 85 C on the extracted core (``signoff sim signoff/foyra.toml swing
+  --corner slow --at temp=85 -j 1``) gave 398.6 mV against the row's 400 mV; the schematic of
+  the previous sizes gave 438.8 mV there. The wiring lowers the frequency, and the coil's
+  series loss makes the tank's parallel resistance fall with it.

@@ -16,8 +16,9 @@ def main(folder, label):
     if missing or len(lines) < 3:
         raise SystemExit(f"{folder}: table without {missing or 'rows'}")
     columns = [header.index(name) for name in KEEP]
-    print(f"From `{label}`. Every figure is from the schematic (no layout is extracted yet); "
-          "logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.")
+    print(f"From `{label}`. Every bench that holds qvco_core simulates it as extracted from its "
+          "layout (capacitance only), and every other cell from its schematic; logic and flow "
+          "figures are from Icarus and the routed logic. Stretch rows gate nothing.")
     print()
     print("| " + " | ".join(KEEP) + " |")
     print("|---" * len(KEEP) + "|")
