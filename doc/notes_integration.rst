@@ -78,8 +78,23 @@ The same pattern shows in two more runs at slow: the nominal run (+72 mV at code
 went up) and sample 2 (-25 mV at code 4, it went down), each time the move of the comparison
 before. None of the runs at tt and fast shows it. Each wrong move is the one that the latch
 would give if the logic read its output before the new decision reached it, while the strongarm
-bench at slow, 0 C (every sample right, decision within 0.45 ns) shows no such fault. The
-calibrate deck saves neither the latch's outputs nor the logic's input, so the cause is not
-found yet. The next run saves ``sa_q``, ``sa_qb``, ``clk_sa`` and ``cmp`` in slow sample 4.
-Row residual_error stays open (signoff/pending).
+bench at slow, 0 C (every sample right, decision within 0.45 ns) shows no such fault. The cause
+is not found yet. The calibrate deck now saves the latch's outputs (``saq``, ``saqb``), its
+clock (``clksa``) and the logic's input (``cmp``).
 
+The CI run of the same design with the centre-tap resistors in qvco (.ci/run on a fresh clone,
+extracted core) shows it again in slow sample 4 (+200 mV at code 24, the search went up, 1.46
+deg at code 24). The samples' codes differ from the first run's, so the two runs did not draw
+the same mismatch.
+
+Preamplifier stuck during the search at the slow corner
+-------------------------------------------------------
+
+In the same CI run slow sample 3 ended on code 0 with 5.42 deg. The comparator's input
+(``sp - sn``) crept from +5 to +27 mV while zero was high, when the ties should hold it at
+zero, and stayed near +27 mV for the whole search, while the detector's output moved from -15
+to -43 mV. The latch decided high at every comparison, so the search went down five times.
+This reads as if the preamplifier's stages had not stored their offsets in the zero phase and
+then sat in saturation. The PMOS ties (0.5 um / 0.13 um, gate at 0 V, source near 0.7 vdd)
+have little overdrive at slow, 0 C, which would explain it, and the zero bench runs at tt
+only. Neither is checked yet, and the fault is not mended.
