@@ -26,51 +26,35 @@ tester trim.
 
 ## Results
 
-From `signoff run signoff/foyra.toml` of 2026-12-19, which ended SIGNOFF OPEN. Every figure is from the schematic (no layout is extracted yet); logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing. Row names that say "extracted core" are the specification's; those rows ran on the schematic, and the extracted core is listed as open. The table is made by doc/results_table.py from the run's spec table.
+The table of the last whole run is not in this revision: `.ci/run` on a fresh clone of 8755543
+(2026-12-20) had not ended when it was written, so the table of the run before the revised
+circuits no longer applies and was removed. doc/results_table.py makes the table from a
+finished run (`make plots`). Figures of that CI run whose benches had ended, all with
+qvco_core extracted from its layout and every other cell on its schematic:
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| calibrated quadrature error, typical | at most 1.5 | 0.35127 | deg | tt | met on the schematic |
-| calibrated quadrature error, every corner | at most 1.5 | 0.35127 | deg | tt | met on the schematic |
-| calibrated quadrature error, extracted core, mismatch at every corner | at most 1.5 | 12.723 | deg | slow sample 1 | missed on the schematic |
-| enable to final trim code | at most 30 | 28.735 | ns | tt | met on the schematic |
-| total power | at most 30 | 9.3368 | mW | tt | met on the schematic |
-| detector and filter gain around quadrature | at least 8 | 2.892 | mV/deg | fast temp=85 | missed on the schematic |
-| frequency at vtune = 0 V, extracted core | at most 39 | 37.885 | GHz | fast temp=0 | met on the schematic |
-| frequency at vtune = 1.2 V, extracted core | at least 41 | 43.306 | GHz | slow temp=85 | met on the schematic |
-| peak differential swing per phase into 30 fF per side | at least 400 | 441.28 | mV | slow temp=85 | met on the schematic |
-| enable edge to 90% amplitude from a 1 mV imbalance | at most 2 | 0.62961 | ns | slow temp=85 | met on the schematic |
-| phase by which I leads Q after start-up, within 45 deg of quadrature | at least 45, at most 135 | 89.88 | deg | tt temp=0 | met on the schematic |
-| quadrature error before trim, reported | no limit | -0.075057 | deg | tt | measured on the schematic (stretch) |
-| phase noise at 1 MHz offset, Leeson estimate from .noise | at most -90 | -87.944 | dBc/Hz | slow | missed on the schematic (stretch) |
-| model against transistors, phase error over trim code | at most 0.5 |  | deg |  | not measured |
-| imposed skew of either sign that calibration brings within 1.5 deg, on the model | at least 5 |  | deg |  | not measured |
-| self-checking bench failures | at most 0 | 0 |  | tt | met |
-| outputs unknown after reset | at most 0 | 0 |  | tt | met |
-| routing violations | at most 0 | 0 |  | tt | met |
-| worst setup slack, slow and fast | at least 0 | 0.1268 | ns | tt | met |
-| worst hold slack, slow and fast | at least 0 | 0.0649 | ns | tt | met |
-| time from decision to the next falling edge in which q and qb are not complementary | at most 0 | 0 | ps | tt temp=0 | met on the schematic |
-| wrong decisions at plus and minus 1 mV and 20 mV | at most 0 | 0 |  | tt temp=0 | met on the schematic |
-| falling clock edge to decision at 1 mV, the plan's budget | at most 0.5 | 0.52236 | ns | slow temp=0 | missed on the schematic (stretch) |
-| calibrated quadrature error, en 0.1 ns before a clock edge, start from the Q-leading mode | at most 1.5 | 0.29147 | deg | slow | met on the schematic |
-| least Vds minus Vdsat in the detector | at least 50 | 61.392 | mV | fast temp=85 | met on the schematic |
-| 80 GHz ripple at the comparator input | at most 0.4 | 0.079383 | mV | fast temp=0 | met on the schematic |
-| enable edge to within 0.5 deg of the final phase, from 1 mV in the Q-leading mode | at most 6 | 0.73445 | ns | tt temp=0 | met on the schematic |
-| largest tank amplitude while en is low | at most 1 | 4.0412e-11 | mV | tt temp=85 | met on the schematic |
-| largest swing, against base-collector forward bias | at most 700 | 800.02 | mV | fast temp=0 | missed on the schematic (stretch) |
-| frequency at vtune = 0.6 V, typical, against the calibrate bench's f_ghz | no limit | 38.892 | GHz | tt | measured on the schematic (stretch) |
-| frequency of the calibrated macro at vtune = 0.6 V, typical | no limit | 38.869 | GHz | tt | measured on the schematic (stretch) |
+| Bench | Figure | Worst | Limit | Where |
+|---|---|---|---|---|
+| calibrate | residual_error_deg | 5.42 | at most 1.5 | slow sample 3 (code 0); 13 of 15 runs at or under 1.09 |
+| tune | f_low_ghz | 36.60 | at most 39 | fast, 0 C |
+| tune | f_high_ghz | 42.39 | at least 41 | slow, 85 C |
+| swing | swing_mv | 398.6 | at least 400 | slow, 85 C |
+| startup | t90_ns | 1.12 | at most 2 | slow, 85 C |
+| startup | i_lead_deg | 90.9 to 91.1 | 45 to 135 | every corner |
+| trim | trim_span_deg | no figure | at least 6 | the lead had not settled in any run |
+| detector | gain_mv_per_deg | 8.27 | at least 8 | fast, 1.14 V, 85 C |
+| detector | margin_mv | 47.6 | at least 50 | fast, 1.14 V, 85 C (crossed corner) |
+| strongarm | decision_ns | 0.45 | at most 0.5 | slow, 85 C |
 
-The calibrated macro runs at 38.869 GHz at tt and vtune 0.6 V (calibrate), and the tune bench
-gives 38.892 GHz at the same point, 0.023 GHz apart, so the core benches carry the macro's loading (design review R8 allows 0.2 GHz).
+`signoff run signoff/qvco_core.toml` in the same CI run ended SIGNOFF PASS: zero DRC errors, an
+LVS match, the extraction, and core_tune_high on the extracted core at every corner. Rows that
+are not met, and parts of the specification that are not built yet, are listed with their
+reasons in signoff/pending, which CI prints.
 
 ![Calibration at tt](doc/calibration_tt.png)
 
-The plot (made by doc/plot_calibration.py from the calibrate run at tt of the run above,
-schematic) shows the I-Q phase error, the trim code and the detector's filter output after the
-enable edge. Rows that are not met, and parts of the specification that are not built yet, are
-listed with their reasons in signoff/pending, which CI prints.
+The plot (made by doc/plot_calibration.py from the calibrate run at tt of that CI run,
+extracted core) shows the I-Q phase error, the trim code and the detector's filter output after
+the enable edge.
 
 ## Ports
 
