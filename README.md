@@ -34,7 +34,7 @@ qvco_core extracted from its layout and every other cell on its schematic:
 
 | Bench | Figure | Worst | Limit | Where |
 |---|---|---|---|---|
-| calibrate | residual_error_deg | 5.42 | at most 1.5 | slow sample 3 (code 0); 13 of 15 runs at or under 1.09 |
+| calibrate | residual_error_deg | 5.42 | at most 1.5 | slow sample 3 (code 0); fast sample 2 stopped the solver; the other 13 runs 0.11 to 1.46 |
 | tune | f_low_ghz | 36.60 | at most 39 | fast, 0 C |
 | tune | f_high_ghz | 42.39 | at least 41 | slow, 85 C |
 | swing | swing_mv | 398.6 | at least 400 | slow, 85 C |
