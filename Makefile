@@ -8,7 +8,7 @@ RTL_BUILD = build/rtl
 CAL_SOURCES = rtl/foyra_cal.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test logic flow calibrate calibrate-early calibrate-vtune-ends crossed comparator-offset plots ci
+.PHONY: all rtl layout test logic flow calibrate calibrate-early calibrate-vtune-ends startup-split crossed comparator-offset plots ci
 
 all: rtl layout
 
@@ -51,6 +51,16 @@ calibrate-vtune-ends: rtl
 	status=0; $(VTUNE_COMMAND) || status=$$?; \
 	$(PYTHON) doc/record.py $(VTUNE_RUN) doc/records/calibrate_vtune_ends.md \
 		"Calibrate at the vtune ends, fast corner, 4 mismatch samples" "$(VTUNE_COMMAND)" $$status
+
+# start-up from an equal split of the two modes at every corner, 0 and 85 C (design review
+# R6), recorded whether or not the rows are met
+SPLIT_RUN = build/signoff/startup-split
+SPLIT_COMMAND = signoff sim benches/startup_split.toml startup_split -j 6 --out $(SPLIT_RUN)
+startup-split:
+	mkdir -p doc/records
+	status=0; $(SPLIT_COMMAND) || status=$$?; \
+	$(PYTHON) doc/record.py $(SPLIT_RUN) doc/records/startup_split.md \
+		"Start-up from an equal split, every corner" "$(SPLIT_COMMAND)" $$status
 
 # each block's shortest bench once at the crossed corners, outside CI, recorded whether or not
 # the rows are met; the temperature is pinned to the corner's own. A part of the benches can

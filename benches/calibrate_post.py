@@ -7,7 +7,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import calibration, phase, waveform  # noqa: E402
 
 BITS = ("c4", "c3", "c2", "c1", "c0")
-SETTLED = (32.5e-9, 37.5e-9)
+SETTLED = (31.5e-9, 34.5e-9)
 TRIAL_WINDOW = 1.5e-9
 IREF = 100e-6
 

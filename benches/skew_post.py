@@ -6,7 +6,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import phase  # noqa: E402
 
-WINDOW = 1.0e-9
+WINDOW = 0.6e-9
 TOLERANCE = 0.05
 
 

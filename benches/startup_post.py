@@ -7,7 +7,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model import phase, startup, waveform  # noqa: E402
 
 F_BURST = 40e9
-IDLE = (1.0e-9, 1.5e-9)
+IDLE = (0.5e-9, 1.0e-9)
 FINAL = 2e-9
 QUADRATURE_DEG = 0.5
 TAP_TIMES = (("tap_ma_0p5", 0.5e-9), ("tap_ma_1p0", 1.0e-9), ("tap_ma_1p5", 1.5e-9))
@@ -54,10 +54,19 @@ def main():
     phase.report("core_mw", 1e3 * vdd * cores)
     phase.report("bias_dac_mw", 1e3 * vdd * waveform.time_average(time, data["ibias"], end - FINAL, end))
 
-    _, _, t90_split, lead_split = start_up(folder / "startup_split.txt")
-    phase.report("t90_split_ns", t90_split * 1e9)
-    phase.report("i_lead_split_deg", lead_split)
+
+
+def split():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    _, _, t90, lead = start_up(folder / "startup_split.txt")
+    phase.report("t90_split_ns", t90 * 1e9)
+    phase.report("i_lead_split_deg", lead)
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["split"]:
+        split()
+    elif sys.argv[1:]:
+        sys.exit(f"unknown argument {sys.argv[1:]}, only 'split'")
+    else:
+        main()

@@ -67,7 +67,7 @@ foreach code 0 31
     end
     alterparam tune=$tune
     reset
-    tran 0.5p 2.4n 0 0.5p
+    tran 0.5p 3.6n 0 0.5p
     let vi = v(ip) - v(in)
     let vq = v(qp) - v(qn)
     wrdata trim_{$code}_{$tune}.txt vi vq

@@ -24,7 +24,7 @@ rd0 d0_src d0 1k
 rtr trial_src trial 1k
 
 * enable after the bias and dac have settled, tuning voltage through 100 ohm
-ven en_src 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+ven en_src 0 pulse(0 {vdd} 0.5n 50p 50p 1 2)
 ren en_src en 100
 vtun vtune_src 0 0
 rtun vtune_src vtune 100
@@ -44,19 +44,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 0.5p 5n 0 0.5p
+tran 0.5p 4n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata tune_0.txt vi vq
 
 alter vtun dc=0.6
-tran 0.5p 5n 0 0.5p
+tran 0.5p 4n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata tune_0p6.txt vi vq
 
 alter vtun dc=1.2
-tran 0.5p 5n 0 0.5p
+tran 0.5p 4n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata tune_1p2.txt vi vq

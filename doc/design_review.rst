@@ -77,8 +77,8 @@ the README's results table lists their figures.
      - A 40 GHz burst from bench sources builds 1 mV of the Q-leading mode, ending at the enable
        edge. The planted fault swaps one core's coupling bases (D7).
      - Bench startup prints the modal amplitudes at the edge and i_lead_deg at every corner and at
-       0 and 85 C, and reports the equal-split start. Fault coupling_swap must fail row
-       i_leads_q; open on the extracted core (D7).
+       0 and 85 C. The equal-split start is bench startup_split, run by make startup-split and
+       recorded. Fault coupling_swap must fail row i_leads_q; open on the extracted core (D7).
    * - R7
      - A model with the typical DAC slope misses codes 0 and 31 by 0.6 to 1 deg at the extremes.
      - serious
@@ -231,7 +231,9 @@ the README's results table lists their figures.
      - HBT self-heating is switched off in simulation, and the disabled HBTs carry about 1 uA.
      - minor
      - Recheck with self-heating on the extracted core.
-     - Not run yet (signoff/pending, self_heating).
+     - Every macro bench on the extracted core: its HBTs carry the kit's default, self-heating on.
+       The calibrate deck at tt, first 6 ns, with and without it: same lead to 0.001 deg, 2 MHz
+       lower frequency (Quadrature VCO).
    * - M1
      - The error before trim at code 10000 spread from -28 to +30 deg over 16 mismatch samples of
        the first core at tt, several times the trim span, mostly from the 10% emitter-area draw of
