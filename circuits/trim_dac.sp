@@ -1,14 +1,14 @@
 * trim_dac: current steering between the two lag-steering line masters
 .subckt trim_dac vdd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn
 
-* line masters, 200 uA each at mid code, 20 uA/um as in the coupling tails
+* line masters, 212 uA each at mid code, 21 uA/um as in the coupling tails
 * one 10 um finger like the tails, because the kit gives a wider finger more current per um
 xmu vb_up vb_up vss vss sg13_lv_nmos w=10u l=0.26u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xmd vb_dn vb_dn vss vss sg13_lv_nmos w=10u l=0.26u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 
-* fixed share of each line, 130 uA at 2.5 uA/um
-xfu vb_up vb_p vdd vdd sg13_lv_pmos w=52u l=1u ng=8 as=13.6p ad=9.88p ps=69.2u pd=55u
-xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=52u l=1u ng=8 as=13.6p ad=9.88p ps=69.2u pd=55u
+* fixed share of each line, 118 uA at 2.65 uA/um
+xfu vb_up vb_p vdd vdd sg13_lv_pmos w=44.4u l=1u ng=8 as=11.6p ad=8.44p ps=59.1u pd=47u
+xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=44.4u l=1u ng=8 as=11.6p ad=8.44p ps=59.1u pd=47u
 
 * bit complements
 xi4 d4b d4 vdd vss sg13g2_inv_1
@@ -18,26 +18,27 @@ xi1 d1b d1 vdd vss sg13g2_inv_1
 xi0 d0b d0 vdd vss sg13g2_inv_1
 xit trialb trial vdd vss sg13g2_inv_1
 
-* unit sources, 4.45 uA per 1.78 um, one device per bit so that each weight is its own draw
-xs4 s4 vb_p vdd vdd sg13_lv_pmos w=28.48u l=1u ng=4 as=9.54p ad=5.41p ps=45.4u pd=30u
-xs3 s3 vb_p vdd vdd sg13_lv_pmos w=14.24u l=1u ng=2 as=6.84p ad=2.71p ps=30.4u pd=15u
-xs2 s2 vb_p vdd vdd sg13_lv_pmos w=7.12u l=1u ng=2 as=3.42p ad=1.35p ps=16.2u pd=7.88u
-xs1 s1 vb_p vdd vdd sg13_lv_pmos w=3.56u l=1u ng=1 as=1.71p ad=1.71p ps=8.08u pd=8.08u
-xs0 s0 vb_p vdd vdd sg13_lv_pmos w=1.78u l=1u ng=1 as=0.854p ad=0.854p ps=4.52u pd=4.52u
+* unit sources, 6.0 uA per 2.26 um, one device per bit so that each weight is its own draw
+* 27% over the schematic's need, because the extracted core's longer lags give less lead a unit
+xs4 s4 vb_p vdd vdd sg13_lv_pmos w=36.16u l=1u ng=4 as=12.1p ad=6.87p ps=57.7u pd=38.1u
+xs3 s3 vb_p vdd vdd sg13_lv_pmos w=18.08u l=1u ng=2 as=8.69p ad=3.44p ps=38.6u pd=19.1u
+xs2 s2 vb_p vdd vdd sg13_lv_pmos w=9.04u l=1u ng=2 as=4.34p ad=1.71p ps=20.6u pd=10u
+xs1 s1 vb_p vdd vdd sg13_lv_pmos w=4.52u l=1u ng=1 as=2.17p ad=2.17p ps=10.3u pd=10.3u
+xs0 s0 vb_p vdd vdd sg13_lv_pmos w=2.26u l=1u ng=1 as=1.08p ad=1.08p ps=5.74u pd=5.74u
 * half-size rounding cell
-xsh sh vb_p vdd vdd sg13_lv_pmos w=0.89u l=1u ng=1 as=0.427p ad=0.427p ps=2.74u pd=2.74u
+xsh sh vb_p vdd vdd sg13_lv_pmos w=1.13u l=1u ng=1 as=0.542p ad=0.542p ps=3.48u pd=3.48u
 
 * steering pairs, minimum length, under 20 mV drop at their current
-xu4 vb_up d4b s4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xd4 vb_dn d4 s4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xu3 vb_up d3b s3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xd3 vb_dn d3 s3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xu2 vb_up d2b s2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xd2 vb_dn d2 s2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xu1 vb_up d1b s1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xd1 vb_dn d1 s1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xu0 vb_up d0b s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
-xd0 vb_dn d0 s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
+xu4 vb_up d4b s4 vdd sg13_lv_pmos w=5.08u l=0.13u ng=1 as=2.44p ad=2.44p ps=11.4u pd=11.4u
+xd4 vb_dn d4 s4 vdd sg13_lv_pmos w=5.08u l=0.13u ng=1 as=2.44p ad=2.44p ps=11.4u pd=11.4u
+xu3 vb_up d3b s3 vdd sg13_lv_pmos w=2.54u l=0.13u ng=1 as=1.22p ad=1.22p ps=6.3u pd=6.3u
+xd3 vb_dn d3 s3 vdd sg13_lv_pmos w=2.54u l=0.13u ng=1 as=1.22p ad=1.22p ps=6.3u pd=6.3u
+xu2 vb_up d2b s2 vdd sg13_lv_pmos w=1.27u l=0.13u ng=1 as=0.61p ad=0.61p ps=3.76u pd=3.76u
+xd2 vb_dn d2 s2 vdd sg13_lv_pmos w=1.27u l=0.13u ng=1 as=0.61p ad=0.61p ps=3.76u pd=3.76u
+xu1 vb_up d1b s1 vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.305p ad=0.305p ps=2.49u pd=2.49u
+xd1 vb_dn d1 s1 vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.305p ad=0.305p ps=2.49u pd=2.49u
+xu0 vb_up d0b s0 vdd sg13_lv_pmos w=0.38u l=0.13u ng=1 as=0.183p ad=0.183p ps=1.98u pd=1.98u
+xd0 vb_dn d0 s0 vdd sg13_lv_pmos w=0.38u l=0.13u ng=1 as=0.183p ad=0.183p ps=1.98u pd=1.98u
 * half cell on the lag side while trial is high, on the lead side after
 xuh vb_up trial sh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u
 xdh vb_dn trialb sh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u

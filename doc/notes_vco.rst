@@ -22,8 +22,14 @@ each (see `Common-mode damping`_), the kit inverter
 ``bias`` holds the reference and the tail masters, and ``trim_dac`` the two line masters and
 the steering cells.
 
-Every HBT has self-heating switched off (``selft=0``), because the thermal node stalls the
-solver while the HBTs carry no current. Each device dissipates under 1.5 mW.
+In the schematic every HBT has self-heating switched off (``selft=0``), because the thermal
+node stalls the solver while the HBTs carry no current. Each device dissipates under 1.5 mW.
+The extracted core carries no instance parameters, so its HBTs take the kit's default
+(``selft=1``), and every macro bench on the drawn core simulates self-heating. Its effect is
+small: the calibrate deck of the CI run at tt (qvco_core extracted, first 6 ns, run by hand
+with ngspice) gave the same lead of I, 90.910 deg from 4.0 to 5.9 ns, with and without
+``selft=0`` added to the extracted core's HBTs, 2 MHz lower frequency, 0.07 mV less swing and
+0.4% more supply current with self-heating on.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -191,17 +197,19 @@ current does not pass through it.
 Trim DAC and bias
 -----------------
 
-``trim_dac`` steers binary-weighted PMOS unit currents (4.45 uA a unit, l = 1 um, one device
-a bit) between the line masters, on top of a fixed share of 130 uA in each line. A set bit
+``trim_dac`` steers binary-weighted PMOS unit currents (6.0 uA a unit, l = 1 um, one device
+a bit) between the line masters, on top of a fixed share of 118 uA in each line. A set bit
 sends its current to vb_up. The half-size cell goes to vb_dn (lag side) while trial is high
 and to vb_up after, so that the final code rounds. At code 10000 with trial high the lines
 differ by half a unit, a quarter of an LSB. The line masters and the coupling tails share
-l = 0.26 um and 20 uA/um. Each line carries 0.5 pF of MIM decoupling against the tails'
+l = 0.26 um and 21 uA/um. Each line carries 0.5 pF of MIM decoupling against the tails'
 gate-drain coupling of the 80 GHz emitter ripple, kept small because a trial code must settle
 on the lines within a comparison.
 
-``bias`` mirrors iref (100 uA) through a 10 um / 2 um pair, long enough that the PMOS master's
-drain voltage, which follows vdd, moves the current by under 3% from slow to fast. All PMOS
+``bias`` mirrors iref (100 uA) through a 10 um / 2 um pair into a 10.6 um master, 106 uA,
+long enough that the PMOS master's drain voltage, which follows vdd, moves the current by under
+3% from slow to fast. The 6% over iref is for the swing on the extracted core (see `Swing and
+trim on the extracted core`_); the detector's master is scaled back to keep 100 uA. All PMOS
 mirrors of vb_p have l = 1 um. Each gate line carries a cw_* estimate for its run across the
 macro (10 to 20 fF) and each unit source's drain one of 1 to 2 fF.
 
@@ -214,25 +222,28 @@ macro (10 to 20 fF) and each unit source's drain one of 1 to 2 fF.
      - Current
    * - xmu, xmd (line masters)
      - NMOS 10 um / 0.26 um
-     - 200 uA at mid code, 143 to 257 uA at the end codes
+     - 212 uA at mid code, 121 to 303 uA at the end codes
    * - xfu, xfd (fixed shares)
-     - PMOS 52 um / 1 um
-     - 130 uA
+     - PMOS 44.4 um / 1 um
+     - 118 uA
    * - xs4 to xs0, xsh (units)
-     - PMOS 28.48, 14.24, 7.12, 3.56, 1.78, 0.89 um / 1 um
-     - 71.2 uA to 2.2 uA
+     - PMOS 36.16, 18.08, 9.04, 4.52, 2.26, 1.13 um / 1 um
+     - 96 uA to 3.0 uA
    * - steering pairs
-     - PMOS 4 um down to 0.3 um / 0.13 um
+     - PMOS 5.08 um down to 0.3 um / 0.13 um
      - under 20 mV drop
    * - xmr, xmn1 (reference pair)
-     - NMOS 10 um / 2 um
-     - 100 uA
-   * - xmp1 to xmp3
+     - NMOS 10 um and 10.6 um / 2 um
+     - 100 uA, 106 uA
+   * - xmp1, xmp2
      - PMOS 40 um / 1 um
-     - 100 uA each
+     - 106 uA each
+   * - xmp3
+     - PMOS 37.7 um / 1 um
+     - 100 uA
    * - xmn2 (vb_tail master)
      - NMOS 10 um / 0.5 um
-     - 100 uA
+     - 106 uA
    * - xmn3 (vb_qed master)
      - NMOS 5 um / 0.26 um
      - 100 uA
@@ -475,39 +486,42 @@ and amplitude come from model/phase.py, start-up measures from model/startup.py.
      - Stimulus
      - Figures
    * - tune
-     - code 10000, vtune 0, 0.6 and 1.2 V, en at 1 ns, frequency over 4 to 5 ns once the
+     - code 10000, vtune 0, 0.6 and 1.2 V, en at 0.5 ns, frequency over 3 to 4 ns once the
        amplitude is within 1% of its final value
      - f_low_ghz, f_mid_ghz, f_high_ghz
    * - swing
-     - codes 0 and 31 at vtune 0 and 1.2 V
+     - codes 0 and 31 at vtune 0 and 1.2 V, en at 0.5 ns, amplitude over 3 to 4 ns
      - swing_mv (least of the eight amplitudes), swing_max_mv
    * - startup
      - the contents of ``qvco`` with each coil's centre tap fed through a 0 V source, vtune
-       0.6 V, en at 3 ns. A 40 GHz burst through 2 fF into each tank node with Q leading I
-       runs from 1.5 ns to the enable edge and leaves about 1 mV in the Q-leading mode. A
-       second run has no burst and steps the I tank by 1 mV at the edge. Bias and DAC take
-       their supply through a source of their own.
+       0.6 V, en at 2 ns, 10 ns. A 40 GHz burst through 2 fF into each tank node with Q
+       leading I runs from 1 ns to the enable edge and leaves about 1 mV in the Q-leading
+       mode. Bias and DAC take their supply through a source of their own.
      - t90_ns, i_lead_deg, pretrim_error_deg, quadrature_ns, idle_mv, mode_wanted_mv,
        mode_unwanted_mv, tap_ma_0p5, tap_ma_1p0, tap_ma_1p5 (I core's centre-tap current
-       0.5, 1 and 1.5 ns after the edge), core_mw, bias_dac_mw, t90_split_ns,
-       i_lead_split_deg
+       0.5, 1 and 1.5 ns after the edge), core_mw, bias_dac_mw
+   * - startup_split
+     - the startup circuit with no burst, the I tank stepped by 1 mV at the edge, which
+       splits equally between the two modes (``make startup-split``, outside CI, recorded in
+       doc/records/startup_split.md)
+     - t90_split_ns, i_lead_split_deg
    * - trim
      - codes 0 and 31 with trial low at vtune 0, 0.6 and 1.2 V, static code, en at 0.1 ns,
-       2.4 ns each
+       3.6 ns each
      - trim_span_deg, lsb_deg, lead_min_deg, lead_max_deg
    * - skew
      - the startup circuit at code 10000 with trial high, vtune 0.6 V, en at 0.1 ns, no
-       burst but the 1 mV step, 3 ns
+       burst but the 1 mV step, 3.6 ns
      - pretrim_error_deg, lead_drift_deg
    * - noise
      - ``.noise`` at bias with both tanks shorted by noiseless 1 ohm resistors, AC of the
        loaded tank with the HBTs off, and a transient for swing and frequency
      - pn_1mhz_dbc, a Leeson estimate, with tank_q, tank_rp_ohm and noise_factor
 
-The trim bench takes the lead over the last 0.6 ns (about 23 cycles) and the skew bench over
-the last 1 ns, and each fails when the lead differs by more than 0.05 deg from the window
-before, so a run that has not settled gives no figure. The skew bench's longer window spans a
-whole period of the slow wobble that some mismatch samples keep. Both put the same 2 fF that carries the start step onto the Q tank too, because
+The trim and skew benches take the lead over the last 0.6 ns (about 23 cycles), and each
+fails when the lead differs by more than 0.05 deg from the window before, so a run that has
+not settled gives no figure. On the extracted core the lead settles more slowly than on the
+schematic (about 0.1 deg still moving 1.8 to 2.4 ns after en), so both run 3.6 ns. Both put the same 2 fF that carries the start step onto the Q tank too, because
 1 fF of imbalance moves the lead by about 1 deg. The startup bench reads the core current at
 the coils' centre taps, outside the core, so the same deck reads an extracted core. The noise
 post script fails when SIGNOFF_DIR or SIGNOFF_TEMP is not set.
@@ -685,6 +699,51 @@ with that current, and are given for that reason only.
      - 9.5 (slow, 0 C) to 12.5 (fast, 85 C)
 
 The trim and skew benches of that run were stopped when the extra current was found.
+
+Swing and trim on the extracted core
+------------------------------------
+
+The whole run with the drawn core (.ci/run of commit 8755543, qvco_core extracted) gave a swing
+of 398.6 mV at slow, 85 C, against 400, and no trim figure, because the lead still moved by
+0.07 to 0.16 deg between the trim bench's last two windows. The extracted wiring lengthens
+both lags (`Drawn quadrature VCO core` in the layout notes), which moves them up the
+arctangent where a unit of steered current gives less lead.
+
+With the trim bench run to 3.6 ns every lead settled to within 0.02 deg. The runs below are
+``signoff sim signoff/foyra.toml BENCH --corner CORNER --at temp=T`` on the extracted core as
+drawn at commit f492c74, with its Q lag lines longer than the I core's.
+
+.. list-table:: Trim and swing on the extracted core
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Design
+     - trim, slow, 85 C
+     - trim, fast
+     - swing, slow, 85 C
+   * - 4.45 uA units, 130 uA fixed share, 100 uA bias (build/signoff/lead-trim-slow,
+       lead-trim-fast at 0 C)
+     - 85.48 to 96.60 deg, least side 3.87, LSB 0.359
+     - 0 C: 85.11 to 97.32 deg, least side 4.32, LSB 0.394
+     - 398.6 mV (CI run)
+   * - 5.65 uA units, 111 uA fixed share (lead-trim2-slow, lead-trim2-fast at 85 C,
+       lead-swing-slow)
+     - 83.97 to 98.17 deg, least side 5.21, LSB 0.458
+     - 85 C: 83.25 to 99.20 deg, least side 5.71, LSB 0.514
+     - 392.7 mV
+   * - the same units with vb_p at 106 uA (lead-swing2-slow, lead-swing2-fast at 0 C)
+     - not rerun, the ratios are unchanged
+     - not rerun
+     - 424.4 mV; at fast, 0 C 577.5 mV, largest 764.0 mV
+
+The total span at its weakest point (slow, 85 C, vtune 1.2 V) grew from 9.97 to 12.72 deg,
+27% as the unit, with its centre at 91.15 deg, because the Q core's lag lines carry more
+capacitance than the I core's. Centred, it gives 6.36 deg each side. The largest LSB is
+0.514 deg (fast, 85 C) against 0.55. The wider steering leaves one pair of each core with less
+current at the end codes, which cost 6 mV of swing at slow, 85 C, vtune 0. The swing there is
+current-limited, so vb_p was raised by 6% for every tail, with the detector's master scaled
+back to keep its 100 uA. The largest swing at fast, 0 C, 764 mV, misses the stretch aim of 700
+(739 mV before).
 
 Design failures
 ---------------
