@@ -58,8 +58,9 @@ xq12b qn b12 e1112 vss npn13G2 nx=1 selft=0
 * coupling tails carry 1.3 mA each at mid code from 200 uA on vb_up and vb_dn.
 * the steered tails have l=0.26u to keep the lines light, because each trial code must settle
 * on them within a comparison.
-* every tail and follower has fingers near 10 um, the pcell's widest, because the extracted
-* core carries each finger as a device of its own.
+* the tails keep fingers near 10 um, those of their mirror references in bias and trim_dac. the
+* kit's model gives a wider finger more current per um (27% more at 25 um, l=0.5u), so wider
+* tail fingers would move every tail current.
 xti ei vb_tail vss vss sg13_lv_nmos w=50u l=0.5u ng=5 as=12.4p ad=12.4p ps=62.48u pd=62.48u
 xtia ei vb_dn vss vss sg13_lv_nmos w=30u l=0.26u ng=3 as=8.6p ad=8.6p ps=41.72u pd=41.72u
 xtq eq vb_tail vss vss sg13_lv_nmos w=50u l=0.5u ng=5 as=12.4p ad=12.4p ps=62.48u pd=62.48u
@@ -73,12 +74,15 @@ xt1112 e1112 vb_up vss vss sg13_lv_nmos w=65.1u l=0.26u ng=7 as=15.1p ad=15.1p p
 * while en_b is high these followers carry the tail currents and hold the emitters near
 * 0.6 V, so no hbt carries more than about 1 uA and the tanks are still while the tails
 * stay biased. the coupling followers are sized for code 0 or 31, up to 1.9 mA.
-xdi vdd en_b ei vss sg13_lv_nmos w=60u l=0.13u ng=6 as=17.2p ad=11.4p ps=83.44u pd=62.28u
-xdq vdd en_b eq vss sg13_lv_nmos w=60u l=0.13u ng=6 as=17.2p ad=11.4p ps=83.44u pd=62.28u
-xd34 vdd en_b e34 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=24.8p ad=19p ps=125u pd=103.8u
-xd56 vdd en_b e56 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=24.8p ad=19p ps=125u pd=103.8u
-xd910 vdd en_b e910 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=24.8p ad=19p ps=125u pd=103.8u
-xd1112 vdd en_b e1112 vss sg13_lv_nmos w=100u l=0.13u ng=10 as=24.8p ad=19p ps=125u pd=103.8u
+* the followers have fingers of 20 and 25 um, because the extracted core carries each finger
+* as a device of its own. they conduct only while the core is disabled, where the few percent
+* more current of a wide finger does no harm.
+xdi vdd en_b ei vss sg13_lv_nmos w=60u l=0.13u ng=3 as=17.2p ad=17.2p ps=81.72u pd=81.72u
+xdq vdd en_b eq vss sg13_lv_nmos w=60u l=0.13u ng=3 as=17.2p ad=17.2p ps=81.72u pd=81.72u
+xd34 vdd en_b e34 vss sg13_lv_nmos w=100u l=0.13u ng=4 as=33.5p ad=19p ps=152.68u pd=101.52u
+xd56 vdd en_b e56 vss sg13_lv_nmos w=100u l=0.13u ng=4 as=33.5p ad=19p ps=152.68u pd=101.52u
+xd910 vdd en_b e910 vss sg13_lv_nmos w=100u l=0.13u ng=4 as=33.5p ad=19p ps=152.68u pd=101.52u
+xd1112 vdd en_b e1112 vss sg13_lv_nmos w=100u l=0.13u ng=4 as=33.5p ad=19p ps=152.68u pd=101.52u
 
 * varactors, inversion mode, gate on the tank
 * fingers of 2.5 um keep the gate resistance near 2 ohm a device. the kit's model has no gate

@@ -16,7 +16,7 @@ simulates the extracted core.
 Floorplan
 ---------
 
-The block is 78.6 um by 56.9 um (4472 um\ :sup:`2`). Within each core, y = 0 is the
+The block is 78.6 um by 86.9 um (6830 um\ :sup:`2`). Within each core, y = 0 is the
 differential axis. The p tank node and its devices lie above it, the n node and its devices
 below, each the mirror image of the other. From the coil edge inward a core contains:
 
@@ -55,9 +55,11 @@ centre of the block.
 
 Each tail and follower is split by fingers between the upper and the lower row, the upper row
 taking the odd finger, so that the emitter nodes are fed from both halves. The room of a
-device in both rows is that of its upper part. LVS merges the parallel parts and fingers,
-but the extracted netlist keeps every finger as its own device (128 MOS devices against
-the schematic's 18).
+device in both rows is that of its upper part, and the rows are as tall as the widest finger.
+Each group is moved toward the centre line until it reaches past the emitter riser of its
+last npn13G2 column, so that every riser lands on its own group's bar. LVS merges the
+parallel parts and fingers, but the extracted netlist keeps every finger as its own device
+(see `Tail and follower fingers`_).
 
 .. list-table:: Ports (labels in the top cell)
    :header-rows: 1
@@ -79,6 +81,88 @@ the schematic's 18).
 The steered tails take vb_dn in the I core and vb_up in the Q core for the cross-coupled and
 long-lag tails, and the reverse for the short-lag tails. The half cell runs each steered gate
 riser past both lines on Metal3, and the top cell places one via to the line of each core.
+
+Tail and follower fingers
+-------------------------
+
+The extracted netlist carries every drawn MOS finger as a device of its own, and the time of
+every simulation of the extracted core grows with their number. The followers are therefore
+drawn with few wide fingers. The tails keep fingers near 10 um.
+
+.. list-table:: Fingers a device (both cores alike)
+   :header-rows: 1
+   :widths: 30 16 14 14 14
+
+   * - Device
+     - w / l (um)
+     - Fingers
+     - Finger (um)
+     - Before
+   * - Cross-coupled fixed tail
+     - 50 / 0.5
+     - 5
+     - 10
+     - 5
+   * - Cross-coupled steered tail
+     - 30 / 0.26
+     - 3
+     - 10
+     - 3
+   * - Cross-coupled follower
+     - 60 / 0.13
+     - 3
+     - 20
+     - 6
+   * - Coupling tails
+     - 65.1 / 0.26
+     - 7
+     - 9.3
+     - 7
+   * - Coupling followers
+     - 100 / 0.13
+     - 4
+     - 25
+     - 10
+   * - Varactors
+     - 20 / 0.4
+     - 8
+     - 2.5
+     - 8
+
+The extracted core holds 98 MOS devices (66 tails and followers, 32 varactor fingers), against
+128 before. The tails could not take wider fingers, because the kit's MOS model gives a wider
+finger more current per um of width. Their mirror references in ``bias`` and ``trim_dac`` are
+single 10 um fingers, so a wider tail finger changes the mirror ratio. A DC run of one tail
+mirrored from a 10 um reference (drain at 0.4 V, tt, 27 C, a scratch configuration that
+includes ``signoff/foyra.toml``, ``signoff sim ... --corner tt``) gave:
+
+.. list-table:: Tail current against finger width, same total width and length
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device
+     - 10 um
+     - 16.7 um
+     - 21.7 um
+     - 25 um
+   * - 50 / 0.5 um from 100 uA (mA)
+     - 0.494
+     - 0.567
+     - 0.607
+     - 0.630
+   * - 65.1 / 0.26 um from 200 uA (mA)
+     - 1.243
+     - 1.415
+     - 1.511
+     - 1.563
+
+The followers conduct only while the core is disabled. With en_b at 1.2 V and 0.3 V across
+them, a 100 um follower on 25 um fingers carries 6% more than on 10 um fingers, and its
+leakage while the core runs is 6 nA in place of 4 nA. Both are harmless. The taller followers
+add 0.8 fF (ei) to 2.5 fF (e56) of wiring to the emitter nodes, and make the block 30 um
+taller (86.9 um against 56.9 um), since the tail rows and bias bundles follow the widest
+finger. The junction areas in the schematic are those of one device with the drawn number
+of fingers, as before.
 
 Tank nodes
 ----------
@@ -106,7 +190,7 @@ resistor's centre, toward the centre line for the p node and toward the coil for
 so that the lines that cross the axis stay apart.
 
 The base lines run on Metal2 from the coupling columns inward, the short-lag line at
-y = 2.2 um and the long-lag line at 1.6 um (mirrored below the axis). The Q core drives the I
+y = 2.0 um and the long-lag line at 1.4 um (mirrored below the axis). The Q core drives the I
 core's bases straight, so its nodes drop onto the continuation of the I core's base lines.
 The -I drive needs the I core's p node to reach the Q core's n bases and the reverse, so the
 I core's nodes cross the axis on Metal3 and run inward on Metal4, straight above the straight
@@ -115,12 +199,106 @@ column. The straight and the crossed lines thus have the same horizontal length 
 neighbours, and each crossed line couples to the straight line under it, which carries the
 other core's base of the same side.
 
+The crossing would otherwise load the Q core's bases alone. The I core's lines therefore
+carry a dummy crossing. The Metal3 riser from each Q node goes on past its via, across the
+axis, to the other base track, as the crossed riser does at the mirror place. Matching the
+Metal3 alone left the Q core's lines with more load, because on Metal4 they see the straps
+and the trunk ends above them and couple to the I core's lines below them, while the I
+core's Metal2 is shielded. Three more changes balance that:
+
+- The base tracks moved 0.2 um toward the axis, away from the long-lag nodes, whose Metal2
+  pads had coupled to the other core's short-lag line next to them.
+- The short-lag dummy crossing runs 1.3 um beyond the other base track (``CROSSING_EXTRA``),
+  alongside the riser of the other side, which adds capacitance between the p and n bases.
+- The I core's long-lag base lines start 3 um beyond their first column (``BASE_EXTRA``), a
+  Metal2 stub that adds capacitance to vss.
+
+The two stubs were sized by an estimate from the extracted netlist. Each base node is driven
+through its rppd from an ideal tank of its phase, with a device capacitance of 8 fF (short
+lag) and 12 fF (long lag) and every extracted capacitor to the other base nodes, the tanks and
+the quiet nets. It gives the lag of every base, and the Q core's lags less the I core's:
+
+.. list-table:: Lag lines, extracted (fF) and estimated lag difference (deg)
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Quantity
+     - Before
+     - Matched
+   * - b3, b4 (I short-lag bases), total
+     - 4.53, 4.81
+     - 5.19, 5.32
+   * - b9, b10 (Q short-lag bases), total
+     - 5.43, 5.28
+     - 5.43, 5.25
+   * - b5, b6 (I long-lag bases), total
+     - 5.68, 5.95
+     - 6.46, 6.84
+   * - b11, b12 (Q long-lag bases), total
+     - 6.56, 6.22
+     - 6.70, 6.35
+   * - between p and n bases, I short, Q short
+     - 0.02, 0.25
+     - 0.32, 0.24
+   * - between p and n bases, I long, Q long
+     - 0.36, 0.57
+     - 0.62, 0.62
+   * - Q lag less I lag, short, long (estimate)
+     - 2.0, 2.1
+     - 0.04, -0.11
+
+The matched I lines carry slightly more capacitance than the Q lines in total, which stands for
+the Q lines' couplings to the other core's bases. Those lie 90 deg apart in phase, so they act
+on the lag as a conductance would, and a plain sum of capacitance does not show them.
+
+The startup bench on the extracted core (``signoff sim signoff/foyra.toml startup --corner tt
+-j 2``, code 10000, vtune 0.6 V, no mismatch) reads the lead of I once the cores have settled:
+
+.. list-table:: startup bench at tt, extracted core
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Before, 0 C
+     - Before, 85 C
+     - Matched, 0 C
+     - Matched, 85 C
+   * - i_lead_deg
+     - 90.89
+     - 90.96
+     - 89.98
+     - 90.01
+   * - t90_ns
+     - 0.745
+     - 0.858
+     - 0.797
+     - 0.914
+   * - quadrature_ns
+     - 0.373
+     - 0.388
+     - 0.889
+     - 0.923
+   * - core_mw
+     - 8.48
+     - 8.86
+     - 8.47
+     - 8.85
+
+The before columns are the same bench on the previous layout (unmatched lines, 128 MOS
+devices). The lead now lies within 0.03 deg of 90 deg, so the systematic error before trim
+that the crossing caused is gone. The start-up is slower on the matched core. The amplitude
+takes about 0.05 ns longer to reach 90%, and the lead takes 0.89 ns in place of 0.37 ns to
+come within 0.5 deg of its final value. Both are well inside the specification's 2 ns and
+the quadrature_time row's 6 ns. Their cause was not separated here. The followers' wider
+fingers with the longer en_b wiring, and the heavier loading of the I core's bases, are
+candidates.
+
 Extraction
 ----------
 
 ``signoff extract signoff/qvco_core.toml`` matches the layout in about 4 s and writes
 ``build/extracted/qvco_core.spice``. The extraction is capacitance only, as the kit's Magic
-deck gives it. The whole cell holds 456.7 fF of wiring capacitance (figure
+deck gives it. The whole cell holds 522.6 fF of wiring capacitance (figure
 ``qvco_core.wiring_fF`` of ``signoff run signoff/qvco_core.toml``). Per node, summed from
 that netlist:
 
@@ -132,53 +310,48 @@ that netlist:
      - Total
      - Largest parts
    * - ip, qp
-     - 13.03
-     - vss 7.14, other tank node 1.37, long-lag emitters 1.10, vtune 1.02, cross-coupled
-       emitters 0.96, short-lag emitters 0.57
+     - 12.99, 13.00
+     - vss 7.18, other tank node 1.37, long-lag emitters 1.08, vtune 1.02, cross-coupled
+       emitters 0.93, short-lag emitters 0.54
    * - in, qn
-     - 13.12
-     - vss 7.40, other tank node 1.37, long-lag emitters 1.07, vtune 1.03, cross-coupled
-       emitters 0.83, short-lag emitters 0.57
+     - 13.07, 13.10
+     - vss 7.46, other tank node 1.37, long-lag emitters 1.06, vtune 1.03, cross-coupled
+       emitters 0.80, short-lag emitters 0.54
    * - b3, b4 (I short-lag bases)
-     - 4.53, 4.81
-     - the long-lag base of the same side 2.31 and 2.52, vss 1.16 and 1.21, e34 0.31
+     - 5.19, 5.32
+     - the long-lag base of the same side 2.27 and 2.45, vss 1.27 and 1.36, each other 0.32
    * - b9, b10 (Q short-lag bases)
-     - 5.43, 5.28
-     - the long-lag base of the same side 2.48 and 2.26, vss 1.24 and 1.16, e910 0.32,
-       each other 0.25
+     - 5.43, 5.25
+     - the long-lag base of the same side 2.48 and 2.27, vss 1.25 and 1.18, e910 0.29,
+       each other 0.24
    * - b5, b6 (I long-lag bases)
-     - 5.68, 5.95
-     - the short-lag base 2.31 and 2.52, vss 1.79 and 1.85, e56 0.56, each other 0.36
+     - 6.46, 6.84
+     - the short-lag base 2.27 and 2.45, vss 2.18 and 2.20, each other 0.62, e56 0.61
    * - b11, b12 (Q long-lag bases)
-     - 6.56, 6.22
-     - the short-lag base 2.48 and 2.26, vss 1.75 and 1.80, each other 0.57, e1112 0.56
+     - 6.70, 6.35
+     - the short-lag base 2.48 and 2.27, vss 1.82 and 1.84, each other 0.62, e1112 0.53
    * - ei, eq
-     - 20.5
-     - vss 9.35, vdd 6.65 (mostly the tail and follower drains)
+     - 21.3
+     - vss 10.6, vdd 6.5 (mostly the tail and follower drains)
    * - e34, e910
-     - 23.9
-     - vdd 11.0, vss 8.6
+     - 26.1
+     - vss 11.3, vdd 10.6
    * - e56, e1112
-     - 26.6
-     - vdd 11.0, vss 9.7
+     - 29.1
+     - vss 12.6, vdd 10.6
 
-The I and Q nodes carry equal capacitance because the cores are mirror images. The n node
-carries a little more than the p node, mostly the fixed MIM's bottom plate. The capacitance
-between the p and n nodes counts twice in the differential mode. Magic also counts the fringe
-of the fixed MIM's top plate to its bottom plate as wiring between the tank nodes, although
-the kit's MIM model holds its own fringe.
+The I and Q tank and emitter nodes carry equal capacitance because the cores are mirror
+images. The n node carries a little more than the p node, mostly the fixed MIM's bottom
+plate. The capacitance between the p and n nodes counts twice in the differential mode. Magic
+also counts the fringe of the fixed MIM's top plate to its bottom plate as wiring between the
+tank nodes, although the kit's MIM model holds its own fringe.
 
-The lag lines differ between the cores by what the crossing adds: the Metal3 run across the
-axis, the stack onto the base line, and the closer spacing of the crossed lines at the
-resistors. The Q core's bases carry 0.6 to 0.9 fF more than the I core's, and 0.25 and
-0.57 fF between their p and n bases against 0.02 and 0.36 fF in the I core. The
-couplings between cores are 0.17 fF or less. Taken against the base capacitance that the
-schematic's lags imply (about 8 fF for the short-lag pair, 165 ohm and 18 deg beyond the
-device's own delay, and 12 fF for the long-lag pair, 430 ohm and 52 deg), the wiring
-lengthens the short lag by about 9 deg and the long lag by about 11 deg in both cores, and the
-Q core's lags by about 2.1 deg (short) and 1.3 deg (long) more than the I core's. These are
-estimates from the extracted capacitance, not runs. The macro's quadrature benches (trim,
-skew, calibrate) now simulate the extracted core but were not run on it here.
+Taken against the base capacitance that the schematic's lags imply (about 8 fF for the
+short-lag pair, 165 ohm and 18 deg beyond the device's own delay, and 12 fF for the long-lag
+pair, 430 ohm and 52 deg), the wiring lengthens the short lag by about 9 deg and the long lag
+by about 11 deg in both cores. The matching of the two cores' lines is described under `Lag
+networks`_. The macro's trim, skew and calibrate benches simulate the extracted core but were
+not run on the matched lines here.
 
 Tank capacitance and frequency
 ------------------------------
@@ -197,7 +370,11 @@ mismatch.
      - tt
      - slow
      - fast
-   * - Extracted core, present sizes
+   * - Extracted core, present layout
+     - 43.84, 43.54
+     - 43.14, 42.85
+     - 44.34, 43.89
+   * - Extracted core, present sizes, 128 MOS, unmatched lines
      - 43.76, 43.49
      - 43.18, 42.88
      - 44.19, 43.78
@@ -214,7 +391,8 @@ The first sizes are those of the revised schematic before the tank was resized f
 extracted wiring (varactors 18 um, tank MIM 3.6 um, tails and followers on 5 um fingers). The
 present sizes have 20 um varactors, a 2.9 um tank MIM and 10 um fingers. With the first sizes
 the wiring lowered the frequency by 2.36 GHz (5.4%) at slow, 85 C, against the schematic.
-The row core_tune_high holds with 1.88 GHz to spare at slow, 85 C.
+The row core_tune_high holds with 1.85 GHz to spare at slow, 85 C. The followers' wider
+fingers and the matched lag lines moved f_high_ghz by 0.15 GHz or less.
 
 Macro on the extracted core
 ---------------------------
@@ -274,25 +452,41 @@ Checks
    * - lock
      - the locked limits file is an equal copy, and the configuration includes it
    * - drc
-     - zero errors in the kit's KLayout deck and its maximal rules, 375 s on a loaded machine
-       (density and antenna rules are not run on a block)
+     - zero errors in the kit's KLayout deck and its maximal rules, 180 s (density and
+       antenna rules are not run on a block)
    * - lvs
      - the netlists match uniquely (51 devices as netgen counts them, 11 ports)
    * - pex
-     - 456.7 fF of wiring, capacitance only
+     - 522.6 fF of wiring, capacitance only
    * - spec
-     - core_tune_high met, worst 42.88 GHz at slow, 85 C, on the extracted core, 969 s
+     - core_tune_high met, worst 42.85 GHz at slow, 85 C, on the extracted core, 978 s
    * - faults
-     - varactor_off_axis caught by lvs, 9 s
+     - varactor_off_axis caught by lvs, 22 s
 
-On this shared machine the core bench took 2.5 to 3 minutes a run on the extracted core, so
-the spec check took 596 s at -j 2 and 969 s at -j 1, and the core bench on the schematic
-took 1.5 minutes (slow, 85 C).
+On this shared machine the core bench took 2.5 to 3 minutes a run on the extracted core with
+128 MOS devices, so the spec check took 596 s at -j 2 and 969 s at -j 1, and the core bench on
+the schematic took 1.5 minutes (slow, 85 C). With 98 MOS devices the spec check took 978 s at
+-j 1, which runs the two temperatures of a corner side by side. At tt the pair took 161 s and
+333 s against 186 s and 386 s with 128 devices (``signoff sim signoff/qvco_core.toml core
+--corner tt -j 1``), about 14% less. The startup bench took 12 minutes a temperature with 98
+devices and 15 minutes with 128, each run beside one other simulation.
 
 The planted fault ``tests/faults/varactor_off_axis.patch`` places the n-side varactor 0.8 um
 further from the axis than the mirror image of the p-side one. Its gate fingers then miss
 their contact bar, the gate floats, and LVS reports the n tank nodes without their varactor
 gates.
+
+The planted fault ``coupling_swap`` of ``signoff/foyra.toml``
+(``tests/faults/coupling_swap.patch``) drives the I core's coupling bases from -Q in place of
++Q. It is drawn in both views. In the schematic, xr3 to xr6 take qn for qp and the reverse.
+In the drawing, each Q node's via and Metal2 move onto the base line of the other half, which
+its dummy crossing already reaches. LVS still matches, and the fault's build (``make
+layout``) draws the patched core, so the macro benches simulate the fault on the extracted
+core. Both couplings then have one sign and favour the in-phase mode. In a patched copy,
+``signoff sim signoff/foyra.toml startup --corner tt --at temp=0 -j 1`` (extracted core, no
+mismatch) read i_lead_deg 0.007 deg, so the cores locked in phase and i_leads_q (45 to
+135 deg) was missed. The fault's own check in ``signoff run signoff/foyra.toml``, which
+reruns the row at every corner at 0 C and 85 C, was not run here.
 
 Changing the core
 -----------------
@@ -300,9 +494,11 @@ Changing the core
 Every size is in the tables at the top of ``layout/qvco_core.py``: ``VARACTOR`` (w, l, ng),
 ``TANK_MIM``, ``LAGS`` (rppd w and l), and ``TAILS``, one row a tail or follower with its
 group, w, l, ng, strip nets and gate. A size change is an edit of those numbers. The rows,
-the bundle heights and the block's width follow from them. Longer lag resistors move the
-nodes down and may need ``LAG_X`` and the base tracks checked by DRC. The npn13G2 columns come
-from ``COLUMNS`` (group, x, side of the emitter riser).
+the bundle heights and the block's width and height follow from them. A change of the lag
+lines or their neighbours must be followed by a new look at the matching of the two cores'
+lines (`Lag networks`_), whose stubs are sized for the present drawing. Longer lag resistors
+move the nodes down and may need ``LAG_X`` and the base tracks checked by DRC. The npn13G2
+columns come from ``COLUMNS`` (group, x, side of the emitter riser).
 
 Tool traps
 ----------
@@ -332,6 +528,35 @@ Tool traps
 
 Failures and fixes
 ------------------
+
+Wide tail fingers raised the tail currents
+  A first cut drew the tails with wide fingers too (50 um in 2, 30 um in 2, 65.1 um in 3),
+  74 MOS devices in the extracted core. The startup bench on it (``signoff sim
+  signoff/foyra.toml startup --corner tt -j 1``, 0 C, no mismatch) gave core_mw 10.53 mW
+  against 8.48 mW with 10 um fingers, the same run on the previous layout. The cause is the
+  model's finger-width dependence (`Tail and follower fingers`_), which moves every mirror
+  ratio to the 10 um references. The tails went back to fingers near 10 um and only the
+  followers keep wide fingers, so the core holds 98 MOS devices and the aim of about 76 is
+  missed. Reaching it needs the tails' widths resized for their wider fingers, or the
+  references drawn with fingers as wide, which is a change of the VCO's sizes.
+
+Coupling fault locked in anti-phase
+  The first drawn form of ``coupling_swap`` drove the Q core's bases from +I. In a patched
+  copy, ``signoff sim signoff/foyra.toml startup --corner tt --at temp=0 -j 1`` on the
+  extracted core locked the cores in anti-phase (lead -179.99 deg, read by hand from the
+  run's waveforms), and the bench's post script stopped with "phase not within the band at
+  the end of the run". The lead of single cycles flips between -180 and +180 deg, which the
+  quadrature_time measure of ``model/startup.py`` compares without wrapping, so the row got no
+  value, which is no catch. The fault now drives the I core's bases from -Q, where both
+  couplings favour the in-phase mode and the lead lies near 0 deg.
+
+Emitter risers of two groups shorted
+  With the followers on fewer fingers the long-lag group of the tail rows became narrower,
+  and the jog of the short-lag column landed its Metal3 on the riser of the outer long-lag
+  column. ``signoff extract signoff/qvco_core.toml`` reported 23 nets
+  against 25, the emitter nodes e34 and e56 as one net in each core. Each group is now placed
+  so that it reaches past the emitter riser of its last column, and every riser lands straight
+  on its own group's bar.
 
 Gate risers short of the gate bar
   The first drawing of the revised rows stopped each gate riser's Metal1 at 0.4 um into the

@@ -26,11 +26,11 @@ LAGS = {"short": (2.0, 1.0), "long": (1.0, 1.4)}    # rppd w, l
 # gates are the i core's; the q core takes vb_up for vb_dn and the reverse
 TAILS = [("cross", 50.0, 0.5, 5, "vss", "e", "vb_tail"),
          ("cross", 30.0, 0.26, 3, "vss", "e", "vb_dn"),
-         ("cross", 60.0, 0.13, 6, "e", "vdd", "en_b"),
+         ("cross", 60.0, 0.13, 3, "e", "vdd", "en_b"),
          ("long", 65.1, 0.26, 7, "vss", "e", "vb_dn"),
-         ("long", 100.0, 0.13, 10, "e", "vdd", "en_b"),
+         ("long", 100.0, 0.13, 4, "e", "vdd", "en_b"),
          ("short", 65.1, 0.26, 7, "vss", "e", "vb_up"),
-         ("short", 100.0, 0.13, 10, "e", "vdd", "en_b")]
+         ("short", 100.0, 0.13, 4, "e", "vdd", "en_b")]
 GROUPS = ["cross", "long", "short"]
 STEERED = {"vb_up": "vb_dn", "vb_dn": "vb_up"}
 
@@ -59,9 +59,15 @@ NODE_OFFSET = 0.7               # the node's via each side of the centre, apart 
 # tracks of the coupling bases (upper half, mirrored below): each base line runs on Metal2 inward to
 # JUMP_X, and the crossed drive reaches it on Metal4 straight above the straight drive's Metal2, so
 # that every lag line sees the same neighbours
-BASE_TRACK = {"short": 2.2, "long": 1.6}
+BASE_TRACK = {"short": 2.0, "long": 1.4}
 JUMP_X = {"short": 30.4, "long": 31.2}
 LINE = 0.3
+
+# dummy length on the i core's lines only, which matches their base capacitance to the q core's
+# lines with their crossing: the short lines' dummy crossing runs on past the other base track,
+# and the long base lines start this far beyond their first column
+CROSSING_EXTRA = {"short": 1.3, "long": 0.0}
+BASE_EXTRA = {"short": 0.0, "long": 3.0}
 
 # bias bundle above the upper tail row, mirrored below: net, offset from the first line, width
 BUNDLE = [("vss", 0.0, 1.0), ("vdd", 1.5, 1.0), ("en_b", 2.75, 0.5), ("vb_tail", 3.75, 0.5),
@@ -220,14 +226,23 @@ def split(fingers):
     return (fingers + 1) // 2, fingers // 2
 
 
+def group_width(group):
+    entries = [entry for entry in TAILS if entry[0] == group]
+    return sum(device_width(entry[2], split(entry[3])[0]) for entry in entries) + DEVICE_SPACE * (len(entries) - 1)
+
+
 def row_places():
     """(entry, x) of each tail-row device, the upper row's size deciding the room."""
-    places, x, group = [], ROW_X + DEVICE_SPACE, TAILS[0][0]
-    for entry in TAILS:
-        if entry[0] != group:
-            x, group = x + GROUP_SPACE, entry[0]
-        places.append((entry, x))
-        x += device_width(entry[2], split(entry[3])[0]) + DEVICE_SPACE
+    # a group moves toward the centre until it reaches past the emitter riser of its last
+    # column, so that no riser of one group has to land beside another group's riser
+    places, x = [], ROW_X + DEVICE_SPACE - GROUP_SPACE
+    for group in GROUPS:
+        riser = max(column + 0.65 * flip for name, column, flip in COLUMNS if name == group)
+        x = max(x + GROUP_SPACE, riser + 0.4 - group_width(group))
+        for entry in TAILS:
+            if entry[0] == group:
+                places.append((entry, x))
+                x += device_width(entry[2], split(entry[3])[0]) + DEVICE_SPACE
     return places
 
 
@@ -502,11 +517,17 @@ def main():
         base = BASE_TRACK[kind]
         jump = block_x(JUMP_X[kind], "q")
         for sign in (1, -1):
-            # q node down to the i core's base line, which runs on across the gap
+            # q node down to the i core's base line, which runs on across the gap. the riser
+            # goes on across the axis past the other base track, a dummy crossing like that of
+            # the crossed lines
             x = block_x(lag_centre(kind) + sign * offset, "q")
-            sheet.wire("metal3", [(x, sign * node), (x, sign * base)], LINE)
+            sheet.wire("metal3", [(x, sign * node), (x, -sign * (base + CROSSING_EXTRA[kind]))], LINE)
             sheet.square("via2", x, sign * base, 0.19)
             sheet.wire("metal2", [(block_x(JUMP_X[kind], "i"), sign * base), (x, sign * base)], LINE)
+            if BASE_EXTRA[kind]:
+                start = min(column for group, column, _ in COLUMNS if group == kind) - 0.2
+                ends = (block_x(start - BASE_EXTRA[kind], "i"), block_x(start, "i"))
+                sheet.wire("metal2", [(ends[0], sign * base), (ends[1], sign * base)], LINE)
 
             # i node across the axis, inward on Metal4 over the other half's base line, down to it
             x = block_x(lag_centre(kind) + sign * offset, "i")
