@@ -78,7 +78,7 @@ the README's results table lists their figures.
        edge. The planted fault swaps one core's coupling bases (D7).
      - Bench startup prints the modal amplitudes at the edge and i_lead_deg at every corner and at
        0 and 85 C. The equal-split start is bench startup_split, run by make startup-split and
-       recorded. Fault coupling_swap must fail row i_leads_q; open on the extracted core (D7).
+       recorded. Fault coupling_swap must fail row i_leads_q on the extracted core (D7).
    * - R7
      - A model with the typical DAC slope misses codes 0 and 31 by 0.6 to 1 deg at the extremes.
      - serious
@@ -290,5 +290,7 @@ the README's results table lists their figures.
        couplings one sign, so the cores lock in phase or in anti-phase.
      - minor
      - The fault's description says so. i_leads_q (45 to 135 deg) still catches it.
-     - Fault coupling_swap must fail row i_leads_q. It patches the schematic, which the macro
-       benches no longer simulate since qvco_core is extracted, so it is open (signoff/pending).
+     - Fault coupling_swap (the I core's bases driven by -Q, in the schematic and the drawing,
+       so that LVS matches and the extracted core carries it) must fail row i_leads_q in the
+       whole run. A lock near 180 deg gave the startup post script no figure until its
+       quadrature time compared leads modulo 360 deg.

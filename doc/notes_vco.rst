@@ -526,9 +526,12 @@ schematic (about 0.1 deg still moving 1.8 to 2.4 ns after en), so both run 3.6 n
 the coils' centre taps, outside the core, so the same deck reads an extracted core. The noise
 post script fails when SIGNOFF_DIR or SIGNOFF_TEMP is not set.
 
-The planted fault ``coupling_swap`` (tests/faults/coupling_swap.patch) swaps the Q core's
-coupling bases, so that the Q core is driven by +I. Both couplings then have one sign and the
-cores lock in phase or in anti-phase, which the i_leads_q row catches (design review D7).
+The planted fault ``coupling_swap`` (tests/faults/coupling_swap.patch) drives the I core's
+coupling bases from -Q in place of +Q, in the schematic and in the drawing, so that the
+extracted core carries it. Both couplings then have one sign and the cores lock in phase, which
+the i_leads_q row catches (design review D7). The same slip in the Q core locks them in
+anti-phase, where the lead reads -180 and +180 deg on alternate cycles; the quadrature time
+compares leads modulo 360 deg, so that such a run still gives its figures.
 
 Results
 -------

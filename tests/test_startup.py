@@ -138,6 +138,12 @@ def test_quadrature_time_already_there():
     assert startup.quadrature_time(time, i, q, 1e-9, 90.0) < 1 / F0
 
 
+@pytest.mark.parametrize("lead, final", [(179.9, -179.9), (-179.9, 179.9)])
+def test_quadrature_time_across_180(lead, final):
+    time, i, q = pair(lead=lead)
+    assert startup.quadrature_time(time, i, q, 1e-9, final) < 1 / F0
+
+
 def test_quadrature_time_never_there():
     time, i, q = pair(lead=91.0)
     with pytest.raises(ValueError):
