@@ -31,7 +31,9 @@ vpi ip ipd 0
 vni in ind 0
 
 * zero and the comparator clock through the kit's buffers, 50 ohm and 50 ps edges
-vzero zsrc 0 pwl(0 {vdd} 4.2n {vdd} 4.25n 0)
+* zero is low at the operating point and rises at 0.2 ns with the store's tied inputs at ground,
+* as at power-up, so that the store has the 4 ns of the earliest enable to bias them
+vzero zsrc 0 pwl(0 0 0.2n 0 0.25n {vdd} 4.2n {vdd} 4.25n 0)
 rzero zsrc zin 50
 xbz zero zin vdd 0 sg13g2_buf_1
 cw_zero zero 0 10f
@@ -50,20 +52,22 @@ cw_dp dp 0 5f
 cw_dn dn 0 5f
 cw_cp cp 0 3f
 cw_cn cn 0 3f
+.ic v(xs.mp)=0 v(xs.mn)=0 v(xs.np)=0 v(xs.nn)=0 v(xs.tp)=0 v(xs.tn)=0 v(cp)=0 v(cn)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ip) v(in) v(qp) v(qn) v(dp) v(dn) v(xs.gp) v(xs.gn) v(clk) v(q) i(vdd)
+save v(ip) v(in) v(qp) v(qn) v(dp) v(dn) v(xs.gp) v(xs.gn) v(cp) v(cn) v(clk) v(q) i(vdd)
 tran 0.5p 10.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let vdet = v(dp) - v(dn)
 * the comparator input is the preamplifier's, inside the store
 let vcmp = v(xs.gp) - v(xs.gn)
+let vlatch = v(cp) - v(cn)
 * supply current of the chain, the bench's 100 uA reference taken off
 let isup = -i(vdd) - 100u
-wrdata zero.txt vi vq vdet vcmp v(clk) v(q) isup
+wrdata zero.txt vi vq vdet vcmp vlatch v(clk) v(q) isup
 .endc
 .end

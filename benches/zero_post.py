@@ -19,6 +19,7 @@ time = wave["time"]
 lead = (lead_deg(time, wave["vi"], wave["vq"], *LEAD_A),
         lead_deg(time, wave["vi"], wave["vq"], *LEAD_B))
 residual, gain = detector.zero_residual(time, wave["vcmp"], lead, SAMPLE_A, SAMPLE_B)
+latch = detector.followed_swing(time, wave["vcmp"], wave["vlatch"], SAMPLE_A, SAMPLE_B)
 
 # power of the detector, store and comparator over one whole comparator cycle
 power = waveform.time_average(time, wave["isup"], 6.2e-9, 10.2e-9) * float(os.environ["SIGNOFF_VDD"])
@@ -27,4 +28,5 @@ report("zero_residual_deg", residual)
 report("zero_raw_deg", residual + lead[0] - 90.0)
 report("zero_gain_mv_per_deg", gain * 1e3)
 report("zero_lead_deg", lead[0])
+report("latch_mv", latch * 1e3)
 report("power_mw", power * 1e3)

@@ -59,30 +59,43 @@ xcl2 hn hn hp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * preamplifier input bias, a replica of both pairs at their 25 uA/um over 0.2 V
 * it follows the pairs' threshold, which leaves the tails 0.19 V at the slow corner and the loads
 * room to drop 0.6 V at the fast corner, where a fixed 0.7 vdd put the pairs in triode
-xmr1 pg vb vss vss sg13_lv_nmos w=1.25u l=0.26u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-xmr2 pg pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr3 cmb pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmr4 cmb cmb rb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrb rb vss vss rppd w=0.5u l=20u
-xcmb cmb vss cap_cmim w=10u l=10u
+* 800 uA, because at power-up the six tied inputs can sit near ground and take about 0.6 pC
+* from cmb; 25 uA let cmb sag under the ties' threshold at the slow corner
+xmr1 pg vb vss vss sg13_lv_nmos w=40u l=0.26u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+xmr2 pg pg vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xmr3 cmb pg vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xmr4 cmb cmb rb vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xrb rb vss vss rppd w=16u l=20u
+xcmb cmb vss cap_cmim w=28u l=28u
 
 * latch input bias, 0.7 vdd, for the latch's input pair's overdrive at the slow corner
-xb1 vdd cmc vss rppd w=0.5u l=22.6u
-xb2 cmc vss vss rppd w=0.5u l=52.8u
-xcb cmc vss cap_cmim w=12u l=12u
+xb1 vdd cmc vss rppd w=4u l=22.6u
+xb2 cmc vss vss rppd w=4u l=52.8u
+xcb cmc vss cap_cmim w=20u l=20u
 
 * ties that hold the preamplifier's and the comparator's inputs on their biases while zero is
 * high, pmos because an nmos has no overdrive at these levels
-xzp zb zero vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xzn zb zero vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtp mp zb cmb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtn mn zb cmb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtp2 np zb cmb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtn2 nn zb cmb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtp4 tp zb cmb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtn4 tn zb cmb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtp3 outp zb cmc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtn3 outn zb cmc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xzp zb zero vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xzn zb zero vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtp mp zb cmb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtn mn zb cmb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtp2 np zb cmb vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xtn2 nn zb cmb vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xtp4 tp zb cmb vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xtn4 tn zb cmb vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xtp3 outp zb cmc vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xtn3 outn zb cmc vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* nmos halves of the ties, which pull inputs that start near ground at power-up, where the pmos
+* halves have no overdrive at the slow corner; they are off once their input is near its bias
+xup mp zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xun mn zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup2 np zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xun2 nn zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup4 tp zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xun4 tn zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup3 outp zero cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xun3 outn zero cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 cw_dp dp vss 2f

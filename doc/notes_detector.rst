@@ -173,7 +173,11 @@ detector's gain row and the comparator's offset are both read there.
 Stages 2 to 4 form the comparator's preamplifier. Each stores its own offset on 100 fF and has a
 gain of about 3 to 3.9, so the three give 35 to 60 between the comparator input and the latch
 (strongarm bench, below). Their inputs are tied to a replica of the pairs' gate-source voltage,
-and the latch's inputs to 0.7 vdd. A large phase error clips stages 3 and 4, and a pair of
+and the latch's inputs to 0.7 vdd. The ties and both biases are sized for a cold start: at
+power-up the tied inputs can sit near ground, and they must reach their biases within the zero
+phase, which takes about 0.7 pC from the replica. Each tie is a PMOS on the inverted zero with
+an NMOS half on zero itself, because at the slow corner and 0 C neither device alone has
+overdrive across the whole range from ground to the bias. A large phase error clips stages 3 and 4, and a pair of
 diode-connected devices across stage 4's output holds its swing to about 0.3 V. Without the
 clamp an overload lifts a latch input above vdd, where its tie leaks and keeps part of the
 overload after it has gone.
@@ -239,11 +243,17 @@ the comparator's offset.
      - 1 um / 0.13 um, diode-connected, one each way
      - Off below about 0.3 V of difference
    * - Preamplifier bias
-     - replica 1.25 um / 0.26 um at the pairs' current density
-     - Follows the pairs' threshold; a fixed 0.7 vdd put them in triode at the fast corner
+     - replica 40 um / 0.26 um at the pairs' current density, 800 uA, 1.2 pF
+     - Follows the pairs' threshold; a fixed 0.7 vdd put them in triode at the fast corner.
+       The current charges the tied inputs from ground within the zero phase
+   * - Latch bias
+     - rppd 4 um x 22.6 um over 4 um x 52.8 um, 0.6 pF
+     - 0.7 vdd, stiff enough to charge the latch's inputs from ground
    * - Ties
-     - PMOS 0.5 um / 0.13 um, from a local inverter
-     - An NMOS has no overdrive at these levels
+     - PMOS 4 um / 0.13 um (2 um on the first stage's capacitors) with NMOS halves
+       1 um / 0.13 um, from a local 4 um / 2 um inverter
+     - Neither half alone has overdrive from ground to the bias at the slow corner; the
+       first stage's are smaller because their capacitance slows the detector's settling
 
 Latch
 -----
@@ -310,12 +320,17 @@ the detector output in a window before the step and one 2 ns after it, and print
 ``benches/zero.sp`` starts from still tanks at the earliest enable: the drive rises over 1.5 ns
 from 0.2 ns, zero falls at 4.2 ns with I and Q driven in exact quadrature, and the comparator
 is clocked at 250 MHz through sg13g2_buf_2 with 50 ps edges from 6.2 ns. After the first
-sample Q lags by 94 deg, and the input before the next sample gives this run's gain.
+sample Q lags by 94 deg, and the input before the next sample gives this run's gain. Zero is
+low at the operating point and rises at 0.2 ns, with the store's tied inputs held at 0 V there
+(``.ic``), as at power-up, so the store has the 4 ns of the earliest enable to bias them.
 ``zero_post.py`` prints zero_residual_deg, the comparator input before the first sample in
 degrees at that gain, less the tanks' measured distance from quadrature, since the detector
 reports that correctly. The detector's own loading mismatch moves the tanks' phase by about
 0.2 deg sigma, which zero_raw_deg keeps. It also prints power_mw, the chain's supply power
-over one comparator cycle, with the bench's kit buffers included.
+over one comparator cycle, with the bench's kit buffers included, and latch_mv, the latch's
+input before the second sample signed by the way the comparator input moved. A preamplifier
+that passes the step gives several hundred millivolts, a stuck one its fixed level of either
+sign.
 
 ``benches/cmfb.py`` is a command bench on qed and offset_store. It copies qed's schematic from
 signoff with the error amplifier's sense gates moved to new ports, closes the loop through
@@ -350,9 +365,9 @@ Results
 -------
 
 Detector, schematic: ``signoff sim signoff/foyra.toml detector --corner tt,slow,fast --at
-temp=0,85 -j 2 --out build/signoff/det3-det``, no mismatch. Gain at the comparator input,
-detector gain before the store, transfer, settling at 1.5 ns, headroom under drive, ripple,
-tank load per node.
+temp=0,85 --samples 0 -j 1 --out build/signoff/chain-detector``, no mismatch, with the store
+mended for a cold start. Gain at the comparator input, detector gain before the store,
+transfer, settling at 1.5 ns, headroom under drive, ripple, tank load per node.
 
 .. list-table::
    :header-rows: 1
@@ -366,60 +381,62 @@ tank load per node.
      - ripple (mV)
      - cin (fF)
    * - tt, 0 C
-     - 14.72
-     - 3.88
-     - 3.80
-     - 0.89
-     - 77.6
-     - 0.192
+     - 14.36
+     - 3.87
+     - 3.71
+     - 0.94
+     - 78.1
+     - 0.160
      - 29.5
    * - tt, 85 C
-     - 10.21
+     - 9.95
      - 3.17
-     - 3.22
-     - 0.35
-     - 62.5
-     - 0.169
+     - 3.14
+     - 0.37
+     - 63.0
+     - 0.141
      - 29.2
    * - slow, 0 C
-     - 16.88
-     - 4.16
-     - 4.06
-     - 1.89
+     - 16.44
+     - 4.15
+     - 3.96
+     - 2.00
      - 66.4
-     - 0.146
+     - 0.121
      - 29.3
    * - slow, 85 C
-     - 12.12
-     - 3.50
-     - 3.47
-     - 1.16
+     - 11.81
+     - 3.49
+     - 3.38
+     - 1.24
      - 51.3
-     - 0.129
+     - 0.106
      - 29.0
    * - fast, 0 C
-     - 12.77
+     - 12.44
      - 3.57
-     - 3.58
+     - 3.49
      - 0.41
-     - 81.5
-     - 0.254
+     - 81.3
+     - 0.213
      - 29.6
    * - fast, 85 C
-     - 8.45
+     - 8.24
      - 2.81
-     - 3.00
-     - 0.06
-     - 52.0
-     - 0.222
+     - 2.93
+     - 0.03
+     - 52.3
+     - 0.186
      - 29.3
 
 The specification's detector gain (at least 8 mV/deg at the comparator input) is met at every
 corner and at 0 and 85 C in this run, with the least margin at the fast corner and 85 C. The
 aim of 10 mV/deg is missed there. The least single value of Vds - Vdsat is -42 to -68 mV at
-every point: the RF pair leaves saturation on the peaks of its own drive. Against the first
-stage driving the latch directly, the preamplifier's gate resistors and gates moved the settling
-at the slow corner and 0 C from 1.70% to 1.89% and took the ripple down by 20 to 30%.
+every point: the RF pair leaves saturation on the peaks of its own drive. The mended store's
+ties and their NMOS halves add about 2 fF to the first stage's capacitors. Against the store
+before the mend (``det3-det``) this took the gain at the fast corner and 85 C from 8.45 to
+8.24 mV/deg and the settling at the slow corner and 0 C from 1.89% to 1.996%, 0.004% inside the
+row's 2%, and took the ripple down by 10 to 20%.
 
 Common-mode loop, schematic: ``signoff sim signoff/foyra.toml cmfb --corner tt,slow,fast --at
 temp=0,85 -j 3``. Phase margin 67.9 to 70.6 deg at a unity-gain frequency of 77 to 124 MHz and
@@ -446,11 +463,11 @@ it. The same samples give 12.8 to 13.6 mV/deg at the comparator input and margin
 83.9 mV.
 
 Comparator, schematic: ``signoff sim signoff/foyra.toml strongarm --corner tt,slow,fast --at
-temp=0,85 -j 2 --out build/signoff/det3-sa-corners``. No wrong decision and no overlap of q and
-qb at any point, also after 30 mV of the other sign at the store's input (overload_mv at most
-0.053 mV at the comparator input, at the slow corner and 0 C). The run also started the offset
-row's samples at every corner and was stopped after those at tt, so it left no spec table; the
-figures are its per-run outputs.
+temp=0,85 --samples 0 -j 1 --out build/signoff/chain-strongarm``, with the store mended for a
+cold start. No wrong decision and no overlap of q and qb at any point, also after 30 mV of the
+other sign at the store's input (overload_mv at most 0.085 mV at the comparator input, at the
+slow corner and 0 C). The ties' capacitance on the preamplifier's inputs took its gain down by
+about 8% against the store before the mend.
 
 .. list-table:: Latch and preamplifier, no mismatch
    :header-rows: 1
@@ -460,31 +477,31 @@ figures are its per-run outputs.
      - preamplifier gain
      - held input at the comparator input (mV)
    * - tt, 0 C
-     - 0.310
-     - 49.5
-     - 0.95
+     - 0.304
+     - 45.4
+     - 0.92
    * - tt, 85 C
-     - 0.324
-     - 35.1
-     - 0.79
+     - 0.319
+     - 32.0
+     - 0.77
    * - slow, 0 C
-     - 0.433
-     - 59.2
-     - 1.02
+     - 0.430
+     - 53.6
+     - 1.00
    * - slow, 85 C
-     - 0.453
-     - 40.3
-     - 0.86
+     - 0.450
+     - 36.2
+     - 0.84
    * - fast, 0 C
-     - 0.227
-     - 43.5
-     - 0.89
+     - 0.222
+     - 40.1
+     - 0.86
    * - fast, 85 C
-     - 0.242
-     - 31.8
-     - 0.72
+     - 0.237
+     - 29.3
+     - 0.70
 
-The 0.5 ns of the stretch row latch_time is met at every corner, with 47 ps to spare at the
+The 0.5 ns of the stretch row latch_time is met at every corner, with 50 ps to spare at the
 slow corner and 85 C. The logic's timing budget assumes it (Calibration logic through the
 OpenROAD flow, Constraints).
 
@@ -685,3 +702,23 @@ to the first design.
    preamplifier the comparator's offset is about 0.15 mV sigma, and a step was 0.18 mV at the
    comparator input, so the nominal run read -0.09 mV from the step alone. The staircase now
    climbs from -0.3 to +0.3 mV in 0.025 mV steps, which still spans about eight sigma.
+#. Store's tied inputs from a cold start (calibrate, slow sample 3 of the CI run of 8755543,
+   and ``signoff sim signoff/foyra.toml zero --corner slow --at temp=0 --samples 0`` with the
+   tied inputs at 0 V when zero rises): latch_mv = 0.0 at slow, 0 C and at tt, and 5.42 deg in
+   the macro. Stages 2 to 4 stayed off through the zero phase and the search. The 25 uA
+   replica let ``cmb`` sag from 0.87 to 0.67 V under the ties' load, where the 0.5 um PMOS
+   ties (gate at 0 V, body at vdd) are nearly off at the slow corner and 0 C. Four attempts,
+   each a zero run at slow, 0 C: NMOS halves on zero and a 200 uA replica gave
+   latch_mv = 15.8 with the inputs at 0.44 to 0.58 V when zero fell; 4 um PMOS ties 549 mV,
+   but ``cmb`` still sagged to 0.68 V and the first stage's 4 um ties took the gain at the fast
+   corner and 85 C to 8.16 mV/deg, so they went back to 2 um; a 400 uA replica 643 mV, with the
+   latch's inputs at 0.55 V when zero fell, which slows the latch; an 800 uA replica, a 1.2 pF
+   reservoir and the latch's divider at four times its current 646 mV, with every preamplifier
+   input within 25 mV of ``cmb`` and the latch's inputs within 65 mV of ``cmc`` when zero
+   fell. The last was kept. It costs about 0.9 mW.
+#. Late decisions in the macro (calibrate, slow samples 2 and 4 and the nominal slow run of the
+   CI run and of the run before): the latch flipped 0.90 to 1.25 ns after its clock fell,
+   after the logic had read its output, so one comparison repeated the one before. Its inputs'
+   common mode sat near 0.42 V instead of 0.8 V, because the ties of the previous entry could
+   not lift them from the operating point's 0.36 V. The strongarm bench starts with zero high
+   and never saw it. The previous entry's mend covers it.

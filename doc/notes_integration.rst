@@ -62,39 +62,75 @@ trial state made no difference in hand runs of the tune deck (38.894 and 38.892 
 cause was the four 2 fF capacitors that couple the burst into the tanks, which load them even
 at zero burst. The burst and its capacitors now sit in the early-enable deck alone.
 
-Comparisons that repeat the one before at the slow corner
----------------------------------------------------------
-
-The first whole run with qvco_core extracted (``signoff run signoff/foyra.toml`` on the merged
-revised core, detector chain and layout, stopped after its calibrate runs) left 14 of the 15
-calibrate runs between 0.10 and 0.86 deg, and slow sample 4 at 1.61 deg (code 24), against
-1.5. Its post script prints the comparator's input (the store's output, ``sp - sn``) at each
-comparison. At code 24 the input was +188 mV, so the search had to go down, but it set the
-next bit and went up to code 28, the move that the comparison before (-281 mV at code 16)
-called for. The three later comparisons went the right way, and the search ended one code from
-where a right second decision would have put it.
-
-The same pattern shows in two more runs at slow: the nominal run (+72 mV at code 14, the search
-went up) and sample 2 (-25 mV at code 4, it went down), each time the move of the comparison
-before. None of the runs at tt and fast shows it. Each wrong move is the one that the latch
-would give if the logic read its output before the new decision reached it, while the strongarm
-bench at slow, 0 C (every sample right, decision within 0.45 ns) shows no such fault. The cause
-is not found yet. The calibrate deck now saves the latch's outputs (``saq``, ``saqb``), its
-clock (``clksa``) and the logic's input (``cmp``).
-
-The CI run of the same design with the centre-tap resistors in qvco (.ci/run on a fresh clone,
-extracted core) shows it again in slow sample 4 (+200 mV at code 24, the search went up, 1.46
-deg at code 24). The samples' codes differ from the first run's, so the two runs did not draw
-the same mismatch.
-
 Preamplifier stuck during the search at the slow corner
 -------------------------------------------------------
 
-In the same CI run slow sample 3 ended on code 0 with 5.42 deg. The comparator's input
-(``sp - sn``) crept from +5 to +27 mV while zero was high, when the ties should hold it at
-zero, and stayed near +27 mV for the whole search, while the detector's output moved from -15
-to -43 mV. The latch decided high at every comparison, so the search went down five times.
-This reads as if the preamplifier's stages had not stored their offsets in the zero phase and
-then sat in saturation. The PMOS ties (0.5 um / 0.13 um, gate at 0 V, source near 0.7 vdd)
-have little overdrive at slow, 0 C, which would explain it, and the zero bench runs at tt
-only. Neither is checked yet, and the fault is not mended.
+In the CI run of 8755543 (.ci/run on a fresh clone, extracted core, other blocks schematic),
+slow sample 3 ended on code 0 with 5.42 deg. The comparator's input (``sp - sn``) crept from
++5 to +27 mV while zero was high and stayed there for the whole search, while the detector's
+output moved from -15 to -43 mV, so the latch decided high at every comparison.
+
+The run's operating point was found only by source stepping, and it left the store's tied
+inputs, which float while zero is low, at 0.09 V (stage 2), 0.19 V (stages 3 and 4) and
+0.04 V (latch). A hand rerun of the same netlist to 12 ns with the store's nodes saved shows
+what followed. When zero rose, the ties drew the preamplifier's bias (``cmb``, fed by a 25 uA
+replica) down from 0.87 to 0.67 V. At that level the 0.5 um PMOS ties, gate at 0 V and body at
+vdd, are nearly off at the slow corner and 0 C, and the inputs crept up at about 25 mV/ns. At
+zero's fall they had reached only 0.37 to 0.43 V, the tails of stages 2 to 4 sat at 0 V, and
+the latch saw the fixed difference between its two floating inputs. The same fault shows in
+the zero bench once the store's tied inputs start at ground (``signoff sim signoff/foyra.toml
+zero --corner slow --at temp=0 --samples 0``, schematic, on the unchanged store): latch_mv is
+0.0, at tt as well. The zero bench had missed it because zero was high at its operating point.
+
+The store was mended (Quadrature-error detector, offset store and comparator, Failures met):
+the replica carries 800 uA, the latch's 0.7 vdd divider four times its former current, the
+PMOS ties are 4 um (2 um on the first stage's capacitors), and NMOS halves on zero pull inputs
+that start low. The zero bench now holds the tied inputs at 0 V at its operating point and
+gives the store the 4 ns of the earliest enable, and its figure latch_mv, the latch input after
+the 4 deg step signed by the comparator input's move, has its own row (zero_preamp, at least
+200 mV at every corner, 0 and 85 C).
+
+Comparisons that repeat the one before at the slow corner
+---------------------------------------------------------
+
+The first whole run with qvco_core extracted left slow sample 4 at 1.61 deg (code 24). At code
+24 the comparator's input was +188 mV, so the search had to go down, but it set the next bit
+and went up to code 28, the move that the comparison before (-281 mV at code 16) called for.
+The nominal slow run (+72 mV at code 14) and sample 2 (-25 mV at code 4) showed the same, and
+so did slow sample 4 of the CI run (+200 mV at code 24, 1.46 deg).
+
+The CI run's waveforms (``saq``, ``saqb``, ``clksa``, ``cmp``) answer it. The logic samples
+``cmp`` on the rising clock edge, 0.93 ns after the comparator's clock has fallen at its
+buffer. In slow sample 4 the first comparison flipped the latch 0.53 ns after the clock fell,
+but the one at code 24 flipped it only after 0.90 ns, and ``cmp`` rose 0.1 ns after the
+logic's edge, which had read the old state. Across the CI run's slow runs the latch flipped
+0.51 to 0.53 ns after the clock in some comparisons and 0.90 to 1.25 ns in others; at tt it took
+0.23 to 0.29 ns and at the fast corner 0.16 to 0.20 ns. The latch decided late, it did reset,
+and the logic's timing is as planned.
+
+A hand rerun of slow sample 4 to 17 ns with the latch's nodes saved shows why. The latch's
+inputs sat at 0.52 and 0.33 V at code 24, a common mode near 0.42 V, against the 0.8 V that the
+0.7 vdd ties set. They had started at 0.36 V at the operating point and climbed only to 0.44 V
+in the zero phase, for the reason of the previous section: the ties could not lift them, and
+their bias (``cmc``) sagged from 0.80 to 0.73 V. With the input pair near its threshold the
+tail took 0.6 ns to pull the latch's outputs down. The strongarm bench, whose zero is high at
+its operating point, never left the latch's inputs low. The store's mend of the previous
+section cures both.
+
+Operating point that stopped fast sample 2
+------------------------------------------
+
+In the same CI run fast sample 2 stopped before its first time point. Dynamic gmin stepping,
+true gmin stepping and source stepping failed, and the transient operating point ended with
+'timestep too small', last reported at an HBT of the Q core (``xq4``). The cause is not in the
+core. An operating point alone (``op`` on the run's netlist) fails the same way, and it
+converges at once by dynamic gmin stepping when the store's eight tied inputs are given a DC
+path, either a 1 Gohm resistor each to their bias (a test, not a fix) or ``.ic`` at 0 V.
+``.nodeset`` at their bias did not help. With zero low at the operating point those nodes
+hang on capacitors and off transistors only, and slow sample 3's source-stepped solution,
+which put them near ground, is the same weakness.
+
+The cure is in the calibrate decks, which are not this block's: an ``.ic`` at 0 V on the store's
+tied inputs (``xm.xst.mp``, ``mn``, ``np``, ``nn``, ``tp``, ``tn`` and ``xm.sp``, ``xm.sn``),
+as the zero bench now has, which is also the start of a real power-up. A tolerance was not
+touched.

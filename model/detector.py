@@ -119,3 +119,17 @@ def zero_residual(time, out, lead, before, after):
         raise ValueError("no gain")
     # the part of the output that is the lead's own distance from quadrature is signal, not offset
     return left / gain - (lead_before - 90.0), gain
+
+
+def followed_swing(time, out, latch, before, after):
+    """Latch input in the window after, signed by the way the comparator
+    input moved from the window before to the window after.
+
+    A preamplifier that passes the move gives a large positive value; one
+    that is stuck gives its fixed level, of either sign, and one that
+    inverts gives a negative value."""
+    time, out, latch = waveform.series(time, out, latch)
+    moved = waveform.mean(time, out, *after) - waveform.mean(time, out, *before)
+    if moved == 0:
+        raise ValueError("the comparator input did not move")
+    return float(np.sign(moved) * waveform.mean(time, latch, *after))

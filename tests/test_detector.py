@@ -247,3 +247,26 @@ def test_zero_residual_rejects():
         detector.zero_residual(time, out, (90.0, None), *windows)
     with pytest.raises(ValueError):
         detector.zero_residual(time, out, leads, windows[0], (11e-9, 12e-9))
+
+
+# latch input after the lead step
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_followed_swing(sign):
+    time, out, leads, windows = zero_run(0.3e-3, sign * 9e-3, True)
+    latch = np.clip(60 * out, -0.25, 0.25)
+    assert detector.followed_swing(time, out, latch, *windows) == pytest.approx(0.25)
+
+
+def test_followed_swing_stuck():
+    time, out, leads, windows = zero_run(0.3e-3, -9e-3, True)
+    latch = np.full_like(out, 27e-3)
+    assert detector.followed_swing(time, out, latch, *windows) == pytest.approx(-27e-3)
+
+
+def test_followed_swing_rejects():
+    time, out, leads, windows = zero_run(1e-3, 9e-3, True)
+    with pytest.raises(ValueError):
+        detector.followed_swing(time, np.full_like(out, 1e-3), out, *windows)
+    with pytest.raises(ValueError):
+        detector.followed_swing(time, out, out[:-1], *windows)
