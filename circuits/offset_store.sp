@@ -59,8 +59,8 @@ xcl2 hn hn hp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * preamplifier input bias, a replica of both pairs at their 25 uA/um over 0.2 V
 * it follows the pairs' threshold, which leaves the tails 0.19 V at the slow corner and the loads
 * room to drop 0.6 V at the fast corner, where a fixed 0.7 vdd put the pairs in triode
-* 800 uA, because at power-up the six tied inputs can sit near ground and take about 0.6 pC
-* from cmb; 25 uA let cmb sag under the ties' threshold at the slow corner
+* 800 uA and a 1.2 pF reservoir, because at power-up the six tied inputs can sit near ground and
+* take about 0.6 pC from cmb; at 25 uA cmb sagged below the ties' threshold at the slow corner
 xmr1 pg vb vss vss sg13_lv_nmos w=40u l=0.26u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
 xmr2 pg pg vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 xmr3 cmb pg vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
@@ -69,12 +69,15 @@ xrb rb vss vss rppd w=16u l=20u
 xcmb cmb vss cap_cmim w=28u l=28u
 
 * latch input bias, 0.7 vdd, for the latch's input pair's overdrive at the slow corner
+* wide, so that it charges the latch's inputs from ground within the zero phase
 xb1 vdd cmc vss rppd w=4u l=22.6u
 xb2 cmc vss vss rppd w=4u l=52.8u
 xcb cmc vss cap_cmim w=20u l=20u
 
 * ties that hold the preamplifier's and the comparator's inputs on their biases while zero is
-* high, pmos because an nmos has no overdrive at these levels
+* high, pmos because an nmos has no overdrive near these levels
+* 4 um to bias the inputs from ground within 4 ns at the slow corner; the first stage's are 2 um,
+* since their capacitance slows the detector's settling
 xzp zb zero vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xzn zb zero vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtp mp zb cmb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -455,6 +455,21 @@ preamplifier in place. zero_residual_deg spreads from -0.30 to +0.12 deg with a 
 the same zero phase: the first comparison, 2 ns after zero falls at the earliest enable, is the
 one this bench reads.
 
+Zero phase from a cold start, schematic, with the store mended and the tied inputs at 0 V when
+zero rises: ``signoff sim signoff/foyra.toml zero --corner slow --samples 20 -j 2 --out
+build/signoff/chain-zero-slow`` (20 fixed-seed samples at the slow corner, 0 C, and the nominal
+run at 0 and 85 C) and ``signoff sim signoff/foyra.toml zero --corner tt --samples 20 -j 1
+--out build/signoff/chain-zero-tt``, stopped after 11 of its 20 samples at the time box. At the
+slow corner latch_mv is 577 to 716 mV over the samples, 646 and 612 mV in the nominal runs at 0
+and 85 C, and zero_residual_deg spreads from -0.43 to +0.24 deg with a sigma of 0.166 deg (no
+row holds the slow corner). At tt, 27 C, the 11 samples give latch_mv of 535 to 667 mV and
+zero_residual_deg from -0.25 to +0.09 deg with a sigma of 0.104 deg, where the same 11 samples
+of the store before the mend (warm start) gave 0.086 deg. The row zero_residual (at most
+0.12 deg over 20 samples at tt) is therefore not shown met for the mended store. The larger
+ties on the first stage's capacitors inject more charge when zero falls, which is the likely
+share. The gain at the comparator input is 12.2 to 13.5 mV/deg at tt and the chain's power
+3.29 to 3.58 mW.
+
 Detector offset before the store, schematic: ``signoff sim signoff/foyra.toml detector --corner
 tt --samples 10 -j 3``, 10 fixed-seed samples at tt, 27 C, run before the preamplifier was added
 (the detector and the store's first stage are unchanged). offset_deg spreads from -4.09 to
@@ -552,6 +567,20 @@ third of that in degrees.
 
 Open points
 -----------
+
+- The store's mend for a cold start (Failures met) costs settling (1.996% at the slow corner
+  and 0 C against the row's 2%) and probably zero residual (0.104 against 0.086 deg sigma on
+  the same 11 samples at tt). The first stage's ties back at 0.5 um, leaning on the stiffer
+  ``cmb``, would give both back at the price of a slower cold start; that was not run, and the
+  row zero_residual needs its 20 samples rerun either way.
+- The chain's power at tt in the zero bench is about 3.5 mW against 4 mW, most of the rise from
+  the preamplifier's 800 uA replica.
+- The row zero_preamp was run at the slow corner, 0 C and at tt, 27 C (the zero runs under
+  Results), not yet at the fast corner or at 85 C. The comparator's offset rows were last run
+  before the mend, which took the preamplifier's gain down by about 8%.
+- The calibrate decks start with the store's tied inputs wherever the operating point puts
+  them. An ``.ic`` at 0 V there, as in the zero bench, would test the cold start in the macro
+  and cures the failed operating point of fast sample 2 (Integration notes).
 
 - The gain at the fast corner and 85 C is 8.45 mV/deg, 6% over the specification and short of
   the aim of 10. Raising it costs settling at the slow corner (1.89% of the 2% budget) or

@@ -90,6 +90,20 @@ gives the store the 4 ns of the earliest enable, and its figure latch_mv, the la
 the 4 deg step signed by the comparator input's move, has its own row (zero_preamp, at least
 200 mV at every corner, 0 and 85 C).
 
+The CI run's netlist of slow sample 3 was rerun by hand (``ngspice -b run.sp`` on a copy of its
+run folder, the whole 38.7 ns) with the mended ``offset_store`` swapped into its cells.spice.
+The new devices sit after the old ones in the store, so every block ahead of the store keeps its
+mismatch draw, and the detector's output in the zero phase matches the CI run's to within
+0.04 mV at 3, 6 and 9 ns. The latch and the blocks after it draw anew. The operating point now
+converges by dynamic gmin stepping, with the tied inputs near 0.6 V. The run ends on code 17
+with 0.32 deg (calibrate_post.py by hand), against code 0 and 5.42 deg.
+
+The zero bench with the cold start on the mended store gives latch_mv of 577 to 716 mV over 20
+mismatch samples at the slow corner and 0 C, and 535 to 667 mV over the first 11 of 20 at tt
+(Quadrature-error detector, offset store and comparator, Results). Not run: the calibrate
+bench through signoff at the slow corner with the mended store, and a rerun of slow sample 3
+from the cold start of the CI run's operating point.
+
 Comparisons that repeat the one before at the slow corner
 ---------------------------------------------------------
 
@@ -117,6 +131,12 @@ tail took 0.6 ns to pull the latch's outputs down. The strongarm bench, whose ze
 its operating point, never left the latch's inputs low. The store's mend of the previous
 section cures both.
 
+Slow sample 4 of the CI run, rerun by hand in the same way with the mended store (the
+detector's output in the zero phase within 0.04 mV of the CI run's), ends on code 20 with
+0.16 deg, against code 24 and 1.46 deg. Every comparison moved the search the way its input
+called for, and the latch flipped 0.28 to 0.31 ns after its clock fell, in slow sample 3's
+rerun as well. The macro's power at the slow corner rose from 8.9 to 10.9 mW.
+
 Operating point that stopped fast sample 2
 ------------------------------------------
 
@@ -133,4 +153,6 @@ which put them near ground, is the same weakness.
 The cure is in the calibrate decks, which are not this block's: an ``.ic`` at 0 V on the store's
 tied inputs (``xm.xst.mp``, ``mn``, ``np``, ``nn``, ``tp``, ``tn`` and ``xm.sp``, ``xm.sn``),
 as the zero bench now has, which is also the start of a real power-up. A tolerance was not
-touched.
+touched. A hand rerun of fast sample 2 with that ``.ic`` and the mended store passed its
+operating point by dynamic gmin stepping, but it was stopped before the end of its transient
+to free the processor for the zero runs, so its calibration result is not known.
