@@ -33,5 +33,8 @@ about [cclk_d czero_d done_d trial_d c4_d c3_d c2_d c1_d c0_d] [cclk czero done 
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 cdone done 0 5f
 
+* the store's capacitor-coupled inputs have no DC path, so they start from ground as at power-up
+.ic v(xm.xst.mp)=0 v(xm.xst.mn)=0 v(xm.xst.np)=0 v(xm.xst.nn)=0 v(xm.xst.tp)=0 v(xm.xst.tn)=0 v(xm.sp)=0 v(xm.sn)=0
+
 .save v(ip) v(in) v(qp) v(qn) v(xm.dp) v(xm.dn) v(xm.sp) v(xm.sn) v(cclk) v(czero) v(c4) v(c3) v(c2) v(c1) v(c0) v(ctrial) v(clk) v(en) v(iref) i(vsup)
 .save v(xm.sa_q) v(xm.sa_qb) v(xm.clk_sa) v(cmp)
