@@ -30,7 +30,7 @@ rd0 d0_src d0 1k
 rtr trial_src trial 1k
 
 * enable through 100 ohm after the bias has settled, en_b from the kit's inverter
-ven en_src 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+ven en_src 0 pulse(0 {vdd} 0.5n 50p 50p 1 2)
 ren en_src en 100
 xinv en_b en vdd vss sg13g2_inv_4
 vtun vtune_src 0 1.2
@@ -52,7 +52,7 @@ cqn qn 0 30f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 5n 0 0.5p
+tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata core_1p2.txt vi vq

@@ -48,7 +48,7 @@ set wr_vecnames
 alterparam bit=0
 alterparam tune=0
 reset
-tran 0.5p 4n 0 0.5p
+tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata swing_0_0.txt vi vq
@@ -56,7 +56,7 @@ wrdata swing_0_0.txt vi vq
 alterparam bit=0
 alterparam tune=1.2
 reset
-tran 0.5p 4n 0 0.5p
+tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata swing_0_1p2.txt vi vq
@@ -64,7 +64,7 @@ wrdata swing_0_1p2.txt vi vq
 alterparam bit=1
 alterparam tune=0
 reset
-tran 0.5p 4n 0 0.5p
+tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata swing_31_0.txt vi vq
@@ -72,7 +72,7 @@ wrdata swing_31_0.txt vi vq
 alterparam bit=1
 alterparam tune=1.2
 reset
-tran 0.5p 4n 0 0.5p
+tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata swing_31_1p2.txt vi vq

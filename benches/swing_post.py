@@ -6,8 +6,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import phase
 
-WINDOW = (3e-9, 4e-9)
-EN_EDGE = 1.025e-9
+WINDOW = (3.3e-9, 4.3e-9)
+EN_EDGE = 0.525e-9
 FILES = ("swing_0_0.txt", "swing_0_1p2.txt", "swing_31_0.txt", "swing_31_1p2.txt")
 
 

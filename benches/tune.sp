@@ -44,19 +44,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 0.5p 4n 0 0.5p
+tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata tune_0.txt vi vq
 
 alter vtun dc=0.6
-tran 0.5p 4n 0 0.5p
+tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata tune_0p6.txt vi vq
 
 alter vtun dc=1.2
-tran 0.5p 4n 0 0.5p
+tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata tune_1p2.txt vi vq

@@ -6,8 +6,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import phase
 
-WINDOW = (3e-9, 4e-9)
-EN_EDGE = 1.025e-9
+WINDOW = (3.3e-9, 4.3e-9)
+EN_EDGE = 0.525e-9
 RUNS = (("f_low_ghz", "tune_0.txt"), ("f_mid_ghz", "tune_0p6.txt"),
         ("f_high_ghz", "tune_1p2.txt"))
 

@@ -486,11 +486,11 @@ and amplitude come from model/phase.py, start-up measures from model/startup.py.
      - Stimulus
      - Figures
    * - tune
-     - code 10000, vtune 0, 0.6 and 1.2 V, en at 0.5 ns, frequency over 3 to 4 ns once the
+     - code 10000, vtune 0, 0.6 and 1.2 V, en at 0.5 ns, frequency over 3.3 to 4.3 ns once the
        amplitude is within 1% of its final value
      - f_low_ghz, f_mid_ghz, f_high_ghz
    * - swing
-     - codes 0 and 31 at vtune 0 and 1.2 V, en at 0.5 ns, amplitude over 3 to 4 ns
+     - codes 0 and 31 at vtune 0 and 1.2 V, en at 0.5 ns, amplitude over 3.3 to 4.3 ns
      - swing_mv (least of the eight amplitudes), swing_max_mv
    * - startup
      - the contents of ``qvco`` with each coil's centre tap fed through a 0 V source, vtune

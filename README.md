@@ -105,7 +105,7 @@ covers it. The design notes (doc/notes_vco.rst, notes_detector.rst, notes_layout
 notes_logic.rst, notes_flow.rst, notes_measurement.rst and notes_integration.rst) describe each
 block and keep every design failure met, with its cause and fix. doc/attempts holds recorded
 attempts at rows, and doc/records the records of long runs made outside CI by the make targets
-comparator-offset, calibrate-vtune-ends and crossed (doc/record.py writes them).
+comparator-offset, calibrate-vtune-ends, startup-split and crossed (doc/record.py writes them).
 
 ![Drawn qvco_core](doc/qvco_core_layout.png)
 
