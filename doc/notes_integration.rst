@@ -150,9 +150,49 @@ path, either a 1 Gohm resistor each to their bias (a test, not a fix) or ``.ic``
 hang on capacitors and off transistors only, and slow sample 3's source-stepped solution,
 which put them near ground, is the same weakness.
 
-The cure is in the calibrate decks, which are not this block's: an ``.ic`` at 0 V on the store's
-tied inputs (``xm.xst.mp``, ``mn``, ``np``, ``nn``, ``tp``, ``tn`` and ``xm.sp``, ``xm.sn``),
-as the zero bench now has, which is also the start of a real power-up. A tolerance was not
+The cure is an ``.ic`` at 0 V on the store's tied inputs (``xm.xst.mp``, ``mn``, ``np``,
+``nn``, ``tp``, ``tn`` and ``xm.sp``, ``xm.sn``) in benches/calibrate_macro.inc, which both
+calibrate decks include, as the zero bench has. It is also the start of a real power-up. A tolerance was not
 touched. A hand rerun of fast sample 2 with that ``.ic`` and the mended store passed its
 operating point by dynamic gmin stepping, but it was stopped before the end of its transient
 to free the processor for the zero runs, so its calibration result is not known.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that the
+specification's ranges allow (``make crossed``, configuration benches/crossed_corners.toml,
+records in doc/records/crossed_*.md). The locked corners stay as they are. Slow and cold, and
+fast and hot at 1.26 V, are the locked slow corner at 0 C and fast corner at 85 C, so they
+bring nothing new to the VCO's benches. In every run qvco_core is extracted from its layout
+and the other cells are schematics, although the records' status column says "on the
+schematic".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Crossing
+     - Detector chain (detector, strongarm, cmfb)
+     - VCO (startup)
+   * - slow_hot: ss, 1.14 V, 85 C, passives wcs
+     - every row met
+     - the locked slow corner at 85 C
+   * - fast_hot_low: ff, 1.14 V, 85 C, passives bcs
+     - detector headroom 47.6 mV against 50 (row qed_margin_fast_low, pending); the rest met
+     - met: t90 0.77 ns, lead 89.98 deg, quadrature in 0.88 ns
+   * - fast_cold: ff, 1.26 V, 0 C, passives bcs
+     - every row met
+     - the locked fast corner at 0 C
+   * - slow_fast_passives: ss, 1.14 V, 0 C, passives bcs
+     - every row met
+     - met: t90 0.67 ns, lead 89.99 deg, quadrature in 0.89 ns
+   * - fast_slow_passives: ff, 1.26 V, 85 C, passives wcs
+     - detector headroom 4.8 mV against 50, and in 2 of 10 strongarm samples the offset lies
+       beyond the bench's staircase (pending, crossed_fast_slow_passives); the rest met
+     - met: t90 1.01 ns, lead 90.04 deg, quadrature in 0.69 ns
+
+The chain's runs are of the detector chain before the store's mend for a cold start; the VCO's
+are of the drawn core with the matched lag lines, the widened trim and the 6% higher bias
+(``make crossed CROSSED_SET=vco CROSSED_BENCHES=startup``, one corner a run). The trim bench
+was not run at the crossings.
