@@ -187,8 +187,8 @@ the README's results table lists their figures.
      - First-order trim. Each core has a short-lag and a long-lag coupling pair, and the DAC
        steers current between the two lag-steering lines.
      - Bench trim prints trim_span_deg and lsb_deg; own row trim_span (at least 6 deg, every
-       corner, 0 and 85 C, vtune 0, 0.6 and 1.2 V), met on the schematic and open on the
-       extracted core (signoff/pending). Row residual_error.
+       corner, 0 and 85 C, vtune 0, 0.6 and 1.2 V), met on the extracted core in the CI run of
+       bc31aac: least 6.27 deg (slow, 85 C), largest LSB 0.515 deg (fast). Row residual_error.
    * - C3
      - A model that scales the DAC's slope with the coupling lag from an .ac run predicts 8 to 9.5
        deg at code 31 at fast, where the transistors give about 2 deg, and would pass the range
@@ -243,7 +243,8 @@ the README's results table lists their figures.
        strengthened against the cross-coupled current, and the sources sized one at a time against
        a skew budget of 4.5 deg at 3 sigma (Quadrature VCO, Skew under mismatch).
      - Bench skew prints pretrim_error_deg; own row skew (3 sigma of 20 samples at every corner,
-       at most 4.5 deg), open (signoff/pending). Row residual_error.
+       at most 4.5 deg), met on the extracted core in the CI run of bc31aac: mean plus 3 sigma
+       3.44 deg at slow, 3.03 at tt, 2.37 at fast. Row residual_error.
    * - D1
      - A store tied to bias on the comparator side loads the detector's 6 kohm node for 1.4 ns, so
        about 12% of the offset stays wrongly stored at the earliest enable.

@@ -196,3 +196,54 @@ The chain's runs are of the detector chain before the store's mend for a cold st
 are of the drawn core with the matched lag lines, the widened trim and the 6% higher bias
 (``make crossed CROSSED_SET=vco CROSSED_BENCHES=startup``, one corner a run). The trim bench
 was not run at the crossings.
+
+Time of the whole run
+---------------------
+
+The whole check (.ci/run on a fresh clone of bc31aac, 8 cores, qvco_core extracted) took 116
+minutes (6959 s), against the aim of 30 minutes and the limit of 120. Its spec check ran
+6374 s and its two faults 546 s. Each calibrate run simulates
+35.4 ns at steps of 0.5 ps, and a profile of the deck (ngspice ``rusage``, first 6 ns at tt,
+alone on the machine) put 86% of its time in device evaluation, about 13 us per MOS and Newton
+iteration at 3.6 iterations a time point. With eight runs at once each took about 40% longer
+than alone.
+
+.. list-table:: Processor time of the spec check in that run (minutes, from the run folders)
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Bench
+     - Runs
+     - Processor time
+     - Longest run
+   * - calibrate
+     - 15
+     - 395
+     - 28
+   * - calibrate_early
+     - 2
+     - 46
+     - 23
+   * - skew
+     - 60
+     - 107
+     - 2.3
+   * - tune, swing, startup, trim
+     - 28
+     - 200
+     - 11
+   * - detector, zero, strongarm, noise
+     - 52
+     - 85
+     - 2.5
+   * - all of the spec check
+     - 191
+     - 833
+     - 28
+
+The fifteen calibrate runs of the locked rows fill the eight cores for two waves of about 27
+minutes, and the two early-enable runs, queued after every locked row, started 71 minutes into
+the check. Cutting the deck's device count (the drawn core is 98 MOS and 16 HBTs, the detector and
+store about 90 MOS) and scheduling the long runs first are the next steps. Sample counts were
+not cut.
+

@@ -26,34 +26,69 @@ tester trim.
 
 ## Results
 
-The table of the last whole run is not in this revision: `.ci/run` on a fresh clone of 8755543
-(2026-12-20) had not ended when it was written, so the table of the run before the revised
-circuits no longer applies and was removed. doc/results_table.py makes the table from a
-finished run (`make plots`). Figures of that CI run whose benches had ended, all with
-qvco_core extracted from its layout and every other cell on its schematic:
+The table below is from the last whole run, `.ci/run` on a fresh clone of bc31aac
+(2026-12-21, 8 cores, 116 minutes), made by doc/results_table.py. In the Status column "on the
+schematic" is signoff's wording for a run in which any cell is a schematic: every bench that
+holds qvco_core simulates its extracted layout. `signoff run signoff/qvco_core.toml` ended
+SIGNOFF PASS (zero DRC errors, an LVS match, core_tune_high on the extracted core at every
+corner, the layout fault caught). `signoff run signoff/foyra.toml` ended SIGNOFF FAIL on one row
+that was not on the pending list, zero_residual (0.1249 deg against 0.12), which the store's
+mend for a cold start made worse and which is now listed in signoff/pending. Both planted
+faults of that configuration were caught. The other rows that are not met, and the parts of
+the specification that are not built yet, are listed with their reasons in signoff/pending,
+which CI prints. The run takes about two hours, against the aim of 30 minutes (Integration
+notes, Time of the whole run).
 
-| Bench | Figure | Worst | Limit | Where |
-|---|---|---|---|---|
-| calibrate | residual_error_deg | 5.42 | at most 1.5 | slow sample 3 (code 0); fast sample 2 stopped the solver; the other 13 runs 0.11 to 1.46 |
-| tune | f_low_ghz | 36.60 | at most 39 | fast, 0 C |
-| tune | f_high_ghz | 42.39 | at least 41 | slow, 85 C |
-| swing | swing_mv | 398.6 | at least 400 | slow, 85 C |
-| startup | t90_ns | 1.12 | at most 2 | slow, 85 C |
-| startup | i_lead_deg | 90.9 to 91.1 | 45 to 135 | every corner |
-| trim | trim_span_deg | no figure | at least 6 | the lead had not settled in any run |
-| detector | gain_mv_per_deg | 8.27 | at least 8 | fast, 1.14 V, 85 C |
-| detector | margin_mv | 47.6 | at least 50 | fast, 1.14 V, 85 C (crossed corner) |
-| strongarm | decision_ns | 0.45 | at most 0.5 | slow, 85 C |
+From `.ci/run on a fresh clone of bc31aac`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
 
-`signoff run signoff/qvco_core.toml` in the same CI run ended SIGNOFF PASS: zero DRC errors, an
-LVS match, the extraction, and core_tune_high on the extracted core at every corner. Rows that
-are not met, and parts of the specification that are not built yet, are listed with their
-reasons in signoff/pending, which CI prints.
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| calibrated quadrature error, typical | at most 1.5 | 0.27663 | deg | tt | met on the schematic |
+| calibrated quadrature error, every corner | at most 1.5 | 0.29393 | deg | fast | met on the schematic |
+| calibrated quadrature error, extracted core, mismatch at every corner | at most 1.5 | 0.31725 | deg | tt sample 2 | met on the schematic |
+| enable to final trim code | at most 30 | 28.735 | ns | slow | met on the schematic |
+| total power | at most 30 | 13.538 | mW | tt | met on the schematic |
+| detector and filter gain around quadrature | at least 8 | 8.2378 | mV/deg | fast temp=85 | met on the schematic |
+| frequency at vtune = 0 V, extracted core | at most 39 | 36.501 | GHz | fast temp=0 | met on the schematic |
+| frequency at vtune = 1.2 V, extracted core | at least 41 | 42.306 | GHz | slow temp=85 | met on the schematic |
+| peak differential swing per phase into 30 fF per side | at least 400 | 420.69 | mV | slow temp=85 | met on the schematic |
+| enable edge to 90% amplitude from a 1 mV imbalance | at most 2 | 1.1297 | ns | slow temp=85 | met on the schematic |
+| phase by which I leads Q after start-up, within 45 deg of quadrature | at least 45, at most 135 | 90.05 | deg | slow temp=85 | met on the schematic |
+| quadrature error before trim, reported | no limit | 0.0054334 | deg | tt | measured on the schematic (stretch) |
+| phase noise at 1 MHz offset, Leeson estimate from .noise | at most -90 | -86.499 | dBc/Hz | slow | missed on the schematic (stretch) |
+| model against transistors, phase error over trim code | at most 0.5 |  | deg |  | not measured |
+| imposed skew of either sign that calibration brings within 1.5 deg, on the model | at least 5 |  | deg |  | not measured |
+| self-checking bench failures | at most 0 | 0 |  | tt | met |
+| outputs unknown after reset | at most 0 | 0 |  | tt | met |
+| routing violations | at most 0 | 0 |  | tt | met |
+| worst setup slack, slow and fast | at least 0 | 0.0523 | ns | tt | met |
+| worst hold slack, slow and fast | at least 0 | 0.0751 | ns | tt | met |
+| time from decision to the next falling edge in which q and qb are not complementary | at most 0 | 0 | ps | tt temp=0 | met on the schematic |
+| wrong decisions at about 1 mV at the comparator input, also right after 30 mV of the other sign at the store's input | at most 0 | 0 |  | tt temp=0 | met on the schematic |
+| falling clock edge to decision at about 1 mV at the comparator input, the logic's timing budget | at most 0.5 | 0.45047 | ns | slow temp=85 | met on the schematic (stretch) |
+| comparator offset at its input, where detector.gain_mv_per_deg is read | at most 1 | 0.23181 | mV | tt, sigma of 10 samples | met on the schematic (stretch) |
+| calibrated quadrature error, en 0.1 ns before a clock edge, start from the Q-leading mode | at most 1.5 | 0.2942 | deg | fast | met on the schematic |
+| least Vds minus Vdsat in the detector, time average under drive | at least 50 | 51.274 | mV | slow temp=85 | met on the schematic |
+| least Vds minus Vdsat in the detector, time average under drive, fast at 1.14 V and 85 C | at least 50 | 47.411 | mV | fast temp=85 vdd=1.14 | missed on the schematic |
+| 80 GHz ripple at the comparator input | at most 0.4 | 0.2128 | mV | fast temp=0 | met on the schematic |
+| share of a 4 deg step of the tanks' drive left at the comparator input 1.5 ns later | at most 2 | 1.9964 | % | slow temp=0 | met on the schematic |
+| offset store's transfer, comparator input over detector output | at least 0.9 | 2.9264 |  | fast temp=85 | met on the schematic |
+| detector offset left after the store, from a still lo at the earliest enable | at most 0.12 | 0.12493 | deg | tt, sigma of 20 samples | missed on the schematic |
+| latch input after a 4 deg step, signed by the comparator input's move, with the store's tied inputs at ground when zero rises | at least 200 | 518.54 | mV | fast temp=85 | met on the schematic |
+| phase margin of the detector load's common-mode loop | at least 60 | 67.87 | deg | fast temp=0 | met on the schematic |
+| supply and bias rising from zero to the load's common mode within 5 mV | at most 40 | 35.081 | ns | slow temp=0 | met on the schematic |
+| enable edge to within 0.5 deg of the final phase, from 1 mV in the Q-leading mode | at most 6 | 0.88644 | ns | fast temp=85 | met on the schematic |
+| largest tank amplitude while en is low | at most 1 | 9.8819e-06 | mV | tt temp=85 | met on the schematic |
+| largest swing, against base-collector forward bias | at most 700 | 755.53 | mV | fast temp=0 | missed on the schematic (stretch) |
+| frequency at vtune = 0.6 V, typical, against the calibrate bench's f_ghz | no limit | 37.55 | GHz | tt | measured on the schematic (stretch) |
+| frequency of the calibrated macro at vtune = 0.6 V, typical | no limit | 37.542 | GHz | tt | measured on the schematic (stretch) |
+| trim span of the weaker sign about quadrature, codes 0 and 31, vtune 0, 0.6 and 1.2 V | at least 6 | 6.269 | deg | slow temp=85 | met on the schematic |
+| quadrature error before trim at code 10000, 3 sigma of fixed-seed mismatch samples | at least -4.5, at most 4.5 | 3.4376 | deg | slow, 3sigma of 20 samples | met on the schematic |
 
 ![Calibration at tt](doc/calibration_tt.png)
 
-The plot (made by doc/plot_calibration.py from the calibrate run at tt of that CI run,
-extracted core) shows the I-Q phase error, the trim code and the detector's filter output after
+The plot (made by doc/plot_calibration.py from the calibrate run at tt of that run, extracted
+core) shows the I-Q phase error, the trim code and the detector's filter output after
 the enable edge.
 
 ## Ports
