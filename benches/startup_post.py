@@ -55,7 +55,6 @@ def main():
     phase.report("bias_dac_mw", 1e3 * vdd * waveform.time_average(time, data["ibias"], end - FINAL, end))
 
 
-
 def split():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     _, _, t90, lead = start_up(folder / "startup_split.txt")

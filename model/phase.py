@@ -163,7 +163,7 @@ def frequency(time, signal, start, stop):
     return float((rising.size - 1) / (rising[-1] - rising[0]))
 
 
-def _wrap(degrees):
+def wrap(degrees):
     # rounding noise near -180 deg is taken as +180 deg, the end of the range
     wrapped = np.mod(degrees + 180.0, 360.0) - 180.0
     return np.where(wrapped <= -180.0 + 1e-9, wrapped + 360.0, wrapped)
@@ -203,8 +203,8 @@ def lead_deg(time, i, q, start, stop):
                             for edge in EDGES])
     # average around the circular mean so that leads near 180 deg stay whole
     centre = math.degrees(np.angle(np.mean(np.exp(1j * np.radians(leads)))))
-    mean = centre + np.mean(_wrap(leads - centre))
-    return float(_wrap(mean))
+    mean = centre + np.mean(wrap(leads - centre))
+    return float(wrap(mean))
 
 
 def settled_lead(time, i, q, window, tolerance):
@@ -220,7 +220,7 @@ def settled_lead(time, i, q, window, tolerance):
         raise ValueError(f"the record is shorter than two windows of {window}")
     final = lead_deg(time, i, q, stop - window, stop)
     drift = final - lead_deg(time, i, q, stop - 2 * window, stop - window)
-    drift = float(_wrap(drift))
+    drift = float(wrap(drift))
     if not abs(drift) <= tolerance:
         raise ValueError(f"lead still moves by {drift:.3f} deg between the last two windows")
     return final, drift

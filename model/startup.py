@@ -85,8 +85,7 @@ def quadrature_time(time, i, q, edge, final, band=0.5):
     if stamps.size == 0:
         raise ValueError("no cycles after the enable edge")
     # a lock near 180 deg reads as -179 and +179 deg on alternate cycles
-    difference = (leads - final + 180.0) % 360.0 - 180.0
-    outside = ~(np.abs(difference) <= band)
+    outside = ~(np.abs(phase.wrap(leads - final)) <= band)
     if outside[-1]:
         raise ValueError("phase not within the band at the end of the run")
     if not outside.any():
