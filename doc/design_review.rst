@@ -148,7 +148,8 @@ the README's results table lists their figures.
        deg sigma and the next cells 3.0 deg sigma, dominated by the quads' pair offsets. The
        detector now stores its offset in a zero phase after en (D1, D2, D4).
      - Bench zero prints zero_residual_deg; own row zero_residual (20 samples at tt, sigma at most
-       0.12 deg). Row residual_error.
+       0.12 deg), missed after the store's cold-start mend: 0.1249 deg in the CI run of bc31aac
+       (signoff/pending). Row residual_error.
    * - S3
      - A PMOS switch of a tenth of the tank's parallel resistance is weaker than the pair's
        negative conductance, so the disabled tanks would oscillate.

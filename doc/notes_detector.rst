@@ -571,8 +571,9 @@ Open points
 - The store's mend for a cold start (Failures met) costs settling (1.996% at the slow corner
   and 0 C against the row's 2%) and probably zero residual (0.104 against 0.086 deg sigma on
   the same 11 samples at tt). The first stage's ties back at 0.5 um, leaning on the stiffer
-  ``cmb``, would give both back at the price of a slower cold start; that was not run, and the
-  row zero_residual needs its 20 samples rerun either way.
+  ``cmb``, would give both back at the price of a slower cold start; that was not run. The
+  row's 20 samples in the CI run of bc31aac (schematic) gave 0.1249 deg sigma against 0.12, so
+  the row is missed and stands in signoff/pending.
 - The chain's power at tt in the zero bench is about 3.5 mW against 4 mW, most of the rise from
   the preamplifier's 800 uA replica.
 - The row zero_preamp was run at the slow corner, 0 C and at tt, 27 C (the zero runs under
