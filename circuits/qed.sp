@@ -34,7 +34,8 @@ xrs rrs vss vss rppd w=1u l=50u
 xcrf rfb vss cap_cmim w=10u l=10u
 
 * quad gate bias 22 mV under vdd
-* the quads at the fast corner and the rf pair at the slow one share this headroom
+* the quads at the fast corner and the rf pair at the slow one share this headroom; it also
+* drives the common-mode reference
 xlbr vdd lob vss rppd w=1u l=4u
 xlbm lob vb_qed vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclb lob vss cap_cmim w=8u l=8u
@@ -49,19 +50,27 @@ xrln vdd sn vss rppd w=1u l=16u
 xmbp sp pb vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6 as=8.52p ad=6.84p ps=49.64u pd=38.28u
 xmbn sn pb vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6 as=8.52p ad=6.84p ps=49.64u pd=38.28u
 
-* reference for the load nodes' common mode, about 0.27 V under vdd
-xmrf ref vb_qed vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrrf vdd ref vss rppd w=0.5u l=30u
+* reference for the load nodes' common mode
+* a follower from the quads' gate line, scaled down by a divider, so that the load nodes
+* track the quads' own gate-source voltage; a drop of a fixed current in rppd grew with the
+* resistors' corner and left the quads 5 mV at fast transistors with slow resistors
+xmrf rx vb_qed vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrx vdd lob rx vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrrt vdd ref vss rppd w=0.5u l=63.5u
+xrrs ref rx vss rppd w=0.5u l=36.5u
 xcrr ref vss cap_cmim w=8u l=8u
 
 * error amplifier, 40 uA from the tail line for its tail's headroom, its output on the bleed
 * gates
 * the load nodes drive one input pair each, so no resistive divider loads them or adds a pole
 xmat at tb vss vss sg13_lv_nmos w=8u l=0.52u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* the reference pair is twice as wide as the sense pair, so the load nodes settle 60 to
+* 110 mV above ref; its saturation voltage is then lower, which keeps it saturated on the
+* bleed gates at fast transistors and 1.14 V
 xma1 ad sp at vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmb1 ad sn at vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xma2 pb ref at vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmb2 pb ref at vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xma2 pb ref at vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb2 pb ref at vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xma3 ad ad vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xma4 pb ad vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xccm pb vdd cap_cmim w=8u l=8u
@@ -82,6 +91,7 @@ cw_ad ad vss 1f
 cw_rf rfb vss 2f
 cw_tb tb vss 2f
 cw_lb lob vss 2f
+cw_rx rx vss 1f
 cw_zl zl vss 5f
 cw_zlb zlb vss 5f
 cw_zb zb vss 1f

@@ -32,7 +32,7 @@ follows the load nodes. v(outp) - v(outn) rises when I leads Q by more than 90 d
      - Tank nodes of the quadrature VCO, AC-coupled inside the cells
    * - outp, outn
      - output
-     - Filtered detector output to the offset store, common mode about 0.28 V under vdd
+     - Filtered detector output to the offset store, common mode 0.28 to 0.34 V under vdd
    * - vb_qed
      - input
      - Gate line of the 5 um / 0.26 um master carrying 100 uA; every current of the chain
@@ -122,13 +122,16 @@ and tail headroom, the fast corner at 85 C the quad and bleed headroom.
      - Low saturation voltage: its headroom and the quads' add up to about 0.14 V at the
        fast corner
    * - Common-mode reference
-     - 20 uA into rppd 0.5 um x 30 um
-     - Load nodes about 0.28 V under vdd at every corner
+     - follower 0.5 um / 0.13 um on the quad gate line, 20 uA, rppd divider 0.5 um x 63.5 um
+       over 0.5 um x 36.5 um
+     - Load nodes 0.28 to 0.34 V under vdd at every corner, independent of the
+       resistors' corner (see below)
    * - Error amplifier
-     - sense and reference devices 0.5 um / 0.5 um (four), tail 8 um / 0.52 um, mirror
-       8 um / 0.5 um
+     - sense devices 0.5 um / 0.5 um, reference devices 1 um / 0.5 um, tail 8 um / 0.52 um,
+       mirror 8 um / 0.5 um
      - Each load node drives its own sense gate, so no resistive divider loads them; small
-       sense devices raise the slew rate at start-up
+       sense devices raise the slew rate at start-up. The wider reference devices have the
+       lower saturation voltage that their drain on the bleed gates needs
    * - Compensation
      - cap_cmim 96 fF on the bleed gates
      - Phase margin above 60 deg with the bleed's own gate capacitance
@@ -151,9 +154,20 @@ Common-mode loop
 
 The error amplifier compares the two load nodes with the reference and drives the bleed gates.
 Its loop has one dominant pole on the bleed gates and the load nodes' own pole near 0.7 GHz,
-and a unity-gain frequency of 77 to 124 MHz. The cells' DC current does not change with drive
+and a unity-gain frequency of 85 to 138 MHz. The cells' DC current does not change with drive
 because of the tails, so the loop only has to hold the level over corners and after the zero
 transition.
+
+The reference is taken from the quads' gate line (``lob``) through an NMOS follower, whose
+source sits one gate-source voltage down, near the quads' own source node, and a divider puts
+``ref`` at 0.635 of the way from vdd down to it. The load nodes' distance from vdd is then set
+by a ratio of rppd and an NMOS gate-source voltage, as the quads' drain-source room is, and
+not by an absolute resistance. A fixed 20 uA in a 0.5 um x 30 um rppd, the earlier reference,
+put the load nodes 0.36 V under vdd with fast transistors and slow resistors and left the quads
+5 mV (Failures met). The reference devices of the error amplifier are twice as wide as the sense
+devices, so at balance the load nodes settle 60 to 110 mV above ``ref``, more at the slow
+corner and at 85 C, where the pair's overdrive is larger, and more under drive. cm_error_mv in the cmfb bench
+therefore reads this designed offset.
 
 Offset store and preamplifier
 -----------------------------
@@ -364,10 +378,14 @@ comparator's clock held high.
 Results
 -------
 
-Detector, schematic: ``signoff sim signoff/foyra.toml detector --corner tt,slow,fast --at
-temp=0,85 --samples 0 -j 1 --out build/signoff/chain-detector``, no mismatch, with the store
-mended for a cold start. Gain at the comparator input, detector gain before the store,
-transfer, settling at 1.5 ns, headroom under drive, ripple, tank load per node.
+Detector, schematic: ``signoff sim signoff/foyra.toml detector -j 1 --out
+build/signoff/headroom-all``, the rows' own corners (tt, slow and fast at 0 and 85 C, and fast
+at 1.14 V and 85 C for the row qed_margin_fast_low), no mismatch, with the follower reference.
+The last line of the table is the crossed corner with fast transistors and slow passives at
+1.26 V, from ``signoff sim benches/crossed_corners.toml detector --corner fast_slow_passives
+--at temp=85 -j 1 --out build/signoff/headroom-fsp2``. Gain at the comparator input, detector
+gain before the store, transfer, settling at 1.5 ns, headroom under drive, ripple, tank load
+per node.
 
 .. list-table::
    :header-rows: 1
@@ -381,69 +399,88 @@ transfer, settling at 1.5 ns, headroom under drive, ripple, tank load per node.
      - ripple (mV)
      - cin (fF)
    * - tt, 0 C
-     - 14.36
-     - 3.87
-     - 3.71
-     - 0.94
-     - 78.1
+     - 14.06
+     - 3.76
+     - 3.74
+     - 0.60
+     - 74.7
      - 0.160
      - 29.5
    * - tt, 85 C
-     - 9.95
+     - 9.96
      - 3.17
      - 3.14
-     - 0.37
-     - 63.0
-     - 0.141
+     - 0.39
+     - 63.1
+     - 0.140
      - 29.2
    * - slow, 0 C
-     - 16.44
-     - 4.15
-     - 3.96
-     - 2.00
-     - 66.4
+     - 16.17
+     - 4.06
+     - 3.98
+     - 1.45
+     - 62.6
      - 0.121
-     - 29.3
+     - 29.4
    * - slow, 85 C
-     - 11.81
-     - 3.49
-     - 3.38
-     - 1.24
-     - 51.3
-     - 0.106
+     - 11.77
+     - 3.46
+     - 3.40
+     - 1.03
+     - 50.1
+     - 0.107
      - 29.0
    * - fast, 0 C
-     - 12.44
-     - 3.57
-     - 3.49
-     - 0.41
-     - 81.3
-     - 0.213
+     - 12.15
+     - 3.45
+     - 3.52
+     - 0.36
+     - 86.8
+     - 0.214
      - 29.6
    * - fast, 85 C
-     - 8.24
-     - 2.81
-     - 2.93
-     - 0.03
-     - 52.3
-     - 0.186
-     - 29.3
+     - 8.28
+     - 2.88
+     - 2.88
+     - 0.21
+     - 52.5
+     - 0.184
+     - 29.2
+   * - fast, 85 C, 1.14 V
+     - 8.10
+     - 2.84
+     - 2.86
+     - 0.21
+     - 50.4
+     - 0.174
+     - 29.2
+   * - fast_slow_passives, 85 C
+     - 8.07
+     - 3.09
+     - 2.61
+     - 0.81
+     - 58.1
+     - 0.129
+     - 30.4
 
-The specification's detector gain (at least 8 mV/deg at the comparator input) is met at every
-corner and at 0 and 85 C in this run, with the least margin at the fast corner and 85 C. The
-aim of 10 mV/deg is missed there. The least single value of Vds - Vdsat is -42 to -68 mV at
-every point: the RF pair leaves saturation on the peaks of its own drive. The mended store's
-ties and their NMOS halves add about 2 fF to the first stage's capacitors. Against the store
-before the mend (``det3-det``) this took the gain at the fast corner and 85 C from 8.45 to
-8.24 mV/deg and the settling at the slow corner and 0 C from 1.89% to 1.996%, 0.004% inside the
-row's 2%, and took the ripple down by 10 to 20%.
+Every detector row is met at every corner of this run, and the specification's detector gain
+(at least 8 mV/deg at the comparator input) with 3.5% to spare at the fast corner and 85 C.
+The aim of 10 mV/deg is missed there. The least margin is in the RF pair (ap2) at tt and at the
+slow corner, where it has 0.1 mV to spare at 85 C, and in the bleed at the fast corner and
+85 C, at both supplies. The least single value of Vds - Vdsat is -44 to -75 mV at every point:
+the RF pair leaves saturation on the peaks of its own drive. The same run with the rppd
+reference (``chain-detector``) gave 8.24 mV/deg at the fast corner and 85 C and 1.996% of
+settling at the slow corner and 0 C, against 8.28 mV/deg and 1.45% here. The crossed corner
+fast_slow_passives run at 1.14 V in the same command gave 49.9 mV in the RF pair (3.7 mV
+before); that combination of corner and supply is not a row.
 
-Common-mode loop, schematic: ``signoff sim signoff/foyra.toml cmfb --corner tt,slow,fast --at
-temp=0,85 -j 3``. Phase margin 67.9 to 70.6 deg at a unity-gain frequency of 77 to 124 MHz and
-31 to 35 dB of DC loop gain. Start-up from zero current 24.0 to 34.6 ns, longest at the slow
-corner and 0 C, with a final common mode 5.6 to 8.1 mV under the reference. Not rerun since
-the preamplifier was added, because the loop sees only the store's first stage, which is
-unchanged.
+Common-mode loop, schematic: ``signoff sim signoff/foyra.toml cmfb -j 1 --out
+build/signoff/headroom-cmfb`` (tt, slow and fast at 0 and 85 C), with the follower reference.
+Phase margin 64.5 to 68.2 deg, least at the fast corner and 0 C, at a unity-gain frequency of
+85 to 138 MHz and 32 to 35 dB of DC loop gain. Start-up from zero current 25.0 to 36.0 ns,
+longest at the slow corner and 0 C, against the row's 40 ns. The final common mode sits 57 to
+76 mV above the reference without drive, the designed offset of the wider reference devices.
+With the rppd reference the same bench gave 67.9 to 70.6 deg and 24.0 to 34.6 ns.
 
 Zero residual, schematic: ``signoff sim signoff/foyra.toml zero --corner tt --samples 20 -j 2
 --out build/signoff/det3-zero20``, 20 fixed-seed mismatch samples at tt, 27 C, with the
@@ -568,8 +605,9 @@ third of that in degrees.
 Open points
 -----------
 
-- The store's mend for a cold start (Failures met) costs settling (1.996% at the slow corner
-  and 0 C against the row's 2%) and probably zero residual (0.104 against 0.086 deg sigma on
+- The store's mend for a cold start (Failures met) cost settling (1.996% at the slow corner
+  and 0 C against the row's 2%, now 1.45% with the follower reference) and probably zero
+  residual (0.104 against 0.086 deg sigma on
   the same 11 samples at tt). The first stage's ties back at 0.5 um, leaning on the stiffer
   ``cmb``, would give both back at the price of a slower cold start; that was not run, and the
   row zero_residual needs its 20 samples rerun either way.
@@ -581,10 +619,15 @@ Open points
 - The calibrate decks start with the store's tied inputs wherever the operating point puts
   them. An ``.ic`` at 0 V there, as in the zero bench, would test the cold start in the macro
   and cures the failed operating point of fast sample 2 (Integration notes).
-
-- The gain at the fast corner and 85 C is 8.45 mV/deg, 6% over the specification and short of
-  the aim of 10. Raising it costs settling at the slow corner (1.89% of the 2% budget) or
-  ripple at the fast corner.
+- The follower reference was run on the detector and cmfb benches only. The zero, calibrate,
+  noise and core benches also hold qed and were not rerun; the reference draws the same 20 uA
+  as before, so the chain's power is unchanged.
+- The headroom row is met by 0.1 mV in the RF pair at the slow corner and 85 C and by 0.4 mV in
+  the bleed at the fast corner, 1.14 V and 85 C. The bleed and the quads at the fast corner
+  and the RF pair at the slow corner share what is left, so a sample with mismatch can miss
+  it; the detector's ten samples at tt (Results) were not rerun.
+- The gain at the fast corner and 85 C is 8.28 mV/deg, 3.5% over the specification and short
+  of the aim of 10, and 8.07 mV/deg with fast transistors and slow passives.
 - The comparator's offset was sampled at tt (0, 27 and 85 C) and at the fast corner and 85 C,
   not at the slow corner, where both gains are higher.
 - The preamplifier costs about 0.6 mW and three stored stages. Two preamplifier stages would
@@ -593,7 +636,7 @@ Open points
   none was repeated at 0.7 vdd with the present latch.
 - The tank load is 29 fF per node for both cells together, about 15 fF per cell, against
   24.5 fF for the first cut; the core benches see it through ``qed_load.inc``.
-- The common-mode loop starts up within 35 ns; the macro's supply is up long before en.
+- The common-mode loop starts up within 36 ns; the macro's supply is up long before en.
 - The zero residual is read at the first comparison, 2 ns after zero falls, when the load
   nodes' common mode is still recovering; in a hand run of one mismatch sample the stored
   difference settles a further 15% by 10 ns.
@@ -751,3 +794,28 @@ to the first design.
    common mode sat near 0.42 V instead of 0.8 V, because the ties of the previous entry could
    not lift them from the operating point's 0.36 V. The strongarm bench starts with zero high
    and never saw it. The previous entry's mend covers it.
+#. Headroom at two crossed corners (``signoff sim benches/crossed_corners.toml detector
+   --corner fast_slow_passives --at temp=85 -j 1 --out build/signoff/headroom-fsp``, and the
+   corner fast_hot_low of the same configuration, which is the row qed_margin_fast_low's fast
+   transistors at 1.14 V and 85 C with fast passives): margin_mv = 5.1 in bq1 with slow
+   resistors at 1.26 V (3.7 at 1.14 V), and 47.4 in ma2 at 1.14 V. The reference's fixed 20 uA
+   in rppd put the load nodes 0.36 V under vdd with slow resistors against 0.30 V with fast
+   ones, and that 57 mV came off the quads. At 1.14 V the error amplifier's reference device,
+   whose drain is the bleed gate, had the least room, with the quads, the RF pair and the bleed
+   all within 15 mV of the row, so no shift of the load nodes' level could serve both. The
+   runs that follow used a scratch copy of the detector bench that also saves the bias nodes,
+   at fast_hot_low, fast_slow_passives and slow, all at 85 C. Two attempts:
+
+   - Reference devices at 1 um / 0.5 um with the rppd reference lengthened to 37 um, which
+     keeps the load nodes' level while the wider devices' lower saturation voltage frees the
+     reference side (ma2 at 80.9 mV): fast_hot_low 49.3 mV (bleed), fast_slow_passives 5.3 mV
+     (bq1), because the reference still followed the resistors' corner. At 30 um the load
+     nodes rose by 75 mV and the bleed left saturation (-25.7 mV).
+   - The same devices with the reference from a follower on ``lob`` through an rppd divider,
+     which removes the resistors' corner from the load nodes' level. A 78 um over 22 um divider
+     put the load nodes 78 mV under their aim (quads at -13 mV, fast_hot_low). With 64 um over
+     36 um: fast_hot_low 51.7 mV (RF pair), fast_slow_passives 56.1 mV (bq1), slow at 85 C
+     49.8 mV (RF pair, 51.3 mV before). The follower's larger gate-source voltage at the slow
+     corner put the load nodes 17 mV lower there, and the quads' smaller drain-source voltage
+     took 1.5 mV from the RF pair below them. The divider went to 63.5 um over 36.5 um, 3 mV
+     higher at every corner (Results).
