@@ -7,7 +7,7 @@ Foyra calibration at power-up, whole macro with its search logic
 .control
 set num_threads=1
 set xtrtol=7
-tran 0.5p 35.4n 0 0.5p
+tran 0.5p 32.7n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let vf = v(xm.dp) - v(xm.dn)

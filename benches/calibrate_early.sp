@@ -19,7 +19,7 @@ ckqn kqn qn 2f
 .control
 set num_threads=1
 set xtrtol=7
-tran 0.5p 39.1n 0 0.5p
+tran 0.5p 36.4n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let vf = v(xm.dp) - v(xm.dn)

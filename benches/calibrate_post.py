@@ -7,7 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import calibration, phase, waveform  # noqa: E402
 
 BITS = ("c4", "c3", "c2", "c1", "c0")
-SETTLED = (31.5e-9, 34.5e-9)
+SETTLE = 2.0e-9
+WINDOW = 1.0e-9
 TRIAL_WINDOW = 1.5e-9
 IREF = 100e-6
 
@@ -25,7 +26,10 @@ def main():
     phase.report("cal_time_ns", (final_time - start) * 1e9)
     phase.report("final_code", calibration.code_at(time, bits, time[-1], half))
 
-    window = (start + SETTLED[0], start + SETTLED[1])
+    # the decks end 0.2 ns after this window at the logic's fixed search time
+    window = (final_time + SETTLE, final_time + SETTLE + WINDOW)
+    if window[1] > time[-1]:
+        sys.exit(f"the run ends {(window[1] - time[-1]) * 1e9:.2f} ns before the settled window")
     lead = phase.lead_deg(time, vi, vq, *window)
     phase.report("i_lead_deg", lead)
     phase.report("residual_error_deg", abs(lead - 90.0))

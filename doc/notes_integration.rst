@@ -179,7 +179,8 @@ schematic".
      - every row met
      - the locked slow corner at 85 C
    * - fast_hot_low: ff, 1.14 V, 85 C, passives bcs
-     - detector headroom 47.6 mV against 50 (row qed_margin_fast_low, pending); the rest met
+     - detector headroom 47.6 mV against 50 with the rppd reference, 50.4 mV with the follower
+       reference (row qed_margin_fast_low, Quadrature-error detector, Results); the rest met
      - met: t90 0.77 ns, lead 89.98 deg, quadrature in 0.88 ns
    * - fast_cold: ff, 1.26 V, 0 C, passives bcs
      - every row met
@@ -188,8 +189,9 @@ schematic".
      - every row met
      - met: t90 0.67 ns, lead 89.99 deg, quadrature in 0.89 ns
    * - fast_slow_passives: ff, 1.26 V, 85 C, passives wcs
-     - detector headroom 4.8 mV against 50, and in 2 of 10 strongarm samples the offset lies
-       beyond the bench's staircase (pending, crossed_fast_slow_passives); the rest met
+     - detector headroom 4.8 mV against 50 with the rppd reference, 58.1 mV with the follower
+       reference; in 2 of 10 strongarm samples the offset lies beyond the bench's staircase
+       (pending, crossed_fast_slow_passives); the rest met
      - met: t90 1.01 ns, lead 90.04 deg, quadrature in 0.69 ns
 
 The chain's runs are of the detector chain before the store's mend for a cold start; the VCO's
