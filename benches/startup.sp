@@ -1,6 +1,6 @@
 Foyra qvco start-up from the unwanted mode, code 10000
 
-.param burst=12m step=0 f_burst=40g
+.param burst=12m step=0 f_burst=40g t_en=2n
 .include startup_vco.inc
 
 .control

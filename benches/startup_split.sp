@@ -1,6 +1,6 @@
 Foyra qvco start-up from an equal split of the two modes, code 10000
 
-.param burst=0 step=60m f_burst=40g
+.param burst=0 step=60m f_burst=40g t_en=2n
 .include startup_vco.inc
 
 .control

@@ -7,14 +7,14 @@ iref ref_sup iref 100u
 vbd vdd vdd_bd 0
 xbias vdd_bd vss iref vb_tail vb_qed vb_p bias
 
-* trim dac at code 10000 with trial high, bits through 1 kohm
+* trim dac at code 10000 with trial high, static from the operating point, bits through 1 kohm
 xdac vdd_bd vss vb_p d4 d3 d2 d1 d0 trial vb_up vb_dn trim_dac
-vd4 d4_src 0 pulse(0 {vdd} 0 50p 50p 1 2)
+vd4 d4_src 0 {vdd}
 vd3 d3_src 0 0
 vd2 d2_src 0 0
 vd1 d1_src 0 0
 vd0 d0_src 0 0
-vtr trial_src 0 pulse(0 {vdd} 0 50p 50p 1 2)
+vtr trial_src 0 {vdd}
 rd4 d4_src d4 1k
 rd3 d3_src d3 1k
 rd2 d2_src d2 1k
@@ -22,8 +22,7 @@ rd1 d1_src d1 1k
 rd0 d0_src d0 1k
 rtr trial_src trial 1k
 
-* enable at 2 ns, vtune at mid range
-.param t_en=2n
+* enable at t_en, vtune at mid range
 ven en_src 0 pulse(0 {vdd} {t_en-25p} 50p 50p 1 2)
 ren en_src en 100
 vtun vtune_src 0 0.6
@@ -63,6 +62,8 @@ bkip kip 0 v = burst*sin(2*pi*f_burst*time)*u(time-1n)*u(t_en-time) + step*u(tim
 bkin kin 0 v = -burst*sin(2*pi*f_burst*time)*u(time-1n)*u(t_en-time) - step*u(time-t_en)
 bkqp kqp 0 v = burst*cos(2*pi*f_burst*time)*u(time-1n)*u(t_en-time)
 bkqn kqn 0 v = -burst*cos(2*pi*f_burst*time)*u(time-1n)*u(t_en-time)
+* the q tank's kick capacitors stay in place at 0 V, because 1 fF of imbalance moves the lead
+* by about 1 deg
 ckip kip ip 2f
 ckin kin in 2f
 ckqp kqp qp 2f
