@@ -8,7 +8,7 @@ Foyra qvco quadrature before trim, code 10000, start from an equal split
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 3.6n 0 0.5p
+tran 0.5p 3.2n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 wrdata skew.txt vi vq
