@@ -165,8 +165,9 @@ the README's results table lists their figures.
      - vtune must be settled before en rises, and retuning needs a new enable edge (README,
        ports).
      - make calibrate-vtune-ends runs the calibrate mismatch samples at vtune 0 and 1.2 V at the
-       fast corner and records the result, outside CI; not run yet (signoff/pending). Row
-       trim_span holds the span at vtune 0, 0.6 and 1.2 V.
+       fast corner and records the result, outside CI. Its run of 13a92af (extracted core, four
+       samples and the nominal run at each end) met residual_error everywhere, at most
+       0.33 deg. Row trim_span holds the span at vtune 0, 0.6 and 1.2 V.
    * - C1
      - The comparator's preamplifier puts about 0.5 pF on each filter output, so the filter's
        dominant time constant is 1.4 to 1.7 ns against the 1.1 ns left between a code change and

@@ -199,6 +199,17 @@ are of the drawn core with the matched lag lines, the widened trim and the 6% hi
 (``make crossed CROSSED_SET=vco CROSSED_BENCHES=startup``, one corner a run). The trim bench
 was not run at the crossings.
 
+Calibration at the tuning ends
+------------------------------
+
+The trim is found at the vtune that is applied before en rises, and is kept until the next
+enable edge (design review S4). ``make calibrate-vtune-ends`` ran the calibrate bench at the fast
+corner at vtune 0 and 1.2 V on 13a92af, with the drawn core extracted and the other blocks on
+their schematics: the nominal run and four fixed-seed mismatch samples at each end
+(doc/records/calibrate_vtune_ends.md). Every run met the specification's 1.5 deg. The
+residual error was 0.25 to 0.33 deg at vtune 0 and 0.006 to 0.33 deg at 1.2 V, with final codes
+12 to 16, and the macro drew 15.9 to 16.0 mW.
+
 Time of the whole run
 ---------------------
 
