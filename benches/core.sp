@@ -46,7 +46,7 @@ cqp qp 0 30f
 cqn qn 0 30f
 .include qed_load.inc
 
-.save v(ip) v(in) v(qp) v(qn)
+.save v(ip) v(in) v(qp) v(qn) v(vtune_src) v(en_src) v(vdd)
 
 .control
 set num_threads=1
@@ -55,7 +55,9 @@ set wr_vecnames
 tran 0.5p 4.3n 0 0.5p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-wrdata core_1p2.txt vi vq
+let tune = v(vtune_src)
+let en = v(en_src) / v(vdd)
+wrdata core_1p2.txt vi vq tune en
 .endc
 
 .end

@@ -4,28 +4,33 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from model import phase
+from model import phase  # noqa: E402
 
-WINDOW = (3.3e-9, 4.3e-9)
-EN_EDGE = 0.525e-9
-FILES = ("swing_0_0.txt", "swing_0_1p2.txt", "swing_31_0.txt", "swing_31_1p2.txt")
+WINDOW = 0.5e-9
+BAND = 0.01
+POINTS = ((0, 0.0), (0, 1.2), (31, 0.0), (31, 1.2))
 
 
-def amplitudes(path):
-    data = phase.read_wrdata(path)
-    time = data["time"]
+def amplitudes(data, start, stop):
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    time = data["time"][keep]
     result = []
     for name in ("vi", "vq"):
-        settle = phase.settle_time(time, data[name], EN_EDGE, 0.99) + EN_EDGE
-        if settle > WINDOW[0]:
-            raise ValueError(f"{path}: {name} still settling at {settle * 1e9:.2f} ns")
-        result.append(phase.amplitude(time, data[name], *WINDOW))
+        settle = start + phase.amplitude_settle(time, data[name][keep], start, BAND)
+        if settle > stop - WINDOW:
+            raise ValueError(f"{name} still settling at {settle * 1e9:.2f} ns")
+        result.append(phase.amplitude(time, data[name][keep], stop - WINDOW, stop))
     return result
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    values = [value for file in FILES for value in amplitudes(folder / file)]
+    data = phase.read_wrdata(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "swing.txt")
+    held = phase.held_spans(data["time"], data["en"], data["code"], data["tune"])
+    values = []
+    for point in POINTS:
+        if point not in held:
+            raise ValueError(f"code {point[0]} at vtune {point[1]} V is never held with en high")
+        values += amplitudes(data, *held[point])
     phase.report("swing_mv", 1e3 * min(values))
     phase.report("swing_max_mv", 1e3 * max(values))
 

@@ -4,31 +4,42 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from model import phase
+from model import phase  # noqa: E402
 
-WINDOW = (3.3e-9, 4.3e-9)
-EN_EDGE = 0.525e-9
-RUNS = (("f_low_ghz", "tune_0.txt"), ("f_mid_ghz", "tune_0p6.txt"),
-        ("f_high_ghz", "tune_1p2.txt"))
+WINDOW = 0.5e-9
+BAND = 0.01
+FIGURES = {"f_low_ghz": 0.0, "f_mid_ghz": 0.6, "f_high_ghz": 1.2}
+FILE = "tune.txt"
 
 
-def measure(path):
-    data = phase.read_wrdata(path)
-    time, vi = data["time"], data["vi"]
+def frequency(data, start, stop):
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    time, vi = data["time"][keep], data["vi"][keep]
 
-    # the window must follow the start-up, or the count includes the ramp
-    settle = phase.settle_time(time, vi, EN_EDGE, 0.99) + EN_EDGE
-    if settle > WINDOW[0]:
-        raise ValueError(f"{path}: amplitude still settling at {settle * 1e9:.2f} ns")
-    return phase.frequency(time, vi, *WINDOW)
+    # the window must follow the settling, or the count includes the ramp
+    settle = start + phase.amplitude_settle(time, vi, start, BAND)
+    if settle > stop - WINDOW:
+        raise ValueError(f"amplitude still settling at {settle * 1e9:.2f} ns")
+    return phase.frequency(time, vi, stop - WINDOW, stop)
 
 
 def main(arguments):
-    # name=file pairs on the command line replace the tune bench's three runs
-    runs = [argument.split("=", 1) for argument in arguments] or RUNS
+    # name=file pairs on the command line replace the tune bench's own file
+    pairs = [argument.split("=", 1) for argument in arguments]
+    pairs = pairs or [(name, FILE) for name in FIGURES]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    for name, file in runs:
-        phase.report(name, measure(folder / file) / 1e9)
+    values = []
+    for name, file in pairs:
+        if name not in FIGURES:
+            raise ValueError(f"unknown figure {name}")
+        data = phase.read_wrdata(folder / file)
+        held = phase.held_spans(data["time"], data["en"], data["tune"])
+        level = (FIGURES[name],)
+        if level not in held:
+            raise ValueError(f"{file}: vtune {level[0]} V is never held with en high")
+        values.append((name, frequency(data, *held[level]) / 1e9))
+    for name, value in values:
+        phase.report(name, value)
 
 
 if __name__ == "__main__":

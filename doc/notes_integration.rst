@@ -247,3 +247,167 @@ the check. Cutting the deck's device count (the drawn core is 98 MOS and 16 HBTs
 store about 90 MOS) and scheduling the long runs first are the next steps. Sample counts were
 not cut.
 
+The tune, swing and trim benches start the cores once and then step their conditions within
+one transient. The deck steps vtune through its 100 ohm and all five trim bits together through
+their 1 kohm, each with a 50 ps edge, and writes the stepped sources (``tune``, ``code``,
+``en``) beside the tank voltages. The post scripts find every held level in that record, so
+the step times are typed in the deck alone. Frequency and amplitude are read over the last
+0.5 ns of each hold and the lead over its last 0.6 ns. The tune and swing post scripts give no
+figure when the amplitude has not stayed within 1% of its final value from the start of that
+window, the trim post script none when the lead moves by more than 0.05 deg from the 0.6 ns
+before, and each none when a level is missing or held twice. The core bench keeps its single run and writes the same columns, and its frequency is
+now read over 3.8 to 4.3 ns.
+
+The holds were set from a scratch deck of the trim circuit, not kept, that holds each level for
+3 ns: code 0 at vtune 0, 0.6 and 1.2 V, code 31 at 1.2 V, then vtune down to 0 and back up to
+1.2 V (build/signoff/bench-settle-tt and bench-settle-s0, tt at 27 C and slow at 0 C, from the
+schematic with qvco_core extracted). The lead of I settles with a time constant of about 0.4 ns
+after every kind of step, so a step costs nearly as much as the kicked start-up. The table gives
+the time from the step to the start of the first 0.6 ns window that reads within 0.01 deg of the
+hold's last one.
+
+.. list-table:: Settling of the lead and the holds in the decks
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Step
+     - tt, 27 C
+     - slow, 0 C
+     - Hold
+   * - start-up with the kick, code 0, vtune 0
+     - 2.15 ns
+     - 2.6 ns
+     - 3.4 ns (trim)
+   * - code 0 to 31, vtune 1.2 V
+     - 2.55 ns
+     - 2.55 ns
+     - 3.5 ns (trim), 2.7 ns (swing)
+   * - vtune 0.6 V up
+     - 1.35 ns
+     - 1.35 ns
+     - 2.3 ns (trim), 2 ns (tune)
+   * - vtune 0.6 V down at code 31, in the trim runs
+     - 2.0 ns
+     - 2.05 ns
+     - 3.2 ns (trim)
+   * - vtune 1.2 V down at code 31
+     - still moving 0.01 deg each 0.2 ns at 3 ns
+     - the same
+     - not used by trim, 2.7 ns (swing)
+
+The frequency settles with the lead. After the 0.6 V step to 1.2 V the tune bench at tt reads
+43.131 GHz, and an 11 ns run from enable at vtune 1.2 V settles at 43.133 GHz. The amplitude
+after a 1.2 V step or the code step comes within 0.5% in 1.4 to 1.7 ns at both corners.
+
+Old and new decks were run at the same corners with ``signoff sim signoff/foyra.toml BENCH
+--corner C --at temp=T`` (the old decks through a scratch configuration), one run each and no
+mismatch samples, at tt and 27 C and at the extreme where each row is tightest.
+
+.. list-table:: Figures of the old and the stepped benches (schematic, qvco_core extracted)
+   :header-rows: 1
+   :widths: 28 12 12 24 12 12
+
+   * - Figure
+     - tt, 27 C, before
+     - after
+     - Other corner
+     - before
+     - after
+   * - tune.f_low_ghz
+     - 36.172
+     - 36.172
+     - fast, 85 C
+     - 36.377
+     - 36.378
+   * - tune.f_mid_ghz
+     - 37.547
+     - 37.546
+     - fast, 85 C
+     - 37.137
+     - 37.127
+   * - tune.f_high_ghz
+     - 43.151
+     - 43.131
+     - fast, 85 C
+     - 43.296
+     - 43.269
+   * - swing.swing_mv
+     - 522.14
+     - 521.83
+     - slow, 0 C
+     - 442.42
+     - 442.09
+   * - swing.swing_max_mv
+     - 674.36
+     - 676.62
+     - fast, 85 C (slow, 0 C)
+     - 712.41 (569.35)
+     - 713.90 (573.14)
+   * - trim.trim_span_deg
+     - 7.0148
+     - 7.0256
+     - slow, 0 C
+     - 6.2803
+     - 6.3007
+   * - trim.lsb_deg
+     - 0.49088
+     - 0.49125
+     - slow, 0 C
+     - 0.46608
+     - 0.46599
+   * - trim.lead_min_deg
+     - 82.517
+     - 82.517
+     - slow, 0 C
+     - 82.914
+     - 82.913
+   * - trim.lead_max_deg
+     - 97.734
+     - 97.746
+     - slow, 0 C
+     - 97.363
+     - 97.358
+
+The figures move where the old benches read a level that was still moving. For several ns after
+enable the frequency drifts, down by about 0.01 GHz/ns at fast, 85 C, and up and then down by
+0.02 GHz at tt, and the stepped tune bench reads vtune 1.2 V about 4 ns later. In the old swing
+bench the amplitude at vtune 1.2 V was still rising by about 3 mV/ns in its window at slow, 0 C.
+The trim span at slow, 0 C is set by the lead at code 0 and vtune 1.2 V, which reads 0.02 deg
+lower after the step than in a run that starts at that vtune. The source of these slow drifts
+was not isolated, and the HBTs' self-heating (about 5 ns in the kit's model) is a candidate. The
+first hold of every bench still holds the start-up, where the amplitude creeps up by about 1%
+over the 2 ns after the 1% guard is met, so swing_mv, which comes from that hold at each corner
+run, reads about 0.5% low, as it did before. A settled first hold would take about 5 ns.
+
+.. list-table:: Run time of one corner, ngspice alone, on the shared machine (minutes)
+   :header-rows: 1
+   :widths: 16 22 22 13 13 14
+
+   * - Bench
+     - Simulated time
+     - Time points
+     - tt, 27 C
+     - slow, 0 C
+     - fast, 85 C
+   * - tune
+     - 12.9 to 7.5 ns
+     - 25,873 to 15,042
+     - 5.6 to 4.5
+     - not run
+     - 6.4 to 3.8
+   * - swing
+     - 17.2 to 11.1 ns
+     - 34,492 to 22,264
+     - 7.5 to 6.1
+     - 9.1 to 5.5
+     - 9.0 to 6.5
+   * - trim
+     - 21.6 to 18.0 ns
+     - 43,304 to 36,066
+     - 10.0 to 9.7
+     - 12.2 to 9.4
+     - not run
+
+The three benches together simulate 29% fewer time points a corner. The minutes scatter by
+about 20% with the load of the other runs on the machine, because each point costs 13 to 18 ms
+there.

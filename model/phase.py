@@ -325,6 +325,73 @@ def settle_time(time, signal, start, fraction=0.9):
     return float(t0 + (t1 - t0) * (target - a0) / (a1 - a0) - start)
 
 
+def holds(time, *sources, slope=1e6):
+    """Spans over which every stepped source holds still, as (start, stop,
+    levels), with levels the sources' values at the start.
+
+    A source moves where its slope exceeds slope (V/s). A span runs from the
+    first sample after an edge to the last sample before the next one.
+    """
+    if not sources:
+        raise ValueError("no stepped source")
+    time, *sources = _series(time, *sources)
+    still = np.ones(time.size - 1, dtype=bool)
+    for source in sources:
+        still &= np.abs(np.diff(source) / np.diff(time)) <= slope
+
+    # runs of still intervals, each from its first sample to its last
+    edges = np.diff(np.concatenate(([0], still.astype(np.int8), [0])))
+    firsts = np.nonzero(edges == 1)[0]
+    lasts = np.nonzero(edges == -1)[0]
+    return [(float(time[a]), float(time[b]), tuple(float(s[a]) for s in sources))
+            for a, b in zip(firsts, lasts)]
+
+
+def held_spans(time, enable, *sources, digits=2):
+    """Spans of holds in which enable is high (above 0.5), keyed by the
+    sources' levels rounded to digits. A level held twice is an error."""
+    result = {}
+    for start, stop, levels in holds(time, enable, *sources):
+        if levels[0] > 0.5:
+            key = tuple(round(level, digits) for level in levels[1:])
+            if key in result:
+                raise ValueError(f"levels {key} are held twice")
+            result[key] = (start, stop)
+    return result
+
+
+def amplitude_settle(time, signal, start, tolerance):
+    """Time from start after which every cycle amplitude stays within
+    tolerance (a fraction) of the final value, the mean of the last
+    FINAL_CYCLES cycles. Unlike settle_time it also serves a falling
+    amplitude and one that overshoots."""
+    time, signal = _series(time, signal)
+    start, _ = _window(time, start, time[-1])
+    try:
+        tolerance = float(tolerance)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"bad tolerance: {error}") from error
+    if not 0 < tolerance < 1:
+        raise ValueError(f"tolerance {tolerance} is outside (0, 1)")
+
+    centres, peaks = _cycles(time, signal)
+    keep = centres >= start
+    centres, peaks = centres[keep], peaks[keep]
+    if centres.size < FINAL_CYCLES + 1:
+        raise ValueError(f"{centres.size} cycles after start, need "
+                         f"{FINAL_CYCLES + 1}")
+    final = np.mean(peaks[-FINAL_CYCLES:])
+    if final <= 0:
+        raise ValueError("no oscillation")
+    outside = np.nonzero(np.abs(peaks - final) > tolerance * final)[0]
+    if outside.size == 0:
+        return 0.0
+    n = int(outside[-1])
+    if n == centres.size - 1:
+        raise ValueError("the amplitude is still settling at the last cycle")
+    return float(centres[n + 1] - start)
+
+
 def report(name, value):
     if not isinstance(name, str) or not name or any(c.isspace() for c in name):
         raise ValueError(f"bad figure name {name!r}")
