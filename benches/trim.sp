@@ -26,7 +26,7 @@ rtr trial_src trial 1k
 
 * enable at 0.1 ns, tuning voltage through 100 ohm, up in 0.6 V steps at code 0, down at code 31
 * each level is read over its last 0.6 ns, against the 0.6 ns before. the lead comes within
-* 0.01 deg about 2.6 ns after the code step, 2.3 ns after the start and after a 0.6 V step down,
+* 0.01 deg about 2.6 ns after the start and after the code step, 2.1 ns after a 0.6 V step down
 * and 1.4 ns after a 0.6 V step up. a 1.2 V step is avoided, because its lead is still moving
 * 3 ns later.
 .param t_en=0.1n
