@@ -393,7 +393,7 @@ run, reads about 0.5% low, as it did before. A settled first hold would take abo
      - 12.9 to 7.5 ns
      - 25,873 to 15,042
      - 5.6 to 4.5
-     - not run
+     - 3.4, stepped only
      - 6.4 to 3.8
    * - swing
      - 17.2 to 11.1 ns
@@ -406,8 +406,10 @@ run, reads about 0.5% low, as it did before. A settled first hold would take abo
      - 43,304 to 36,066
      - 10.0 to 9.7
      - 12.2 to 9.4
-     - not run
+     - 8.8, stepped only
 
-The three benches together simulate 29% fewer time points a corner. The minutes scatter by
+The stepped tune bench at slow, 0 C gave 35.895, 38.294 and 42.593 GHz, and the stepped trim
+bench at fast, 85 C a span of 7.011 deg with an LSB of 0.521 deg, and neither old deck was run
+there. The three benches together simulate 29% fewer time points a corner. The minutes scatter by
 about 20% with the load of the other runs on the machine, because each point costs 13 to 18 ms
 there.
