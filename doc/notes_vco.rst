@@ -486,11 +486,14 @@ and amplitude come from model/phase.py, start-up measures from model/startup.py.
      - Stimulus
      - Figures
    * - tune
-     - code 10000, vtune 0, 0.6 and 1.2 V, en at 0.5 ns, frequency over 3.3 to 4.3 ns once the
+     - code 10000, en at 0.1 ns, one run of 7.5 ns with vtune held at 0 V to 3.5 ns, then
+       0.6 V and 1.2 V for 2 ns each; frequency over the last 0.5 ns of each hold once the
        amplitude is within 1% of its final value
      - f_low_ghz, f_mid_ghz, f_high_ghz
    * - swing
-     - codes 0 and 31 at vtune 0 and 1.2 V, en at 0.5 ns, amplitude over 3.3 to 4.3 ns
+     - one run of 11.1 ns from en at 0.1 ns: code 0 at vtune 0 and 1.2 V, then code 31 at
+       vtune 1.2 and 0 V, the code stepped at 5.7 ns; amplitude over the last 0.5 ns of each
+       hold
      - swing_mv (least of the eight amplitudes), swing_max_mv
    * - startup
      - the contents of ``qvco`` with each coil's centre tap fed through a 0 V source, vtune
@@ -506,23 +509,24 @@ and amplitude come from model/phase.py, start-up measures from model/startup.py.
        doc/records/startup_split.md)
      - t90_split_ns, i_lead_split_deg
    * - trim
-     - codes 0 and 31 with trial low at vtune 0, 0.6 and 1.2 V, static code, en at 0.1 ns,
-       3.6 ns each
+     - one run of 18 ns from en at 0.1 ns, trial low: code 0 at vtune 0, 0.6 and 1.2 V, then
+       code 31 at 1.2, 0.6 and 0 V, the code stepped at 8.1 ns
      - trim_span_deg, lsb_deg, lead_min_deg, lead_max_deg
    * - skew
      - the startup circuit at code 10000 with trial high, vtune 0.6 V, en at 0.1 ns, no
-       burst but the 1 mV step, 3.6 ns
+       burst but the 1 mV step, 3.2 ns
      - pretrim_error_deg, lead_drift_deg
    * - noise
      - ``.noise`` at bias with both tanks shorted by noiseless 1 ohm resistors, AC of the
        loaded tank with the HBTs off, and a transient for swing and frequency
      - pn_1mhz_dbc, a Leeson estimate, with tank_q, tank_rp_ohm and noise_factor
 
-The trim and skew benches take the lead over the last 0.6 ns (about 23 cycles), and each
-fails when the lead differs by more than 0.05 deg from the window before, so a run that has
-not settled gives no figure. On the extracted core the lead settles more slowly than on the
-schematic (about 0.1 deg still moving 1.8 to 2.4 ns after en), so both run 3.6 ns. Both put the same 2 fF that carries the start step onto the Q tank too, because
-1 fF of imbalance moves the lead by about 1 deg. The startup bench reads the core current at
+The trim and skew benches take the lead over the last 0.6 ns of a hold (about 23 cycles), and
+each fails when the lead differs by more than 0.05 deg from the window before, so a run that
+has not settled gives no figure. The stepped benches write their stepped sources beside the
+tank voltages, and their post scripts find the holds in that record (Integration notes, Time
+of the whole run, for the settling of each kind of step). Both put the same 2 fF that carries
+the start step onto the Q tank too, because 1 fF of imbalance moves the lead by about 1 deg. The startup bench reads the core current at
 the coils' centre taps, outside the core, so the same deck reads an extracted core. The noise
 post script fails when SIGNOFF_DIR or SIGNOFF_TEMP is not set.
 

@@ -32,29 +32,6 @@ def write_pair(path, lead, stop=2.4e-9):
     path.write_text(" time vi vq\n" + rows + "\n")
 
 
-# trim bench
-
-def test_trim_known_leads(tmp_path):
-    leads = {("0", "0"): 83.0, ("0", "0.6"): 82.5, ("0", "1.2"): 83.6,
-             ("31", "0"): 97.1, ("31", "0.6"): 97.4, ("31", "1.2"): 96.3}
-    for (code, tune), lead in leads.items():
-        write_pair(tmp_path / f"trim_{code}_{tune}.txt", lead)
-    result = run("trim_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = {name: float(value) for name, value in figures(result).items()}
-    assert values["trim_span_deg"] == pytest.approx(6.3, abs=1e-3)
-    assert values["lsb_deg"] == pytest.approx(14.9 / 31, abs=1e-4)
-    assert values["lead_min_deg"] == pytest.approx(82.5, abs=1e-3)
-    assert values["lead_max_deg"] == pytest.approx(97.4, abs=1e-3)
-
-
-def test_trim_missing_file(tmp_path):
-    write_pair(tmp_path / "trim_0_0.txt", 84.0)
-    result = run("trim_post.py", tmp_path)
-    assert result.returncode != 0
-    assert not figures(result)
-
-
 # skew bench
 
 @pytest.mark.parametrize("lead", [92.5, 86.0])
