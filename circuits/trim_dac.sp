@@ -6,9 +6,9 @@
 xmu vb_up vb_up vss vss sg13_lv_nmos w=10u l=0.26u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xmd vb_dn vb_dn vss vss sg13_lv_nmos w=10u l=0.26u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 
-* fixed share of each line, 118 uA at 2.65 uA/um
-xfu vb_up vb_p vdd vdd sg13_lv_pmos w=44.4u l=1u ng=8 as=11.6p ad=8.44p ps=59.1u pd=47u
-xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=44.4u l=1u ng=8 as=11.6p ad=8.44p ps=59.1u pd=47u
+* fixed share of each line, 116 uA at 2.65 uA/um
+xfu vb_up vb_p vdd vdd sg13_lv_pmos w=43.68u l=1u ng=8 as=11.41p ad=8.303p ps=58.14u pd=46.24u
+xfd vb_dn vb_p vdd vdd sg13_lv_pmos w=43.68u l=1u ng=8 as=11.41p ad=8.303p ps=58.14u pd=46.24u
 
 * bit complements
 xi4 d4b d4 vdd vss sg13g2_inv_1
@@ -18,15 +18,16 @@ xi1 d1b d1 vdd vss sg13g2_inv_1
 xi0 d0b d0 vdd vss sg13g2_inv_1
 xit trialb trial vdd vss sg13g2_inv_1
 
-* unit sources, 6.0 uA per 2.26 um, one device per bit so that each weight is its own draw
-* 27% over the schematic's need, because the extracted core's longer lags give less lead a unit
-xs4 s4 vb_p vdd vdd sg13_lv_pmos w=36.16u l=1u ng=4 as=12.1p ad=6.87p ps=57.7u pd=38.1u
-xs3 s3 vb_p vdd vdd sg13_lv_pmos w=18.08u l=1u ng=2 as=8.69p ad=3.44p ps=38.6u pd=19.1u
-xs2 s2 vb_p vdd vdd sg13_lv_pmos w=9.04u l=1u ng=2 as=4.34p ad=1.71p ps=20.6u pd=10u
-xs1 s1 vb_p vdd vdd sg13_lv_pmos w=4.52u l=1u ng=1 as=2.17p ad=2.17p ps=10.3u pd=10.3u
-xs0 s0 vb_p vdd vdd sg13_lv_pmos w=2.26u l=1u ng=1 as=1.08p ad=1.08p ps=5.74u pd=5.74u
+* unit sources, 6.1 uA per 2.31 um, one device per bit so that each weight is its own draw
+* 30% over the schematic's need, because the extracted core's longer lags give less lead a unit,
+* and the span at fast transistors with slow passives was 6.0 deg at 27%
+xs4 s4 vb_p vdd vdd sg13_lv_pmos w=36.88u l=1u ng=4 as=12.34p ad=7.007p ps=58.85u pd=38.86u
+xs3 s3 vb_p vdd vdd sg13_lv_pmos w=18.44u l=1u ng=2 as=8.864p ad=3.509p ps=39.37u pd=19.48u
+xs2 s2 vb_p vdd vdd sg13_lv_pmos w=9.22u l=1u ng=2 as=4.427p ad=1.744p ps=21.01u pd=10.2u
+xs1 s1 vb_p vdd vdd sg13_lv_pmos w=4.61u l=1u ng=1 as=2.213p ad=2.213p ps=10.51u pd=10.51u
+xs0 s0 vb_p vdd vdd sg13_lv_pmos w=2.305u l=1u ng=1 as=1.102p ad=1.102p ps=5.855u pd=5.855u
 * half-size rounding cell
-xsh sh vb_p vdd vdd sg13_lv_pmos w=1.13u l=1u ng=1 as=0.542p ad=0.542p ps=3.48u pd=3.48u
+xsh sh vb_p vdd vdd sg13_lv_pmos w=1.155u l=1u ng=1 as=0.5544p ad=0.5544p ps=3.55u pd=3.55u
 
 * steering pairs, minimum length, under 20 mV drop at their current
 xu4 vb_up d4b s4 vdd sg13_lv_pmos w=5.08u l=0.13u ng=1 as=2.44p ad=2.44p ps=11.4u pd=11.4u

@@ -170,34 +170,43 @@ schematic".
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 37 37
+   :widths: 22 32 28 18
 
    * - Crossing
      - Detector chain (detector, strongarm, cmfb)
      - VCO (startup)
+     - Trim span (trim)
    * - slow_hot: ss, 1.14 V, 85 C, passives wcs
      - every row met
      - the locked slow corner at 85 C
+     - 6.27 deg
    * - fast_hot_low: ff, 1.14 V, 85 C, passives bcs
      - detector headroom 47.6 mV against 50 with the rppd reference, 50.4 mV with the follower
        reference (row qed_margin_fast_low, Quadrature-error detector, Results); the rest met
      - met: t90 0.77 ns, lead 89.98 deg, quadrature in 0.88 ns
+     - 7.25 deg
    * - fast_cold: ff, 1.26 V, 0 C, passives bcs
      - every row met
      - the locked fast corner at 0 C
+     - 7.24 deg
    * - slow_fast_passives: ss, 1.14 V, 0 C, passives bcs
      - every row met
      - met: t90 0.67 ns, lead 89.99 deg, quadrature in 0.89 ns
+     - 7.33 deg
    * - fast_slow_passives: ff, 1.26 V, 85 C, passives wcs
      - detector headroom 4.8 mV against 50 with the rppd reference, 58.1 mV with the follower
        reference; in 2 of 10 strongarm samples the offset lies beyond the bench's staircase
        (pending, crossed_fast_slow_passives); the rest met
      - met: t90 1.01 ns, lead 90.04 deg, quadrature in 0.69 ns
+     - 5.999 deg against 6, 6.12 deg with the trim units 2% larger
 
 The chain's runs are of the detector chain before the store's mend for a cold start; the VCO's
 are of the drawn core with the matched lag lines, the widened trim and the 6% higher bias
-(``make crossed CROSSED_SET=vco CROSSED_BENCHES=startup``, one corner a run). The trim bench
-was not run at the crossings.
+(``make crossed CROSSED_SET=vco CROSSED_BENCHES=startup``, one corner a run). The trim spans
+are from ``make crossed CROSSED_SET=trim CROSSED_BENCHES=trim CROSSED_JOBS=1`` on 13a92af, with
+the trim bench of six separate runs (doc/records/crossed_trim_*.md). The one miss, at
+fast_slow_passives, was mended by 2% larger trim units (VCO notes, Swing and trim on the
+extracted core), and only that crossing was run again, on the stepped trim bench.
 
 Calibration at the tuning ends
 ------------------------------

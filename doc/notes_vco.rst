@@ -197,8 +197,8 @@ current does not pass through it.
 Trim DAC and bias
 -----------------
 
-``trim_dac`` steers binary-weighted PMOS unit currents (6.0 uA a unit, l = 1 um, one device
-a bit) between the line masters, on top of a fixed share of 118 uA in each line. A set bit
+``trim_dac`` steers binary-weighted PMOS unit currents (6.1 uA a unit, l = 1 um, one device
+a bit) between the line masters, on top of a fixed share of 116 uA in each line. A set bit
 sends its current to vb_up. The half-size cell goes to vb_dn (lag side) while trial is high
 and to vb_up after, so that the final code rounds. At code 10000 with trial high the lines
 differ by half a unit, a quarter of an LSB. The line masters and the coupling tails share
@@ -224,11 +224,11 @@ macro (10 to 20 fF) and each unit source's drain one of 1 to 2 fF.
      - NMOS 10 um / 0.26 um
      - 212 uA at mid code, 121 to 303 uA at the end codes
    * - xfu, xfd (fixed shares)
-     - PMOS 44.4 um / 1 um
-     - 118 uA
+     - PMOS 43.68 um / 1 um
+     - 116 uA
    * - xs4 to xs0, xsh (units)
-     - PMOS 36.16, 18.08, 9.04, 4.52, 2.26, 1.13 um / 1 um
-     - 96 uA to 3.0 uA
+     - PMOS 36.88, 18.44, 9.22, 4.61, 2.305, 1.155 um / 1 um
+     - 98 uA to 3.1 uA
    * - steering pairs
      - PMOS 5.08 um down to 0.3 um / 0.13 um
      - under 20 mV drop
@@ -751,6 +751,15 @@ current at the end codes, which cost 6 mV of swing at slow, 85 C, vtune 0. The s
 current-limited, so vb_p was raised by 6% for every tail, with the detector's master scaled
 back to keep its 100 uA. The largest swing at fast, 0 C, 764 mV, misses the stretch aim of 700
 (739 mV before).
+
+At fast transistors with slow passives, 85 C (a crossed corner, ``make crossed
+CROSSED_SET=trim CROSSED_BENCHES=trim`` on 13a92af) the span of the weaker sign was 5.999 deg
+against 6. The units and the half cell went up by a further 2%, to 30% over the schematic's
+need, and the fixed shares down by 1.9 uA, so that the lines keep 212 uA at mid code. The
+stepped trim bench then gave 6.12 deg there (``signoff sim benches/crossed_corners.toml trim
+--corner fast_slow_passives --at temp=85``), and at the locked corners (``signoff sim
+signoff/foyra.toml trim --corner fast,slow``) 6.41 to 7.38 deg with the largest LSB
+0.531 deg at fast, 85 C, against 0.55.
 
 Design failures
 ---------------
