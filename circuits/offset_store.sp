@@ -77,11 +77,11 @@ xcb cmc vss cap_cmim w=20u l=20u
 * ties that hold the preamplifier's and the comparator's inputs on their biases while zero is
 * high, pmos because an nmos has no overdrive near these levels
 * 4 um to bias the inputs from ground within 4 ns at the slow corner; the first stage's are 2 um,
-* since their capacitance slows the detector's settling
+* since their capacitance slows the detector's settling, and sit on their own bias cma
 xzp zb zero vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xzn zb zero vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtp mp zb cmb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtn mn zb cmb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtp mp zb cma vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtn mn zb cma vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtp2 np zb cmb vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xtn2 nn zb cmb vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xtp4 tp zb cmb vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -91,14 +91,26 @@ xtn3 outn zb cmc vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 
 * nmos halves of the ties, which pull inputs that start near ground at power-up, where the pmos
 * halves have no overdrive at the slow corner; they are off once their input is near its bias
-xup mp zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xun mn zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup mp zero cma vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xun mn zero cma vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup2 np zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xun2 nn zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup4 tp zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xun4 tn zero cmb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup3 outp zero cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xun3 outn zero cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* first stage's tie bias, a quarter-size copy of cmb's replica on the same pmos gate line
+* after a cold start cmb keeps rising for several ns while stages 2 to 4 turn on, and through the
+* ties' unequal resistance that ramp was stored as a difference on mp and mn
+xma5 cma pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.34p ad=3.04p ps=19.67u pd=17.52u
+xma6 cma cma ra vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.67p ad=1.52p ps=10.67u pd=9.52u
+xra ra vss vss rppd w=4u l=20u
+xcma cma vss cap_cmim w=10u l=10u
+
+* equaliser across the first stage's tied inputs, released with the ties
+* one finger, so that mp and mn see the same junction
+xeq mp zb mn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads
 cw_dp dp vss 2f
@@ -124,5 +136,6 @@ cw_st2 st2 vss 1f
 cw_st3 st3 vss 1f
 cw_st4 st4 vss 1f
 cw_cmb cmb vss 2f
+cw_cma cma vss 2f
 cw_zb zb vss 2f
 .ends offset_store
