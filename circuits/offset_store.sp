@@ -101,8 +101,8 @@ xup3 outp zero cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xun3 outn zero cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * first stage's tie bias, a quarter-size copy of cmb's replica on the same pmos gate line
-* after a cold start cmb keeps rising for several ns while stages 2 to 4 turn on, and through the
-* ties' unequal resistance that ramp was stored as a difference on mp and mn
+* kept apart from cmb, which keeps rising for several ns after a cold start while stages 2 to 4
+* turn on; through the ties' unequal resistance that ramp would be stored on mp and mn
 xma5 cma pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.34p ad=3.04p ps=19.67u pd=17.52u
 xma6 cma cma ra vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.67p ad=1.52p ps=10.67u pd=9.52u
 xra ra vss vss rppd w=4u l=20u

@@ -191,10 +191,15 @@ and the latch's inputs to 0.7 vdd. The ties and both biases are sized for a cold
 power-up the tied inputs can sit near ground, and they must reach their biases within the zero
 phase, which takes about 0.7 pC from the replica. Each tie is a PMOS on the inverted zero with
 an NMOS half on zero itself, because at the slow corner and 0 C neither device alone has
-overdrive across the whole range from ground to the bias. A large phase error clips stages 3 and 4, and a pair of
-diode-connected devices across stage 4's output holds its swing to about 0.3 V. Without the
-clamp an overload lifts a latch input above vdd, where its tie leaks and keeps part of the
-overload after it has gone.
+overdrive across the whole range from ground to the bias. The first stage's two ties take their
+bias from a replica of their own (``cma``), a quarter-size copy of the preamplifier's on the
+same PMOS gate line, and a PMOS equaliser joins ``mp`` and ``mn`` while zero is high. After a
+cold start ``cmb`` keeps rising for several nanoseconds, because stages 2 to 4 turn on one after
+another and their capacitors draw on it. On ``cmb`` the first stage's ties passed that ramp to
+``mp`` and ``mn`` through unequal resistances, and the difference was stored (Failures met).
+A large phase error clips stages 3 and 4, and a pair of diode-connected devices across stage
+4's output holds its swing to about 0.3 V. Without the clamp an overload lifts a latch input
+above vdd, where its tie leaks and keeps part of the overload after it has gone.
 
 Where the gain is read
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -268,6 +273,14 @@ the comparator's offset.
        1 um / 0.13 um, from a local 4 um / 2 um inverter
      - Neither half alone has overdrive from ground to the bias at the slow corner; the
        first stage's are smaller because their capacitance slows the detector's settling
+   * - First stage's tie bias
+     - replica 8 um / 0.13 um on rppd 4 um x 20 um, 200 uA from a 16 um / 0.5 um copy of the
+       replica's PMOS, 0.15 pF
+     - Keeps ``cmb``'s slow recovery after a cold start off ``mp`` and ``mn``
+   * - Equaliser
+     - PMOS 2 um / 0.13 um, one finger, on the inverted zero
+     - Shorts what the two ties leave between ``mp`` and ``mn``; one finger gives both
+       nodes the same junction
 
 Latch
 -----
@@ -507,6 +520,158 @@ ties on the first stage's capacitors inject more charge when zero falls, which i
 share. The gain at the comparator input is 12.2 to 13.5 mV/deg at tt and the chain's power
 3.29 to 3.58 mW.
 
+Zero residual with the first stage's own tie bias and the equaliser, schematic: ``signoff sim
+signoff/foyra.toml zero --corner tt --samples 20 -j 3 --out build/signoff/zero2-g``, 20
+fixed-seed samples at tt, 27 C, cold start, follower reference in the detector.
+zero_residual_deg spreads from -0.240 to +0.124 deg with a sigma of 0.112 deg, so the row
+zero_residual (at most 0.12 deg) is met, and the aim of 0.10 deg is not. The same command on the
+store before this change (``--out build/signoff/zero2-base``) gave -0.258 to +0.147 deg and
+0.127 deg. zero_raw_deg has a sigma of 0.245 deg, the gain at the comparator input is 9.5 to
+13.2 mV/deg (9.7 to 13.4 before, the equaliser's junctions take about 2%), latch_mv is 540 to
+665 mV and the chain's power 3.50 to 3.81 mW, of which the first stage's tie bias takes about
+0.24 mW. Hand runs of the worst samples (Failures met) put most of what is left in the
+detector's own move between zero mode and the first sample, and not in the ties' injection.
+
+Preamplifier after a cold start, schematic: ``signoff sim signoff/foyra.toml zero --corner
+tt,slow,fast --at temp=85 --samples 0 -j 3 --out build/signoff/zero2-preamp`` and the same at
+``--at temp=0`` (``--out build/signoff/zero2-preamp0``), no mismatch, tied inputs at 0 V when
+zero rises. The row zero_preamp (at least 200 mV) is met at all six points.
+
+.. list-table:: Zero bench, no mismatch, the store with its own first-stage tie bias
+   :header-rows: 1
+
+   * - Corner, temperature
+     - latch (mV)
+     - gain (mV/deg)
+     - power (mW)
+   * - tt, 0 C
+     - 611.8
+     - 13.68
+     - 3.65
+   * - tt, 85 C
+     - 564.3
+     - 9.76
+     - 3.71
+   * - slow, 0 C
+     - 645.5
+     - 16.01
+     - 3.06
+   * - slow, 85 C
+     - 602.6
+     - 11.66
+     - 3.11
+   * - fast, 0 C
+     - 572.1
+     - 11.78
+     - 4.26
+   * - fast, 85 C
+     - 516.2
+     - 8.09
+     - 4.32
+
+Detector with the same store, schematic: ``signoff sim signoff/foyra.toml detector -j 3 --out
+build/signoff/zero2-det``, the rows' own corners, no mismatch. Every detector row is met.
+
+.. list-table:: Detector bench with the store's own first-stage tie bias and equaliser
+   :header-rows: 1
+
+   * - Corner, temperature
+     - gain (mV/deg)
+     - transfer
+     - settle (%)
+     - margin (mV)
+     - ripple (mV)
+   * - tt, 0 C
+     - 13.81
+     - 3.67
+     - 0.63
+     - 74.7
+     - 0.142
+   * - tt, 85 C
+     - 9.78
+     - 3.08
+     - 0.41
+     - 63.1
+     - 0.125
+   * - slow, 0 C
+     - 15.88
+     - 3.91
+     - 1.51
+     - 62.6
+     - 0.107
+   * - slow, 85 C
+     - 11.56
+     - 3.34
+     - 1.08
+     - 50.1
+     - 0.094
+   * - fast, 0 C
+     - 11.92
+     - 3.45
+     - 0.37
+     - 86.9
+     - 0.191
+   * - fast, 85 C
+     - 8.12
+     - 2.82
+     - 0.21
+     - 52.5
+     - 0.164
+   * - fast, 85 C, 1.14 V
+     - 7.94
+     - 2.80
+     - 0.20
+     - 50.4
+     - 0.155
+
+The specification's detector gain (at least 8 mV/deg, fast at 1.26 V and 85 C) keeps 1.5%, where
+it kept 3.5% before. The line at 1.14 V is a row for the margin only.
+
+Comparator with the same store, schematic: ``signoff sim signoff/foyra.toml strongarm --corner
+tt,slow,fast --at temp=0,85 --samples 0 -j 1 --out build/signoff/zero2-sa``, no mismatch. No
+wrong decision and no overlap of q and qb at any of the six points (rows latch_decisions and
+latch_hold), decisions within 0.305, 0.320, 0.432, 0.453, 0.222 and 0.238 ns (tt, slow and fast
+at 0 and 85 C), a preamplifier gain of 29.1 to 52.9 and overload_mv at most 0.086 mV, all
+within about 3 ps and 2% of the run before the change (``chain-strongarm``).
+
+Calibration in the macro with the same store: ``signoff sim signoff/foyra.toml calibrate
+--corner slow --samples 4 -j 3 --out build/signoff/zero2-cal-slow``, the slow corner at 0 C,
+the nominal run and 4 fixed-seed mismatch samples, qvco_core extracted by Magic and every
+other block schematic, the store's tied inputs at 0 V from the start. Every comparison moved
+the code by its bit, and the rows residual_error and quadrature are met.
+
+.. list-table:: Calibrate bench at the slow corner, 0 C
+   :header-rows: 1
+
+   * - Run
+     - codes of the five comparisons
+     - final code
+     - residual error (deg)
+   * - nominal
+     - 16, 8, 12, 14, 15
+     - 15
+     - 0.055
+   * - sample 1
+     - 16, 8, 12, 14, 13
+     - 12
+     - 0.090
+   * - sample 2
+     - 16, 8, 12, 10, 11
+     - 11
+     - 0.152
+   * - sample 3
+     - 16, 8, 12, 14, 15
+     - 14
+     - 0.112
+   * - sample 4
+     - 16, 24, 20, 18, 17
+     - 16
+     - 0.178
+
+Samples 3 and 4 are the cases that the cold-start mend cured (5.42 deg on code 0 and 1.61 deg on
+code 24 before it, Integration notes). The calibration ended 28.7 ns after en in every run.
+The fast corner and tt were not run with this store.
+
 Detector offset before the store, schematic: ``signoff sim signoff/foyra.toml detector --corner
 tt --samples 10 -j 3``, 10 fixed-seed samples at tt, 27 C, run before the preamplifier was added
 (the detector and the store's first stage are unchanged). offset_deg spreads from -4.09 to
@@ -606,17 +771,24 @@ Open points
 -----------
 
 - The store's mend for a cold start (Failures met) cost settling (1.996% at the slow corner
-  and 0 C against the row's 2%, now 1.45% with the follower reference) and probably zero
-  residual (0.104 against 0.086 deg sigma on
-  the same 11 samples at tt). The first stage's ties back at 0.5 um, leaning on the stiffer
-  ``cmb``, would give both back at the price of a slower cold start; that was not run. The
-  row's 20 samples in the CI run of bc31aac (schematic) gave 0.1249 deg sigma against 0.12, so
-  the row is missed and stands in signoff/pending.
-- The chain's power at tt in the zero bench is about 3.5 mW against 4 mW, most of the rise from
-  the preamplifier's 800 uA replica.
-- The row zero_preamp was run at the slow corner, 0 C and at tt, 27 C (the zero runs under
-  Results), not yet at the fast corner or at 85 C. The comparator's offset rows were last run
-  before the mend, which took the preamplifier's gain down by about 8%.
+  and 0 C against the row's 2%, 1.51% now with the follower reference and the equaliser). The
+  row zero_residual is met at 0.112 deg sigma, short of the aim of 0.10 deg that would leave the
+  whole run some margin, and it stands on its 20 fixed seeds.
+- What is left of the zero residual in the worst samples is mostly the detector's own move
+  between zero mode and the first sample (about -0.15 deg in samples 1 and 17 and -0.24 deg in
+  sample 10, hand runs under Failures met). In the hand runs of samples 1 and 17 with ``cma``
+  and a 4 um equaliser the store's part was -0.045 and -0.063 deg, nearly all of it from the
+  first stage's gain. The detector's load nodes' common mode rises about 16 mV in the 2 ns after
+  zero falls, following a kick of about 150 mV on the edge, and the first stage's gain follows
+  its tail's and pair's drain-source voltages, so about 1% of the 84 to 101 mV held at its
+  output changes before the first sample. ``cma`` was also still rising about 15 mV/ns when zero
+  fell. A first-stage tail with a higher output resistance at the same current, and a faster
+  ``cma``, were not run to the end (a 15 um / 0.52 um tail on ``vb`` carried far more than its
+  150 uA).
+- The chain's power at tt in the zero bench is 3.50 to 3.81 mW against 4 mW, most of the rise
+  from the preamplifier's 800 uA replica and 0.24 mW from the first stage's tie bias.
+- The comparator's offset rows were last run before the mend, which took the preamplifier's
+  gain down by about 8%, and were not rerun with the first stage's own tie bias.
 - The calibrate decks start with the store's tied inputs wherever the operating point puts
   them. An ``.ic`` at 0 V there, as in the zero bench, would test the cold start in the macro
   and cures the failed operating point of fast sample 2 (Integration notes).
@@ -627,8 +799,9 @@ Open points
   the bleed at the fast corner, 1.14 V and 85 C. The bleed and the quads at the fast corner
   and the RF pair at the slow corner share what is left, so a sample with mismatch can miss
   it; the detector's ten samples at tt (Results) were not rerun.
-- The gain at the fast corner and 85 C is 8.28 mV/deg, 3.5% over the specification and short
-  of the aim of 10, and 8.07 mV/deg with fast transistors and slow passives.
+- The gain at the fast corner and 85 C is 8.12 mV/deg with the equaliser, 1.5% over the
+  specification and short of the aim of 10. Before the equaliser it was 8.28 mV/deg, and
+  8.07 mV/deg with fast transistors and slow passives, which was not rerun.
 - The comparator's offset was sampled at tt (0, 27 and 85 C) and at the fast corner and 85 C,
   not at the slow corner, where both gains are higher.
 - The preamplifier costs about 0.6 mW and three stored stages. Two preamplifier stages would
@@ -820,3 +993,31 @@ to the first design.
      corner put the load nodes 17 mV lower there, and the quads' smaller drain-source voltage
      took 1.5 mV from the RF pair below them. The divider went to 63.5 um over 36.5 um, 3 mV
      higher at every corner (Results).
+#. Zero residual after the cold-start mend (``signoff sim signoff/foyra.toml zero --corner tt
+   --samples 20 -j 3 --out build/signoff/zero2-base``, tt, 27 C, 20 samples, follower
+   reference): 0.127 deg sigma against 0.12. Hand runs of samples 1, 10 and 17 (ngspice on
+   copies of that run's decks with the store's inner nodes saved, tt, 27 C) split the three
+   worst residuals (-0.255, -0.258 and -0.237 deg) into the detector's own move between zero mode
+   and the first sample (-0.146, -0.244 and -0.151 deg) and the store's part (-0.109, -0.014
+   and -0.086 deg). The ties' injection was at most 0.017 deg of it. The rest came from the
+   cold start. ``cmb`` was still rising about 20 mV/ns when zero fell, because stages 2 to 4
+   turn on from ground one after another and their capacitors draw on it, and through the first
+   stage's two ties, whose resistances differ, the ramp left ``mp`` and ``mn`` 0.53 mV apart in
+   sample 1. The same ramp, carried through the 70 fF capacitors, held the first stage's output
+   common mode about 13 mV high, and its gain moved as that relaxed. In sample 1 without the
+   ``.ic`` (a warm start) the residual was -0.174 deg, with -0.027 deg from the store. Four
+   attempts, each a hand run of sample 1 (and of sample 17 where given):
+
+   - The first stage's ties at 0.5 um, as the open points proposed: -1.036 deg. The tied inputs
+     were still 40 mV under ``cmb`` and 8.8 mV apart when zero fell.
+   - The first stage's ties at 4 um: -0.193 deg, with 0.18 mV left between ``mp`` and ``mn``
+     and twice the injection (0.34 mV).
+   - A 4 um equaliser between ``mp`` and ``mn`` on the inverted zero: -0.202 deg (-0.224 in
+     sample 17), 0.10 mV left between them, but the gain 2.8% lower. With the first stage's ties
+     also on their own replica (``cma``): -0.189 and -0.213 deg.
+   - The first stage's tail at 15 um / 0.52 um, for more output resistance: the tail carried far
+     more than 150 uA on ``vb``, the stage's outputs fell to 0.31 V and the gain to
+     3.6 mV/deg. Not kept.
+
+   The store kept ``cma`` and a 2 um equaliser of one finger, so that ``mp`` and ``mn`` see the
+   same junction: 0.112 deg sigma over the 20 samples (Results).
