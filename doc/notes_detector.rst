@@ -672,6 +672,13 @@ Samples 3 and 4 are the cases that the cold-start mend cured (5.42 deg on code 0
 code 24 before it, Integration notes). The calibration ended 28.7 ns after en in every run.
 The fast corner and tt were not run with this store.
 
+Comparator offset with the same store, schematic: ``signoff sim signoff/foyra.toml strongarm
+--corner tt --samples 10 -j 1 --out build/signoff/zero2-sa10``, 10 fixed-seed samples at tt,
+27 C. offset_mv spreads from -0.04 to +0.46 mV with a sigma of 0.147 mV, so the row
+comparator_offset (at most 1 mV) is met, with no wrong decision, no overlap, decisions within
+0.327 ns and a preamplifier gain of 38.7 to 41.0. The store's new devices come before the latch
+in the netlist, so these samples draw the latch's mismatch differently from the earlier runs.
+
 Detector offset before the store, schematic: ``signoff sim signoff/foyra.toml detector --corner
 tt --samples 10 -j 3``, 10 fixed-seed samples at tt, 27 C, run before the preamplifier was added
 (the detector and the store's first stage are unchanged). offset_deg spreads from -4.09 to
@@ -787,8 +794,9 @@ Open points
   150 uA).
 - The chain's power at tt in the zero bench is 3.50 to 3.81 mW against 4 mW, most of the rise
   from the preamplifier's 800 uA replica and 0.24 mW from the first stage's tie bias.
-- The comparator's offset rows were last run before the mend, which took the preamplifier's
-  gain down by about 8%, and were not rerun with the first stage's own tie bias.
+- The comparator's offset was rerun with the first stage's own tie bias at tt, 27 C only
+  (10 samples, Results). The samples at 0 and 85 C and the 50-sample run date from before the
+  cold-start mend, which took the preamplifier's gain down by about 8%.
 - The calibrate decks start with the store's tied inputs wherever the operating point puts
   them. An ``.ic`` at 0 V there, as in the zero bench, would test the cold start in the macro
   and cures the failed operating point of fast sample 2 (Integration notes).
