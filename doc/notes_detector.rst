@@ -670,7 +670,10 @@ the code by its bit, and the rows residual_error and quadrature are met.
 
 Samples 3 and 4 are the cases that the cold-start mend cured (5.42 deg on code 0 and 1.61 deg on
 code 24 before it, Integration notes). The calibration ended 28.7 ns after en in every run.
-The fast corner and tt were not run with this store.
+The same command at ``--corner fast --samples 2`` (``--out build/signoff/zero2-cal-fast``, fast
+at 85 C) gave 0.294 deg in the nominal run (codes 16, 24, 20, 18, 17, final 16), and 0.321 and
+0.223 deg in samples 1 and 2 (codes 16, 8, 12, 14, 13, final 13 in both). Fast samples 3 and 4
+and tt were not run with this store.
 
 Comparator offset with the same store, schematic: ``signoff sim signoff/foyra.toml strongarm
 --corner tt --samples 10 -j 1 --out build/signoff/zero2-sa10``, 10 fixed-seed samples at tt,
