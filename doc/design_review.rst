@@ -148,8 +148,9 @@ the README's results table lists their figures.
        deg sigma and the next cells 3.0 deg sigma, dominated by the quads' pair offsets. The
        detector now stores its offset in a zero phase after en (D1, D2, D4).
      - Bench zero prints zero_residual_deg; own row zero_residual (20 samples at tt, sigma at most
-       0.12 deg), missed after the store's cold-start mend: 0.1249 deg in the CI run of bc31aac
-       (signoff/pending). Row residual_error.
+       0.12 deg). It was missed after the store's cold-start mend (0.1249 deg in the CI run of
+       bc31aac) and is met again with the first stage's ties on a bias of their own, 0.112 deg
+       (Quadrature-error detector, Results). Row residual_error.
    * - S3
      - A PMOS switch of a tenth of the tank's parallel resistance is weaker than the pair's
        negative conductance, so the disabled tanks would oscillate.
@@ -221,8 +222,10 @@ the README's results table lists their figures.
      - minor
      - The RF pairs have tails again (D2). margin_mv is the least time average of vds - vdsat
        while driven, at every corner, the slow one at 1.14 V.
-     - Bench detector (margin_mv, margin_peak_mv); own row qed_margin. The least single value at
-       the drive peaks is negative in the RF pairs (README, results).
+     - Bench detector (margin_mv, margin_peak_mv); own rows qed_margin and qed_margin_fast_low
+       (fast at 1.14 V and 85 C, met with the follower reference for the load nodes' common
+       mode). The least single value at the drive peaks is negative in the RF pairs (README,
+       results).
    * - C7
      - The preamplifier's current falls to about 64% at slow, 0 C, and its gain to about 6.4.
      - minor

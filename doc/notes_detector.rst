@@ -516,9 +516,11 @@ row holds the slow corner). At tt, 27 C, the 11 samples give latch_mv of 535 to 
 zero_residual_deg from -0.25 to +0.09 deg with a sigma of 0.104 deg, where the same 11 samples
 of the store before the mend (warm start) gave 0.086 deg. The row zero_residual (at most
 0.12 deg over 20 samples at tt) is therefore not shown met for the mended store. The larger
-ties on the first stage's capacitors inject more charge when zero falls, which is the likely
-share. The gain at the comparator input is 12.2 to 13.5 mV/deg at tt and the chain's power
-3.29 to 3.58 mW.
+ties on the first stage's capacitors inject more charge when zero falls, which was taken for
+the likely share; hand runs later put most of the store's part in ``cmb``'s ramp after the
+cold start instead (Failures met, zero residual after the cold-start mend), and the injection
+at under 0.02 deg. The gain at the comparator input is 12.2 to 13.5 mV/deg at tt and the
+chain's power 3.29 to 3.58 mW.
 
 Zero residual with the first stage's own tie bias and the equaliser, schematic: ``signoff sim
 signoff/foyra.toml zero --corner tt --samples 20 -j 3 --out build/signoff/zero2-g``, 20
@@ -800,19 +802,20 @@ Open points
 - The comparator's offset was rerun with the first stage's own tie bias at tt, 27 C only
   (10 samples, Results). The samples at 0 and 85 C and the 50-sample run date from before the
   cold-start mend, which took the preamplifier's gain down by about 8%.
-- The calibrate decks start with the store's tied inputs wherever the operating point puts
-  them. An ``.ic`` at 0 V there, as in the zero bench, would test the cold start in the macro
-  and cures the failed operating point of fast sample 2 (Integration notes).
-- The follower reference was run on the detector and cmfb benches only. The zero, calibrate,
-  noise and core benches also hold qed and were not rerun; the reference draws the same 20 uA
-  as before, so the chain's power is unchanged.
+- The follower reference and the first stage's own tie bias were run together on the detector,
+  zero, strongarm and calibrate benches (calibrate at the slow corner with its four samples and
+  at the fast corner with samples 1 and 2, Results), and the reference alone on the cmfb bench.
+  The noise and core benches also hold qed and were not rerun with either.
 - The headroom row is met by 0.1 mV in the RF pair at the slow corner and 85 C and by 0.4 mV in
   the bleed at the fast corner, 1.14 V and 85 C. The bleed and the quads at the fast corner
   and the RF pair at the slow corner share what is left, so a sample with mismatch can miss
   it; the detector's ten samples at tt (Results) were not rerun.
 - The gain at the fast corner and 85 C is 8.12 mV/deg with the equaliser, 1.5% over the
   specification and short of the aim of 10. Before the equaliser it was 8.28 mV/deg, and
-  8.07 mV/deg with fast transistors and slow passives, which was not rerun.
+  8.07 mV/deg with fast transistors and slow passives, which was not rerun. At the fast
+  corner, 1.14 V and 85 C, a crossed corner where only the headroom row is held, the gain is
+  7.94 mV/deg against the specification's 8 (8.10 before the equaliser); it is listed in
+  signoff/pending (crossed_fast_hot_low).
 - The comparator's offset was sampled at tt (0, 27 and 85 C) and at the fast corner and 85 C,
   not at the slow corner, where both gains are higher.
 - The preamplifier costs about 0.6 mW and three stored stages. Two preamplifier stages would
