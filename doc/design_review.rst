@@ -149,8 +149,8 @@ the README's results table lists their figures.
        detector now stores its offset in a zero phase after en (D1, D2, D4).
      - Bench zero prints zero_residual_deg; own row zero_residual (20 samples at tt, sigma at most
        0.12 deg). It was missed after the store's cold-start mend (0.1249 deg in the CI run of
-       bc31aac) and is met again with the first stage's ties on a bias of their own, 0.112 deg
-       (Quadrature-error detector, Results). Row residual_error.
+       bc31aac) and is met again with the first stage's ties on a bias of their own, 0.1120 deg
+       in the CI run of da7638b. Row residual_error.
    * - S3
      - A PMOS switch of a tenth of the tank's parallel resistance is weaker than the pair's
        negative conductance, so the disabled tanks would oscillate.
@@ -191,7 +191,8 @@ the README's results table lists their figures.
        steers current between the two lag-steering lines.
      - Bench trim prints trim_span_deg and lsb_deg; own row trim_span (at least 6 deg, every
        corner, 0 and 85 C, vtune 0, 0.6 and 1.2 V), met on the extracted core in the CI run of
-       bc31aac: least 6.27 deg (slow, 85 C), largest LSB 0.515 deg (fast). Row residual_error.
+       da7638b: least 6.41 deg (slow, 85 C), largest LSB 0.531 deg (fast, 85 C). The crossed
+       corners are recorded in doc/records/crossed_trim_*.md. Row residual_error.
    * - C3
      - A model that scales the DAC's slope with the coupling lag from an .ac run predicts 8 to 9.5
        deg at code 31 at fast, where the transistors give about 2 deg, and would pass the range
@@ -248,8 +249,8 @@ the README's results table lists their figures.
        strengthened against the cross-coupled current, and the sources sized one at a time against
        a skew budget of 4.5 deg at 3 sigma (Quadrature VCO, Skew under mismatch).
      - Bench skew prints pretrim_error_deg; own row skew (3 sigma of 20 samples at every corner,
-       at most 4.5 deg), met on the extracted core in the CI run of bc31aac: mean plus 3 sigma
-       3.44 deg at slow, 3.03 at tt, 2.37 at fast. Row residual_error.
+       at most 4.5 deg), met on the extracted core in the CI run of da7638b: mean plus 3 sigma
+       3.43 deg at slow, 3.03 at tt, 2.37 at fast. Row residual_error.
    * - D1
      - A store tied to bias on the comparator side loads the detector's 6 kohm node for 1.4 ns, so
        about 12% of the offset stays wrongly stored at the earliest enable.

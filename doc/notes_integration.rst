@@ -222,52 +222,83 @@ residual error was 0.25 to 0.33 deg at vtune 0 and 0.006 to 0.33 deg at 1.2 V, w
 Time of the whole run
 ---------------------
 
-The whole check (.ci/run on a fresh clone of bc31aac, 8 cores, qvco_core extracted) took 116
-minutes (6959 s), against the aim of 30 minutes and the limit of 120. Its spec check ran
-6374 s and its two faults 546 s. Each calibrate run simulates
-35.4 ns at steps of 0.5 ps, and a profile of the deck (ngspice ``rusage``, first 6 ns at tt,
-alone on the machine) put 86% of its time in device evaluation, about 13 us per MOS and Newton
-iteration at 3.6 iterations a time point. With eight runs at once each took about 40% longer
-than alone.
+The whole check (``.ci/run`` on a fresh clone of da7638b, 8 cores, qvco_core extracted) took 79
+minutes (4768 s), against the aim of 30 minutes and the limit of 120. Its spec check ran 4366 s
+and its two faults 347 s; the core's own configuration ran beside it. The check before
+(bc31aac) took 116 minutes. The table gives the processor time of each bench from the times of
+its run folders' files.
 
-.. list-table:: Processor time of the spec check in that run (minutes, from the run folders)
+.. list-table:: Processor time of the spec check (minutes), da7638b against bc31aac
    :header-rows: 1
-   :widths: 30 14 28 28
+   :widths: 30 10 20 20 20
 
    * - Bench
      - Runs
-     - Processor time
-     - Longest run
+     - Processor time, da7638b
+     - Longest run, da7638b
+     - Processor time, bc31aac
    * - calibrate
      - 15
+     - 282
+     - 21
      - 395
-     - 28
    * - calibrate_early
      - 2
+     - 34
+     - 17
      - 46
-     - 23
    * - skew
      - 60
+     - 74
+     - 1.4
      - 107
-     - 2.3
-   * - tune, swing, startup, trim
-     - 28
-     - 200
-     - 11
+   * - tune, swing, trim
+     - 19
+     - 84
+     - 7.0
+     - 158
+   * - startup
+     - 9
+     - 36
+     - 4.5
+     - 42
    * - detector, zero, strongarm, noise
      - 52
+     - 64
+     - 1.9
      - 85
-     - 2.5
    * - all of the spec check
      - 191
+     - 573
+     - 21
      - 833
-     - 28
 
-The fifteen calibrate runs of the locked rows fill the eight cores for two waves of about 27
-minutes, and the two early-enable runs, queued after every locked row, started 71 minutes into
-the check. Cutting the deck's device count (the drawn core is 98 MOS and 16 HBTs, the detector and
-store about 90 MOS) and scheduling the long runs first are the next steps. Sample counts were
-not cut.
+Part of the fall in the calibrate runs' time comes from the shorter transient (7.6%), and the
+rest from the machine's load: with fewer long runs of the other benches beside them, each
+calibrate run took 17 to 21 minutes against 25 to 28 before. The early-enable runs started
+48 minutes into the check and were done by 65.
+
+Every calibrate run is bound by device evaluation. The calibrate deck of bc31aac holds 295 MOS,
+51 of the kit's resistors (r3_cmc, also compiled models) and 16 HBTs. A 4 ns run of it at tt with
+ngspice's ``rusage``, five runs at once on the machine, took 3.4 Newton iterations on each
+0.5 ps time point and 16.5 ms a point, 86% of it in loading the devices. The same 4 ns with
+KLU, with the trapezoidal method, with reltol 1e-3 in place of 1e-4, or with vntol 1e-5 and
+abstol 1e-10 kept the iterations a point within 5% and the time within 7%, so none was taken
+further. With the HBTs' self-heating off the run was slower, at 2 ns when the others had
+finished their 4 ns, and it was stopped there. The seventeen calibrate runs of the locked rows and
+of early_enable therefore take 17 to 21 minutes each with the machine full, and they put a floor
+of about 40 minutes under the whole check on 8 cores, above the aim of 30 minutes, before any
+other bench runs (doc/attempts/ci_time_1.rst to ci_time_3.rst). The 15 calibrate runs are those of the locked rows quadrature (every corner) and
+residual_error (four samples at each of three corners), and no sample count was cut.
+
+What was shortened: the calibrate bench reads the calibrated lead over 1 ns from 2 ns after
+the final code reaches the DAC and ends 0.2 ns later, 32.7 ns in place of 35.4 ns (36.4 in
+place of 39.1 ns for calibrate_early). On the 15 calibrate runs of the bc31aac run the shorter
+window moved residual_error_deg by at most 0.004 deg. The post script fails when the run ends
+before that window, so a later search time cannot pass unread. The skew bench ends at 3.2 ns
+in place of 3.6 ns: cut to 3.2 ns, the 60 samples of the bc31aac run read the same lead within
+0.01 deg, and the lead moved at most 0.026 deg between the last two windows against the
+bench's 0.05.
 
 The tune, swing and trim benches start the cores once and then step their conditions within
 one transient. The deck steps vtune through its 100 ohm and all five trim bits together through

@@ -26,36 +26,37 @@ tester trim.
 
 ## Results
 
-The table below is from the last whole run, `.ci/run` on a fresh clone of bc31aac
-(2026-12-21, 8 cores, 116 minutes), made by doc/results_table.py. In the Status column "on the
-schematic" is signoff's wording for a run in which any cell is a schematic: every bench that
-holds qvco_core simulates its extracted layout. `signoff run signoff/qvco_core.toml` ended
-SIGNOFF PASS (zero DRC errors, an LVS match, core_tune_high on the extracted core at every
-corner, the layout fault caught). `signoff run signoff/foyra.toml` ended SIGNOFF FAIL on one row
-that was not on the pending list, zero_residual (0.1249 deg against 0.12), which the store's
-mend for a cold start made worse and which is now listed in signoff/pending. Both planted
-faults of that configuration were caught. The other rows that are not met, and the parts of
-the specification that are not built yet, are listed with their reasons in signoff/pending,
-which CI prints. The run takes about two hours, against the aim of 30 minutes (Integration
-notes, Time of the whole run).
+The table below is from the last whole run, `.ci/run` on a fresh clone of da7638b
+(2026-12-21, 8 cores, an empty HOME, exit 0 after 79 minutes), made by doc/results_table.py. In
+the Status column "on the schematic" is signoff's wording for a run in which any cell is a
+schematic: every bench that holds qvco_core simulates its extracted layout.
+`signoff run signoff/qvco_core.toml` ended SIGNOFF PASS (zero DRC errors, an LVS match,
+core_tune_high on the extracted core at every corner, the layout fault caught).
+`signoff run signoff/foyra.toml` ended SIGNOFF OPEN: the only rows that failed were
+model_agreement and cal_range, whose model bench is not built yet and which stand in
+signoff/pending, and both planted faults of that configuration were caught. The stretch rows
+phase_noise and swing_fast are missed. The parts of the specification that are not built yet
+and the crossed corners that no row holds are listed with their reasons in signoff/pending,
+which CI prints. The run takes 79 minutes, against the aim of 30 (Integration notes, Time of
+the whole run).
 
-From `.ci/run on a fresh clone of bc31aac`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
+From `.ci/run on a fresh clone of da7638b`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| calibrated quadrature error, typical | at most 1.5 | 0.27663 | deg | tt | met on the schematic |
-| calibrated quadrature error, every corner | at most 1.5 | 0.29393 | deg | fast | met on the schematic |
-| calibrated quadrature error, extracted core, mismatch at every corner | at most 1.5 | 0.31725 | deg | tt sample 2 | met on the schematic |
-| enable to final trim code | at most 30 | 28.735 | ns | slow | met on the schematic |
-| total power | at most 30 | 13.538 | mW | tt | met on the schematic |
-| detector and filter gain around quadrature | at least 8 | 8.2378 | mV/deg | fast temp=85 | met on the schematic |
-| frequency at vtune = 0 V, extracted core | at most 39 | 36.501 | GHz | fast temp=0 | met on the schematic |
-| frequency at vtune = 1.2 V, extracted core | at least 41 | 42.306 | GHz | slow temp=85 | met on the schematic |
-| peak differential swing per phase into 30 fF per side | at least 400 | 420.69 | mV | slow temp=85 | met on the schematic |
-| enable edge to 90% amplitude from a 1 mV imbalance | at most 2 | 1.1297 | ns | slow temp=85 | met on the schematic |
-| phase by which I leads Q after start-up, within 45 deg of quadrature | at least 45, at most 135 | 90.05 | deg | slow temp=85 | met on the schematic |
-| quadrature error before trim, reported | no limit | 0.0054334 | deg | tt | measured on the schematic (stretch) |
-| phase noise at 1 MHz offset, Leeson estimate from .noise | at most -90 | -86.499 | dBc/Hz | slow | missed on the schematic (stretch) |
+| calibrated quadrature error, typical | at most 1.5 | 0.28335 | deg | tt | met on the schematic |
+| calibrated quadrature error, every corner | at most 1.5 | 0.30176 | deg | fast | met on the schematic |
+| calibrated quadrature error, extracted core, mismatch at every corner | at most 1.5 | 0.34386 | deg | fast sample 1 | met on the schematic |
+| enable to final trim code | at most 30 | 28.735 | ns | tt | met on the schematic |
+| total power | at most 30 | 13.743 | mW | tt | met on the schematic |
+| detector and filter gain around quadrature | at least 8 | 8.1229 | mV/deg | fast temp=85 | met on the schematic |
+| frequency at vtune = 0 V, extracted core | at most 39 | 36.5 | GHz | fast temp=0 | met on the schematic |
+| frequency at vtune = 1.2 V, extracted core | at least 41 | 42.294 | GHz | slow temp=85 | met on the schematic |
+| peak differential swing per phase into 30 fF per side | at least 400 | 419.68 | mV | slow temp=85 | met on the schematic |
+| enable edge to 90% amplitude from a 1 mV imbalance | at most 2 | 1.1321 | ns | slow temp=85 | met on the schematic |
+| phase by which I leads Q after start-up, within 45 deg of quadrature | at least 45, at most 135 | 90.051 | deg | slow temp=85 | met on the schematic |
+| quadrature error before trim, reported | no limit | 0.0068986 | deg | tt | measured on the schematic (stretch) |
+| phase noise at 1 MHz offset, Leeson estimate from .noise | at most -90 | -86.498 | dBc/Hz | slow | missed on the schematic (stretch) |
 | model against transistors, phase error over trim code | at most 0.5 |  | deg |  | not measured |
 | imposed skew of either sign that calibration brings within 1.5 deg, on the model | at least 5 |  | deg |  | not measured |
 | self-checking bench failures | at most 0 | 0 |  | tt | met |
@@ -65,25 +66,25 @@ From `.ci/run on a fresh clone of bc31aac`. Every bench that holds qvco_core sim
 | worst hold slack, slow and fast | at least 0 | 0.0751 | ns | tt | met |
 | time from decision to the next falling edge in which q and qb are not complementary | at most 0 | 0 | ps | tt temp=0 | met on the schematic |
 | wrong decisions at about 1 mV at the comparator input, also right after 30 mV of the other sign at the store's input | at most 0 | 0 |  | tt temp=0 | met on the schematic |
-| falling clock edge to decision at about 1 mV at the comparator input, the logic's timing budget | at most 0.5 | 0.45047 | ns | slow temp=85 | met on the schematic (stretch) |
-| comparator offset at its input, where detector.gain_mv_per_deg is read | at most 1 | 0.23181 | mV | tt, sigma of 10 samples | met on the schematic (stretch) |
-| calibrated quadrature error, en 0.1 ns before a clock edge, start from the Q-leading mode | at most 1.5 | 0.2942 | deg | fast | met on the schematic |
-| least Vds minus Vdsat in the detector, time average under drive | at least 50 | 51.274 | mV | slow temp=85 | met on the schematic |
-| least Vds minus Vdsat in the detector, time average under drive, fast at 1.14 V and 85 C | at least 50 | 47.411 | mV | fast temp=85 vdd=1.14 | missed on the schematic |
-| 80 GHz ripple at the comparator input | at most 0.4 | 0.2128 | mV | fast temp=0 | met on the schematic |
-| share of a 4 deg step of the tanks' drive left at the comparator input 1.5 ns later | at most 2 | 1.9964 | % | slow temp=0 | met on the schematic |
-| offset store's transfer, comparator input over detector output | at least 0.9 | 2.9264 |  | fast temp=85 | met on the schematic |
-| detector offset left after the store, from a still lo at the earliest enable | at most 0.12 | 0.12493 | deg | tt, sigma of 20 samples | missed on the schematic |
-| latch input after a 4 deg step, signed by the comparator input's move, with the store's tied inputs at ground when zero rises | at least 200 | 518.54 | mV | fast temp=85 | met on the schematic |
-| phase margin of the detector load's common-mode loop | at least 60 | 67.87 | deg | fast temp=0 | met on the schematic |
-| supply and bias rising from zero to the load's common mode within 5 mV | at most 40 | 35.081 | ns | slow temp=0 | met on the schematic |
-| enable edge to within 0.5 deg of the final phase, from 1 mV in the Q-leading mode | at most 6 | 0.88644 | ns | fast temp=85 | met on the schematic |
-| largest tank amplitude while en is low | at most 1 | 9.8819e-06 | mV | tt temp=85 | met on the schematic |
-| largest swing, against base-collector forward bias | at most 700 | 755.53 | mV | fast temp=0 | missed on the schematic (stretch) |
-| frequency at vtune = 0.6 V, typical, against the calibrate bench's f_ghz | no limit | 37.55 | GHz | tt | measured on the schematic (stretch) |
-| frequency of the calibrated macro at vtune = 0.6 V, typical | no limit | 37.542 | GHz | tt | measured on the schematic (stretch) |
-| trim span of the weaker sign about quadrature, codes 0 and 31, vtune 0, 0.6 and 1.2 V | at least 6 | 6.269 | deg | slow temp=85 | met on the schematic |
-| quadrature error before trim at code 10000, 3 sigma of fixed-seed mismatch samples | at least -4.5, at most 4.5 | 3.4376 | deg | slow, 3sigma of 20 samples | met on the schematic |
+| falling clock edge to decision at about 1 mV at the comparator input, the logic's timing budget | at most 0.5 | 0.45318 | ns | slow temp=85 | met on the schematic (stretch) |
+| comparator offset at its input, where detector.gain_mv_per_deg is read | at most 1 | 0.14665 | mV | tt, sigma of 10 samples | met on the schematic (stretch) |
+| calibrated quadrature error, en 0.1 ns before a clock edge, start from the Q-leading mode | at most 1.5 | 0.30177 | deg | fast | met on the schematic |
+| least Vds minus Vdsat in the detector, time average under drive | at least 50 | 50.111 | mV | slow temp=85 | met on the schematic |
+| least Vds minus Vdsat in the detector, time average under drive, fast at 1.14 V and 85 C | at least 50 | 50.427 | mV | fast temp=85 vdd=1.14 | met on the schematic |
+| 80 GHz ripple at the comparator input | at most 0.4 | 0.19062 | mV | fast temp=0 | met on the schematic |
+| share of a 4 deg step of the tanks' drive left at the comparator input 1.5 ns later | at most 2 | 1.5136 | % | slow temp=0 | met on the schematic |
+| offset store's transfer, comparator input over detector output | at least 0.9 | 2.8222 |  | fast temp=85 | met on the schematic |
+| detector offset left after the store, from a still lo at the earliest enable | at most 0.12 | 0.11202 | deg | tt, sigma of 20 samples | met on the schematic |
+| latch input after a 4 deg step, signed by the comparator input's move, with the store's tied inputs at ground when zero rises | at least 200 | 516.16 | mV | fast temp=85 | met on the schematic |
+| phase margin of the detector load's common-mode loop | at least 60 | 64.461 | deg | fast temp=0 | met on the schematic |
+| supply and bias rising from zero to the load's common mode within 5 mV | at most 40 | 35.995 | ns | slow temp=0 | met on the schematic |
+| enable edge to within 0.5 deg of the final phase, from 1 mV in the Q-leading mode | at most 6 | 0.88632 | ns | fast temp=85 | met on the schematic |
+| largest tank amplitude while en is low | at most 1 | 1.3163e-09 | mV | slow temp=85 | met on the schematic |
+| largest swing, against base-collector forward bias | at most 700 | 756.01 | mV | fast temp=0 | missed on the schematic (stretch) |
+| frequency at vtune = 0.6 V, typical, against the calibrate bench's f_ghz | no limit | 37.545 | GHz | tt | measured on the schematic (stretch) |
+| frequency of the calibrated macro at vtune = 0.6 V, typical | no limit | 37.538 | GHz | tt | measured on the schematic (stretch) |
+| trim span of the weaker sign about quadrature, codes 0 and 31, vtune 0, 0.6 and 1.2 V | at least 6 | 6.4082 | deg | slow temp=85 | met on the schematic |
+| quadrature error before trim at code 10000, 3 sigma of fixed-seed mismatch samples | at least -4.5, at most 4.5 | 3.4309 | deg | slow, 3sigma of 20 samples | met on the schematic |
 
 ![Calibration at tt](doc/calibration_tt.png)
 
