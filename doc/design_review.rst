@@ -78,7 +78,8 @@ the README's results table lists their figures.
        edge. The planted fault swaps one core's coupling bases (D7).
      - Bench startup prints the modal amplitudes at the edge and i_lead_deg at every corner and at
        0 and 85 C. The equal-split start is bench startup_split, run by make startup-split and
-       recorded. Fault coupling_swap must fail row i_leads_q on the extracted core (D7).
+       recorded: with the circuits of da7638b every corner at 0 and 85 C reached 90% within 0.99 ns with
+       I leading by 89.97 to 90.05 deg (doc/records/startup_split.md). Fault coupling_swap must fail row i_leads_q on the extracted core (D7).
    * - R7
      - A model with the typical DAC slope misses codes 0 and 31 by 0.6 to 1 deg at the extremes.
      - serious

@@ -805,7 +805,7 @@ Open points
 - The follower reference and the first stage's own tie bias were run together on the detector,
   zero, strongarm and calibrate benches (calibrate at the slow corner with its four samples and
   at the fast corner with samples 1 and 2, Results), and the reference alone on the cmfb bench.
-  The noise and core benches also hold qed and were not rerun with either.
+  The noise and core benches, which also hold qed, ran with both in the CI run of da7638b.
 - The headroom row is met by 0.1 mV in the RF pair at the slow corner and 85 C and by 0.4 mV in
   the bleed at the fast corner, 1.14 V and 85 C. The bleed and the quads at the fast corner
   and the RF pair at the slow corner share what is left, so a sample with mismatch can miss

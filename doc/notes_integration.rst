@@ -182,7 +182,8 @@ schematic".
      - 6.27 deg
    * - fast_hot_low: ff, 1.14 V, 85 C, passives bcs
      - detector headroom 47.6 mV against 50 with the rppd reference, 50.4 mV with the follower
-       reference (row qed_margin_fast_low, Quadrature-error detector, Results); the rest met
+       reference (row qed_margin_fast_low); gain 7.94 mV/deg against 8 with the store's
+       equaliser (pending, crossed_fast_hot_low); the rest met
      - met: t90 0.77 ns, lead 89.98 deg, quadrature in 0.88 ns
      - 7.25 deg
    * - fast_cold: ff, 1.26 V, 0 C, passives bcs
@@ -194,14 +195,16 @@ schematic".
      - met: t90 0.67 ns, lead 89.99 deg, quadrature in 0.89 ns
      - 7.33 deg
    * - fast_slow_passives: ff, 1.26 V, 85 C, passives wcs
-     - detector headroom 4.8 mV against 50 with the rppd reference, 58.1 mV with the follower
-       reference; in 2 of 10 strongarm samples the offset lies beyond the bench's staircase
-       (pending, crossed_fast_slow_passives); the rest met
+     - detector headroom 4.8 mV against 50 with the rppd reference, 58.0 mV with the follower
+       reference; gain 7.95 mV/deg against 8, and in 3 of 10 strongarm samples the offset lies
+       beyond the bench's staircase (pending, crossed_fast_slow_passives); the rest met
      - met: t90 1.01 ns, lead 90.04 deg, quadrature in 0.69 ns
      - 5.999 deg against 6, 6.12 deg with the trim units 2% larger
 
-The chain's runs are of the detector chain before the store's mend for a cold start; the VCO's
-are of the drawn core with the matched lag lines, the widened trim and the 6% higher bias
+The chain's figures are from ``make crossed CROSSED_SET=chain CROSSED_BENCHES="detector
+strongarm cmfb" CROSSED_JOBS=3`` on the circuits of da7638b (the follower reference and the
+store's own first-stage tie bias), and the first headroom figure of each crossing from the
+run before those changes; the VCO's are of the drawn core with the matched lag lines, the widened trim and the 6% higher bias
 (``make crossed CROSSED_SET=vco CROSSED_BENCHES=startup``, one corner a run). The trim spans
 are from ``make crossed CROSSED_SET=trim CROSSED_BENCHES=trim CROSSED_JOBS=1`` on 13a92af, with
 the trim bench of six separate runs (doc/records/crossed_trim_*.md). The one miss, at
