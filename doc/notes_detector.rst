@@ -812,7 +812,8 @@ Open points
   it; the detector's ten samples at tt (Results) were not rerun.
 - The gain at the fast corner and 85 C is 8.12 mV/deg with the equaliser, 1.5% over the
   specification and short of the aim of 10. Before the equaliser it was 8.28 mV/deg, and
-  8.07 mV/deg with fast transistors and slow passives, which was not rerun. At the fast
+  8.07 mV/deg with fast transistors and slow passives, where it is now 7.95 mV/deg (make
+  crossed, chain set, on da7638b; listed in signoff/pending). At the fast
   corner, 1.14 V and 85 C, a crossed corner where only the headroom row is held, the gain is
   7.94 mV/deg against the specification's 8 (8.10 before the equaliser); it is listed in
   signoff/pending (crossed_fast_hot_low).
