@@ -293,6 +293,21 @@ def amplitude(time, signal, start, stop):
     return float(np.mean(peaks[whole]))
 
 
+def _final_amplitude(time, signal, start):
+    """Cycle centres and amplitudes from start on, and the final amplitude,
+    the mean of the last FINAL_CYCLES cycles."""
+    centres, peaks = _cycles(time, signal)
+    keep = centres >= start
+    centres, peaks = centres[keep], peaks[keep]
+    if centres.size < FINAL_CYCLES + 1:
+        raise ValueError(f"{centres.size} cycles after start, need "
+                         f"{FINAL_CYCLES + 1}")
+    final = np.mean(peaks[-FINAL_CYCLES:])
+    if final <= 0:
+        raise ValueError("no oscillation")
+    return centres, peaks, final
+
+
 def settle_time(time, signal, start, fraction=0.9):
     """Time from start until the cycle amplitude first reaches fraction of
     its final value, the mean of the last FINAL_CYCLES cycles."""
@@ -305,15 +320,7 @@ def settle_time(time, signal, start, fraction=0.9):
     if not 0 < fraction <= 1:
         raise ValueError(f"fraction {fraction} is outside (0, 1]")
 
-    centres, peaks = _cycles(time, signal)
-    keep = centres >= start
-    centres, peaks = centres[keep], peaks[keep]
-    if centres.size < FINAL_CYCLES + 1:
-        raise ValueError(f"{centres.size} cycles after start, need "
-                         f"{FINAL_CYCLES + 1}")
-    final = np.mean(peaks[-FINAL_CYCLES:])
-    if final <= 0:
-        raise ValueError("no oscillation")
+    centres, peaks, final = _final_amplitude(time, signal, start)
     target = fraction * final
     reached = np.nonzero(peaks >= target)[0]
     n = int(reached[0])
@@ -374,15 +381,7 @@ def amplitude_settle(time, signal, start, tolerance):
     if not 0 < tolerance < 1:
         raise ValueError(f"tolerance {tolerance} is outside (0, 1)")
 
-    centres, peaks = _cycles(time, signal)
-    keep = centres >= start
-    centres, peaks = centres[keep], peaks[keep]
-    if centres.size < FINAL_CYCLES + 1:
-        raise ValueError(f"{centres.size} cycles after start, need "
-                         f"{FINAL_CYCLES + 1}")
-    final = np.mean(peaks[-FINAL_CYCLES:])
-    if final <= 0:
-        raise ValueError("no oscillation")
+    centres, peaks, final = _final_amplitude(time, signal, start)
     outside = np.nonzero(np.abs(peaks - final) > tolerance * final)[0]
     if outside.size == 0:
         return 0.0
