@@ -12,15 +12,10 @@ POINTS = ((0, 0.0), (0, 1.2), (31, 0.0), (31, 1.2))
 
 
 def amplitudes(data, start, stop):
-    keep = (data["time"] >= start) & (data["time"] <= stop)
-    time = data["time"][keep]
-    result = []
-    for name in ("vi", "vq"):
-        settle = start + phase.amplitude_settle(time, data[name][keep], start, BAND)
-        if settle > stop - WINDOW:
-            raise ValueError(f"{name} still settling at {settle * 1e9:.2f} ns")
-        result.append(phase.amplitude(time, data[name][keep], stop - WINDOW, stop))
-    return result
+    time = data["time"]
+    return [phase.amplitude(time, data[name],
+                            *phase.settled_window(time, data[name], start, stop, WINDOW, BAND))
+            for name in ("vi", "vq")]
 
 
 def main():

@@ -13,14 +13,9 @@ FILE = "tune.txt"
 
 
 def frequency(data, start, stop):
-    keep = (data["time"] >= start) & (data["time"] <= stop)
-    time, vi = data["time"][keep], data["vi"][keep]
-
     # the window must follow the settling, or the count includes the ramp
-    settle = start + phase.amplitude_settle(time, vi, start, BAND)
-    if settle > stop - WINDOW:
-        raise ValueError(f"amplitude still settling at {settle * 1e9:.2f} ns")
-    return phase.frequency(time, vi, stop - WINDOW, stop)
+    time, vi = data["time"], data["vi"]
+    return phase.frequency(time, vi, *phase.settled_window(time, vi, start, stop, WINDOW, BAND))
 
 
 def main(arguments):

@@ -391,6 +391,17 @@ def amplitude_settle(time, signal, start, tolerance):
     return float(centres[n + 1] - start)
 
 
+def settled_window(time, signal, start, stop, window, tolerance):
+    """The last window (seconds) of the span start to stop, as (begin, stop),
+    after checking that the amplitude has stayed within tolerance of its final
+    value from the window's beginning on."""
+    keep = (time >= start) & (time <= stop)
+    settle = start + amplitude_settle(time[keep], signal[keep], start, tolerance)
+    if settle > stop - window:
+        raise ValueError(f"amplitude still settling at {settle * 1e9:.2f} ns")
+    return stop - window, stop
+
+
 def report(name, value):
     if not isinstance(name, str) or not name or any(c.isspace() for c in name):
         raise ValueError(f"bad figure name {name!r}")
