@@ -36,14 +36,15 @@ xbz zero zin vdd 0 sg13g2_buf_1
 cw_zero zero 0 10f
 vclk csrc 0 dc {vdd}
 rclk csrc cin 50
-xbc clk cin vdd 0 sg13g2_buf_2
+xbc clk cin vdd 0 sg13g2_buf_4
 cw_clk clk 0 10f
 
 * the chain as in the macro, and the comparator's output buffer
 xd vdd 0 ipd ind qp qn dp dn vb zero qed
 xs vdd 0 dp dn cp cn zero vb offset_store
 xc vdd 0 cp cn clk q qb strongarm
-xo cmp q vdd 0 sg13g2_buf_1
+xo cmp q vdd 0 sg13g2_buf_4
+ccmp cmp 0 5f
 cw_dp dp 0 5f
 cw_dn dn 0 5f
 cw_cp cp 0 3f

@@ -12,11 +12,12 @@ rzero zsrc zin 50
 xbz zero zin vdd 0 sg13g2_buf_1
 cw_zero zero 0 10f
 
-* 250 MHz clock through 50 ohm with 50 ps edges and the kit's buffer, held high until zero has
-* fallen, first falling edge at 7 ns
+* 250 MHz clock through 50 ohm with 50 ps edges, held high until zero has fallen, first falling
+* edge at 7 ns, into a kit buffer standing in for the logic's output on cclk (below), then the
+* macro's own clock buffer and wire
 vclk clk_src 0 pulse({vdd} 0 7n 50p 50p 1.95n 4n)
 rclk clk_src clk_in 50
-xck clk clk_in vdd 0 sg13g2_buf_2
+xck clk cclk vdd 0 sg13g2_buf_4
 cw_clk clk 0 10f
 
 * inputs through the detector's 530 ohm, 14 fF low-pass at its common mode of 0.28 V under vdd
@@ -56,24 +57,29 @@ rfn src_n inn 530
 cfp inp 0 14f
 cfn inn 0 14f
 
-* store and comparator as in the macro, and the comparator's output buffer
+* store, comparator and the comparator's output buffer as in the macro, the logic's input on cmp
 xs vdd 0 inp inn cp cn zero vb offset_store
 xdut vdd 0 cp cn clk q qb strongarm
-xlq cmp q vdd 0 sg13g2_buf_1
+xcb cmp q vdd 0 sg13g2_buf_4
+ccmp cmp 0 5f
 cw_cp cp 0 3f
 cw_cn cn 0 3f
 cw_q q 0 3f
 cw_qb qb 0 3f
 
+* the logic's output on cclk
+* it is placed last, so that every other device keeps its fixed-seed mismatch draw
+xdrv cclk clk_in vdd 0 sg13g2_buf_1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q) v(qb) v(inp) v(inn) v(xs.gp) v(xs.gn) v(cp) v(cn)
+save v(cclk) v(clk) v(q) v(qb) v(inp) v(inn) v(xs.gp) v(xs.gn) v(cp) v(cn)
 tran 1p 157.5n 0 5p
 let vin = v(inp) - v(inn)
 let vpre = v(xs.gp) - v(xs.gn)
 let vlatch = v(cp) - v(cn)
-wrdata strongarm.txt v(clk) v(q) v(qb) vin vpre vlatch
+wrdata strongarm.txt v(cclk) v(clk) v(q) v(qb) vin vpre vlatch
 .endc
 .end

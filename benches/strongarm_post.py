@@ -22,6 +22,7 @@ half = 0.5 * float(np.max(clk))
 
 # decision 0 warms the latch up and is not judged
 falls = comparator.clock_falls(time, clk, len(HELD) + len(STAIR) + 1)
+pin_falls = comparator.clock_falls(time, wave["v(cclk)"], len(HELD) + len(STAIR) + 1)
 held = slice(1, 1 + len(HELD))
 stair = slice(1 + len(HELD), None)
 edges = comparator.output_edges(time, q, qb, half)
@@ -33,6 +34,8 @@ latch = comparator.levels(time, wave["vlatch"], falls) * 1e3
 gain = comparator.small_gain(latch[held], HELD) / comparator.small_gain(pre[held], HELD)
 
 report("decision_ns", comparator.decision_time(edges, falls[held], PERIOD, HELD, SMALL) * 1e9)
+# the macro's comparator path as the logic's constraints see it, from the cclk pin to q alone
+report("path_ns", comparator.decision_time(edges[:1], pin_falls[held], PERIOD, HELD, SMALL) * 1e9)
 report("wrong_decisions", comparator.wrong_decisions(decided[held], HELD))
 # a staircase step can land on the threshold, where the latch may stay undecided for a while, so
 # the hold is judged on the held decisions only

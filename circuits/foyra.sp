@@ -20,7 +20,9 @@ xdac vdd vss vb_p d4 d3 d2 d1 d0 dtrial vb_up vb_dn trim_dac
 xbz dzero czero vdd vss sg13g2_buf_1
 xqed vdd vss ip in qp qn dp dn vb_qed dzero qed
 xst vdd vss dp dn sp sn dzero vb_qed offset_store
-xck clk_sa cclk vdd vss sg13g2_buf_2
+* buf_4 on the latch's clock, 40 ps faster than buf_2 into the latch's clock inverter and wire
+* at the slow corner, for the logic's input budget on cmp
+xck clk_sa cclk vdd vss sg13g2_buf_4
 xsa vdd vss sp sn clk_sa sa_q sa_qb strongarm
 xcb cmp sa_q vdd vss sg13g2_buf_4
 

@@ -6,14 +6,14 @@ specification and the plan (findings R1 to R15). A second review of the revised 
 S1 to S4. The changes made during the first design work (the disable scheme, the tail-less
 Gilbert cell, the NMOS-input comparator with preamplifier, the DAC scaling and the logic delay)
 were then reviewed in the same way, which added findings C1 to C4 and the minor findings below
-them. The first whole macro, read sample by sample, showed M1, and a review of the plan's
-second revision found D1 to D7. Each finding is listed with its failing case, its severity, the
-fix and the test or run that covers it. Numbers in the failing cases are the reviewers' hand
-estimates from the plan, the schematics and the kit's model files, except where a run is named.
-Where the fix or the covering part is not built yet, the row says so and the item stands in
-signoff/pending. Benches named as covering a finding run in ``signoff run signoff/foyra.toml``,
-with the macro's qvco_core extracted from its layout and every other cell on its schematic, and
-the README's results table lists their figures.
+them. The first whole macro, read sample by sample, showed M1. A review of the plan's second
+revision found D1 to D7, and a later run of the comparator path showed M2. Each finding is
+listed with its failing case, its severity, the fix and the test or run that covers it. Numbers
+in the failing cases are the reviewers' hand estimates from the plan, the schematics and the
+kit's model files, except where a run is named. Where the fix or the covering part is not built
+yet, the row says so and the item stands in signoff/pending. Benches named as covering a finding
+run in ``signoff run signoff/foyra.toml``, with the macro's qvco_core extracted from its layout
+and every other cell on its schematic, and the README's results table lists their figures.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,9 @@ the README's results table lists their figures.
        so that LVS matches and the extracted core carries it) must fail row i_leads_q in the
        whole run. A lock near 180 deg gave the startup post script no figure until its
        quadrature time compared leads modulo 360 deg.
+   * - M2
+     - The cmp path's constraints omitted the macro's clock buffer: 0.59 ns from the cclk pin
+       (strongarm, slow, 85 C), 0.5 ns budgeted.
+     - minor
+     - Faster clock buffer, single-gate cmp path, budget from the cclk pin.
+     - Own row comparator_path; flow rows.

@@ -368,15 +368,19 @@ prints startup_ns, the time until the load nodes' common mode stays within 5 mV 
 value, and cm_error_mv against the reference.
 
 ``benches/strongarm.sp`` drives the store and the latch as in the macro: the inputs come through
-the detector's 530 ohm and 14 fF at its output common mode, zero falls at 3 ns through
-sg13g2_buf_1, and the clock (250 MHz through 50 ohm, 50 ps edges and sg13g2_buf_2) starts at
-7 ns. q is loaded with sg13g2_buf_1. Just after each rising edge the input difference at the
+the detector's 530 ohm and 14 fF at its output common mode, and zero falls at 3 ns through
+sg13g2_buf_1. The clock (250 MHz through 50 ohm with 50 ps edges) starts at 7 ns and reaches
+the cclk node through an sg13g2_buf_1 that stands in for the logic's output, then the latch
+through the macro's sg13g2_buf_4 and 10 fF. q drives the macro's sg13g2_buf_4 into 5 fF, the
+logic's input on cmp. Just after each rising edge the input difference at the
 store's input steps to its next value: twelve held decisions of plus and minus 0.25 mV (about
 1 mV at the comparator input), two of them right after 30 mV of the other sign, then a staircase
 from -0.3 to +0.3 mV in 0.025 mV steps. 30 mV at the store's input is 7 to 11 deg of phase
 error, more than the search's largest trial step of about 4.4 deg. ``strongarm_post.py`` prints:
 
 - decision_ns, the longest time from the falling clock edge to the decision at about 1 mV;
+- path_ns, the longest time from the falling edge at cclk to the first edge of q at about
+  1 mV, the path that the logic's constraints budget;
 - wrong_decisions over the held inputs, and overlap_ps of q and qb while they hold;
 - offset_mv, the staircase's threshold read at the comparator input, latch_offset_mv the same
   at the latch's input and input_offset_mv at the store's input;
@@ -730,9 +734,43 @@ about 8% against the store before the mend.
      - 29.3
      - 0.70
 
-The 0.5 ns of the stretch row latch_time is met at every corner, with 50 ps to spare at the
-slow corner and 85 C. The logic's timing budget assumes it (Calibration logic through the
-OpenROAD flow, Constraints).
+The 0.5 ns of the stretch row latch_time is met at every corner.
+
+Comparator path, schematic: ``signoff sim signoff/foyra.toml strongarm --corner tt,slow,fast
+--at temp=0,85 --samples 0 -j 3 --out build/signoff/cmp-path``, no mismatch, with the macro's
+clock and output buffers. The logic's constraints budget 0.2 to 0.65 ns from the cclk pin to
+q (Calibration logic through the OpenROAD flow, Constraints), and row comparator_path is met
+with 97 ps to spare at the slow corner and 85 C.
+
+.. list-table:: Comparator path at about 1 mV, no mismatch
+   :header-rows: 1
+
+   * - Corner, temperature
+     - latch clock to decision (ns)
+     - cclk pin to q (ns)
+   * - tt, 0 C
+     - 0.296
+     - 0.379
+   * - tt, 85 C
+     - 0.312
+     - 0.397
+   * - slow, 0 C
+     - 0.416
+     - 0.529
+   * - slow, 85 C
+     - 0.439
+     - 0.553
+   * - fast, 0 C
+     - 0.216
+     - 0.278
+   * - fast, 85 C
+     - 0.233
+     - 0.297
+
+With 10 fixed-seed samples at the slow corner (``--corner slow --at temp=85 --samples 10``,
+and the same at 0 C) the path spread from 0.544 to 0.649 ns at 85 C and from 0.520 to
+0.587 ns at 0 C. An offset of up to 0.78 mV leaves one sign of the held 1 mV only about
+0.2 mV of overdrive, and that sample is the slowest.
 
 Comparator offset, schematic: the same run, 10 fixed-seed samples at tt at each of 0 and 85 C.
 offset_mv, at the comparator input, spreads from -0.22 to +0.30 mV with a sample sigma of

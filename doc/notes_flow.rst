@@ -11,10 +11,10 @@ with ``flow/config.mk`` and ``NUM_CORES`` set from ``nproc``, and keeps the
 whole output in ``build/flow/flow.log``. Nothing of the flow or the platform
 is copied. The run takes about 70 s on 2 or 8 cores.
 
-The design synthesises to 13 flip-flops and 14 other logic cells. After
-placement, clock tree and repair there are 43 cells (910 um\ :sup:`2`) in a
+The design synthesises to 15 flip-flops and 19 other logic cells. After
+placement, clock tree and repair there are 52 cells (1063 um\ :sup:`2`) in a
 140 um square die with a 100 um core, because the platform's power ring
-needs a core of that size. Utilisation is therefore under 10 %.
+needs a core of that size. Utilisation is therefore about 11 %.
 
 ============================ ================================================
 Setting                      Value and reason
@@ -51,7 +51,7 @@ Port                                Driver/load Constraint
 =================================== =========== ====================================
 ``clk``                             buf_4       4 ns clock
 ``en``                              buf_4       asynchronous, see below
-``cmp``                             buf_4       input delay 1.5 ns max, 0.5 ns min,
+``cmp``                             buf_4       input delay 1.65 ns max, 0.2 ns min,
                                                 after the falling edge
 ``code[4:0]``, ``trial``, ``done``, 10 fF       output delay 2.8 ns max, 0 ns min
 ``zero``
@@ -68,11 +68,19 @@ after the edge that launches it, so the comparator samples about half a
 period after the code has changed, whatever the corner.
 
 ``cmp`` comes from the StrongARM's latch, which evaluates from the falling
-edge of ``cmp_clk`` and decides within 0.5 ns, so its decision arrives at most
-1.5 ns after the falling edge of ``clk``. That leaves the input path about
-0.4 ns before the rising edge. The macro drives ``cmp`` from an
-``sg13g2_buf_4``, and the flow adds no input buffers (``BUFFER_PORTS_ARGS =
--outputs``), because a second buffer cost 0.14 ns of this path.
+edge of ``cmp_clk``. In the macro ``cmp_clk`` (the ``cclk`` pin) passes an
+``sg13g2_buf_4`` and its wire to the latch's clock inverter, and the latch's
+output ``sa_q`` drives ``cmp`` through a second ``sg13g2_buf_4``. The path from
+the ``cclk`` pin to ``sa_q`` is budgeted at 0.65 ns, and at 0.2 ns at the
+least, and row comparator_path holds the strongarm bench's ``path_ns`` within
+these at every corner and at 0 and 85 C. With ``cmp_clk`` leaving the logic
+within 1.0 ns, ``cmp`` has an input delay of 1.65 ns max and 0.2 ns min after
+the falling edge of ``clk``, and the driving cell adds the ``sg13g2_buf_4``.
+That leaves the input path about 0.35 ns before the rising edge. Each code
+bit takes ``cmp`` through a single gate (Calibration logic and phase
+measurement, Calibration logic), and the flow adds no input buffers
+(``BUFFER_PORTS_ARGS = -outputs``), because a second buffer cost 0.14 ns of
+this path.
 
 ``en`` has no phase relation to ``clk`` and only clears the synchroniser. Its
 paths to the two stages are bounded to 1 ns with ``set_max_delay
@@ -116,26 +124,29 @@ Results
 -------
 
 From ``python3 benches/flow.py``, run in full on the final layout and
-extracted parasitics, both corners in one session:
+extracted parasitics, both corners in one session, with the constraints and
+logic above:
 
 ======================================= ========== ==========
 Figure                                  slow       fast
 ======================================= ========== ==========
-setup slack (ns)                        0.052      0.232
-hold slack (ns)                         0.248      0.075
-``clk`` port to code, trial, done, zero 0.82--0.89 0.34--0.37
+setup slack (ns)                        0.057      0.12
+hold slack (ns)                         0.25       0.074
+``clk`` port to code, trial, done, zero 0.82--0.90 0.33--0.37
 (ns)
-falling ``clk`` edge to ``cmp_clk``     0.95       0.39
+falling ``clk`` edge to ``cmp_clk``     0.93       0.39
 (ns)
-``cmp`` to the search registers, slack  0.12       0.23
+``cmp`` to the search registers, slack  0.057      0.12
 (ns)
 ======================================= ========== ==========
 
-The bench printed ``violations = 0``, ``setup_slack_ns = 0.0523`` and
-``hold_slack_ns = 0.0751``. Detailed routing ended with no violation and no
+The bench printed ``violations = 0``, ``setup_slack_ns = 0.0569`` and
+``hold_slack_ns = 0.0744``. Detailed routing ended with no violation and no
 antenna violation, and KLayout found nothing beyond the 14 density rules. The
-worst setup path runs through the clock tree, the falling-edge flip-flop of
-``cmp_clk``, the exclusive-or gate and the output buffer. The per-corner
+worst setup path runs from ``cmp`` through one ``sg13g2_a21o_1`` into
+``code[4]`` at the slow corner. ``cmp_clk`` follows with 0.07 ns, through the
+clock tree, the falling-edge flip-flop, the exclusive-or gate and the output
+buffer. The per-corner
 split above comes from a separate OpenSTA session on ``6_final.odb``,
 ``6_final.spef`` and ``6_1_fill.sdc``, which agreed with the flow's worst
 slacks.
@@ -165,3 +176,20 @@ actually need (``cmp_clk`` within 1.0 ns, decision within 0.5 ns), the input
 buffer was dropped, and the macro drives ``cmp`` from an ``sg13g2_buf_4``
 instead of an ``sg13g2_buf_1``, which raised the worst slack from 0.011 ns to
 0.052 ns.
+
+That budget took the strongarm bench's decision time, which is timed from the
+latch's own clock node, as the path from the ``cclk`` pin, so the macro's
+clock buffer (then an ``sg13g2_buf_2``) and its wire were in no budget. The
+calibrate benches run the logic in Icarus, which samples ``cmp`` at the
+clock edge with no setup time, and every calibration converged. Timed from
+the ``cclk`` pin to ``sa_q`` with the macro's buffers, the path took 0.569 and
+0.594 ns at the slow corner at 0 and 85 C (``signoff sim signoff/foyra.toml
+strongarm --corner tt,slow,fast --at temp=0,85 --samples 0``, schematic),
+against the 0.5 ns assumed. With an input delay of 1.6 ns the worst setup
+slack fell from 0.052 to 0.017 ns, on ``cmp`` through a NAND and an A21O
+into ``code[3]``, which left no room for the comparator's offset under
+mismatch. Three changes were made. The macro's clock buffer became an
+``sg13g2_buf_4``, 40 ps faster at the slow corner. Each code bit's update was
+written as one and-or-invert, which raised the slack of the ``cmp`` path at
+1.6 ns from 0.017 to 0.11 ns. The constraints now budget the path from the
+``cclk`` pin, and row comparator_path holds the bench to that budget.

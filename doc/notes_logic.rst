@@ -29,7 +29,9 @@ cmp_clk  output    comparator clock, high (reset) while idle, low while
 
 The state is the code, a one-hot pointer to the bit under trial, and the
 ``done`` flag. At each decision the bit under trial is cleared when ``cmp`` is
-1, and the next lower bit is set as the new trial. ``trial`` is the inverse of
+1, and the next lower bit is set as the new trial. Each code bit's update is
+written as one and-or-invert, which is exact because the pointer is one-hot,
+so that ``cmp``, which arrives late in the low phase, passes a single gate. ``trial`` is the inverse of
 ``done``. While ``trial`` is high the DAC's half-size cell is placed on the lag
 side, so the comparisons see the code itself and the search ends on the
 highest code at or below the balance point. When ``trial`` falls the half cell
@@ -98,8 +100,10 @@ are::
 
 ``delay`` is the clock-to-output time of the logic and defaults to 1 ns, a
 quarter of the clock period. The test case sets 200 ps. The calibrate decks
-set 0.9 ns, the routed logic's slowest clock-to-output (0.71 to 0.87 ns at the
-slow corner in the flow bench), at every corner. The bridges' delays and edges
+set 0.9 ns at every corner, the routed logic's slowest delay from the ``clk``
+port to a code output at the slow corner (0.82 to 0.90 ns in the flow bench,
+and 0.93 ns from a falling edge to ``cmp_clk``; Calibration logic through the
+OpenROAD flow, Results). The bridges' delays and edges
 default to 1 ns as well and are set explicitly.
 
 ``tests/cases/cal_cosim.sp`` runs the wrapper with a behavioural comparator

@@ -47,7 +47,9 @@ Decision instant of the comparator
 The decision of each period is taken as the later of the first edge of ``q``
 and the first edge of ``qb`` after the falling clock edge. The hold window for
 ``overlap_ps`` runs from there to the next falling edge, and ``decision_ns`` is
-measured to the same instant. An earlier version took the last output edge in
+measured to the same instant. ``path_ns`` is measured from the falling edge at
+the ``cclk`` node to the first edge of ``q`` alone, because only ``q`` drives
+``cmp``. An earlier version took the last output edge in
 the period as the decision, so a glitch that ended before the next falling edge
 became the decision and was never counted as overlap. On the strongarm
 testbench runs at tt, slow and fast (schematic) each output has at most one

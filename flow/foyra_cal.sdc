@@ -18,11 +18,12 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports cmp]
 set_load 0.010 [all_outputs]
 
 # comparator
-# The comparator evaluates from the falling edge of cmp_clk, which leaves the logic
-# at most 1.0 ns after the falling clk edge, and decides within 0.5 ns, so its
-# decision reaches cmp at most 1.5 ns after that edge.
-set_input_delay -max 1.5 -clock clk -clock_fall [get_ports cmp]
-set_input_delay -min 0.5 -clock clk -clock_fall [get_ports cmp]
+# cmp_clk leaves the logic at most 1.0 ns after the falling clk edge (its output delays
+# below). The macro's path from its cclk pin through its clock buffer and the latch to the
+# input of its cmp buffer is held within 0.2 to 0.65 ns by the strongarm bench's row
+# comparator_path, and the driving cell adds the cmp buffer itself.
+set_input_delay -max 1.65 -clock clk -clock_fall [get_ports cmp]
+set_input_delay -min 0.2 -clock clk -clock_fall [get_ports cmp]
 
 # trim code, zero and the comparator clock
 # Each trial code must leave the logic within 1.0 ns of the rising edge at the clk

@@ -30,13 +30,16 @@ module foyra_cal (
     assign zero = ~run;
 
     // successive approximation, one bit a rising edge after run is set
+    // The trial bit is cleared where cmp is high and the next bit set. Each bit is one
+    // and-or-invert, exact for a one-hot pointer, so that cmp, which arrives late in the low
+    // phase, passes a single gate.
     always_ff @(posedge clk or negedge run)
         if (!run) begin
             code    <= 5'b10000;
             pointer <= 5'b10000;
             done    <= 1'b0;
         end else begin
-            code    <= (code & ~(pointer & {5{cmp}})) | (pointer >> 1);
+            code    <= ~((pointer & {5{cmp}}) | ~(code | (pointer >> 1)));
             pointer <= pointer >> 1;
             done    <= done | pointer[0];
         end

@@ -124,6 +124,15 @@ def test_decision_time_waits_for_both():
     assert result == pytest.approx(0.35e-9 + 30e-12 - SKEW, abs=0.1e-12)
 
 
+def test_decision_time_of_q_alone():
+    # cmp follows q, so the path does not wait for qb's later edge
+    time, clk, q, qb, _ = bench(INPUTS, DELAYS, lag=30e-12)
+    falls = comparator.clock_falls(time, clk, len(INPUTS))
+    edges = comparator.output_edges(time, q, qb, VDD / 2)
+    result = comparator.decision_time(edges[:1], falls[1:], PERIOD, INPUTS[1:])
+    assert result == pytest.approx(0.35e-9 - SKEW, abs=0.1e-12)
+
+
 def test_decision_time_skips_large_inputs():
     # the 20 mV decision is slower but not of the judged size
     assert measure_delay([-20, 1, -1, 20], [0.3e-9, 0.2e-9, 0.25e-9, 0.45e-9]) == pytest.approx(
