@@ -1,7 +1,7 @@
 Foyra calibration at power-up, whole macro with its search logic
 
 * en 0.2 ns after a rising clock edge
-.param vdd=1.2 vtune=0.6 t_en=0.7n
+.param vdd=1.2 vtune=0.6 start=1 t_en=0.7n
 .include calibrate_macro.inc
 
 .control

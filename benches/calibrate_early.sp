@@ -1,7 +1,7 @@
 Foyra calibration with the earliest enable and a start from the unwanted mode
 
 * en 0.1 ns before a rising clock edge
-.param vdd=1.2 vtune=0.6 t_en=4.4n
+.param vdd=1.2 vtune=0.6 start=1 t_en=4.4n
 .include calibrate_macro.inc
 
 * 40 ghz burst through 2 fF with q leading i, ending at the enable edge, which leaves about 1 mV

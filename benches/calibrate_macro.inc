@@ -4,10 +4,11 @@
 .include ../circuits/foyra.sp
 
 * supply, reference and tuning
+* supply and reference rise from start times their levels to their levels over the first 1 ns
 * the reference has its own source, so that vsup carries only the macro's supply current
-vsup vdd 0 {vdd}
-vref ref_sup 0 {vdd}
-iref ref_sup iref 100u
+vsup vdd 0 pwl(0 {start*vdd} 1n {vdd})
+vref ref_sup 0 pwl(0 {start*vdd} 1n {vdd})
+iref ref_sup iref pwl(0 {start*100u} 1n 100u)
 vtun vtune_src 0 {vtune}
 rtun vtune_src vtune 100
 

@@ -7,13 +7,14 @@ S1 to S4. The changes made during the first design work (the disable scheme, the
 Gilbert cell, the NMOS-input comparator with preamplifier, the DAC scaling and the logic delay)
 were then reviewed in the same way, which added findings C1 to C4 and the minor findings below
 them. The first whole macro, read sample by sample, showed M1. A review of the plan's second
-revision found D1 to D7, and a later run of the comparator path showed M2. Each finding is
-listed with its failing case, its severity, the fix and the test or run that covers it. Numbers
-in the failing cases are the reviewers' hand estimates from the plan, the schematics and the
-kit's model files, except where a run is named. Where the fix or the covering part is not built
-yet, the row says so and the item stands in signoff/pending. Benches named as covering a finding
-run in ``signoff run signoff/foyra.toml``, with the macro's qvco_core extracted from its layout
-and every other cell on its schematic, and the README's results table lists their figures.
+revision found D1 to D7, a later run of the comparator path showed M2, and a start from zero
+supply M3. Each finding is listed with its failing case, its severity, the fix and the test or
+run that covers it. Numbers in the failing cases are the reviewers' hand estimates from the
+plan, the schematics and the kit's model files, except where a run is named. Where the fix or
+the covering part is not built yet, the row says so and the item stands in signoff/pending.
+Benches named as covering a finding run in ``signoff run signoff/foyra.toml``, with the macro's
+qvco_core extracted from its layout and every other cell on its schematic, and the README's
+results table lists their figures.
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +309,9 @@ and every other cell on its schematic, and the README's results table lists thei
      - minor
      - Faster clock buffer, single-gate cmp path, budget from the cclk pin.
      - Own row comparator_path; flow rows.
+   * - M3
+     - An enable soon after a supply ramp from zero stores a still-settling bias and can end far
+       from quadrature.
+     - serious
+     - The README gives the least time from vdd and iref to en.
+     - Own row enable_after_power_up (bench calibrate_ramp).

@@ -151,7 +151,7 @@ hang on capacitors and off transistors only, and slow sample 3's source-stepped 
 which put them near ground, is the same weakness.
 
 The cure is an ``.ic`` at 0 V on the store's tied inputs (``xm.xst.mp``, ``mn``, ``np``,
-``nn``, ``tp``, ``tn`` and ``xm.sp``, ``xm.sn``) in benches/calibrate_macro.inc, which both
+``nn``, ``tp``, ``tn`` and ``xm.sp``, ``xm.sn``) in benches/calibrate_macro.inc, which the
 calibrate decks include, as the zero bench has. It is also the start of a real power-up. A tolerance was not
 touched. A hand rerun of fast sample 2 with that ``.ic`` and the mended store passed its
 operating point by dynamic gmin stepping, but it was stopped before the end of its transient

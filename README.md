@@ -97,8 +97,8 @@ the enable edge.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V, 0 to 85 C |
-| iref | input | 100 uA reference current, sunk into the macro, present before en |
-| en | input | A rising edge releases the cores and starts the calibration; asynchronous to clk |
+| iref | input | 100 uA reference current, sunk into the macro, at its level at least 50 ns before en rises |
+| en | input | A rising edge releases the cores and starts the calibration; asynchronous to clk. It must come at least 50 ns after vdd and iref reach their levels. An earlier edge can leave the calibration far from quadrature, because the offset store then holds a detector output that is still settling |
 | clk | input | 250 MHz calibration clock |
 | vtune | input | 0 to 1.2 V. It must be settled before en rises, and retuning needs a new enable edge, because the trim is found at one vtune |
 | ip, in, qp, qn | output | Quadrature outputs, each loaded by 30 fF |
