@@ -225,6 +225,13 @@ residual error was 0.25 to 0.33 deg at vtune 0 and 0.006 to 0.33 deg at 1.2 V, w
 Time of the whole run
 ---------------------
 
+The whole check of d08cbcb (``.ci/run`` on a fresh clone, 8 cores, an empty HOME) took 22
+minutes (1318 s) on the machine of that run, its spec check 1203 s and its two faults 106 s.
+Each of the 15 calibrate runs took 4.0 to 4.7 minutes, each calibrate_early run 4.6 and each
+calibrate_ramp run 7.4, so the spec check used about 150 processor-minutes. The check of f2e96f8
+took 97 minutes (5807 s) in CI. The figures below are from the da7638b run, on a machine on
+which each calibrate run took 17 to 21 minutes.
+
 The whole check (``.ci/run`` on a fresh clone of da7638b, 8 cores, qvco_core extracted) took 79
 minutes (4768 s), against the aim of 30 minutes and the limit of 120. Its spec check ran 4366 s
 and its two faults 347 s; the core's own configuration ran beside it. The check before

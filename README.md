@@ -26,8 +26,8 @@ tester trim.
 
 ## Results
 
-The table below is from the last whole run, `.ci/run` on a fresh clone of da7638b
-(2026-12-21, 8 cores, an empty HOME, exit 0 after 79 minutes), made by doc/results_table.py. In
+The table below is from the last whole run, `.ci/run` on a fresh clone of d08cbcb
+(2026-12-21, 8 cores, an empty HOME, exit 0 after 22 minutes), made by doc/results_table.py. In
 the Status column "on the schematic" is signoff's wording for a run in which any cell is a
 schematic: every bench that holds qvco_core simulates its extracted layout.
 `signoff run signoff/qvco_core.toml` ended SIGNOFF PASS (zero DRC errors, an LVS match,
@@ -37,16 +37,16 @@ model_agreement and cal_range, whose model bench is not built yet and which stan
 signoff/pending, and both planted faults of that configuration were caught. The stretch rows
 phase_noise and swing_fast are missed. The parts of the specification that are not built yet
 and the crossed corners that no row holds are listed with their reasons in signoff/pending,
-which CI prints. The run takes 79 minutes, against the aim of 30 (Integration notes, Time of
-the whole run).
+which CI prints. The run took 22 minutes on this machine, and the check has taken up to 97
+minutes on others, against the aim of 30 (Integration notes, Time of the whole run).
 
-From `.ci/run on a fresh clone of da7638b`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
+From `.ci/run on a fresh clone of d08cbcb`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| calibrated quadrature error, typical | at most 1.5 | 0.28335 | deg | tt | met on the schematic |
-| calibrated quadrature error, every corner | at most 1.5 | 0.30176 | deg | fast | met on the schematic |
-| calibrated quadrature error, extracted core, mismatch at every corner | at most 1.5 | 0.34386 | deg | fast sample 1 | met on the schematic |
+| calibrated quadrature error, typical | at most 1.5 | 0.28336 | deg | tt | met on the schematic |
+| calibrated quadrature error, every corner | at most 1.5 | 0.30179 | deg | fast | met on the schematic |
+| calibrated quadrature error, extracted core, mismatch at every corner | at most 1.5 | 0.34388 | deg | fast sample 1 | met on the schematic |
 | enable to final trim code | at most 30 | 28.735 | ns | tt | met on the schematic |
 | total power | at most 30 | 13.743 | mW | tt | met on the schematic |
 | detector and filter gain around quadrature | at least 8 | 8.1229 | mV/deg | fast temp=85 | met on the schematic |
@@ -62,20 +62,22 @@ From `.ci/run on a fresh clone of da7638b`. Every bench that holds qvco_core sim
 | self-checking bench failures | at most 0 | 0 |  | tt | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | met |
 | routing violations | at most 0 | 0 |  | tt | met |
-| worst setup slack, slow and fast | at least 0 | 0.0523 | ns | tt | met |
-| worst hold slack, slow and fast | at least 0 | 0.0751 | ns | tt | met |
+| worst setup slack, slow and fast | at least 0 | 0.0569 | ns | tt | met |
+| worst hold slack, slow and fast | at least 0 | 0.0744 | ns | tt | met |
 | time from decision to the next falling edge in which q and qb are not complementary | at most 0 | 0 | ps | tt temp=0 | met on the schematic |
 | wrong decisions at about 1 mV at the comparator input, also right after 30 mV of the other sign at the store's input | at most 0 | 0 |  | tt temp=0 | met on the schematic |
-| falling clock edge to decision at about 1 mV at the comparator input, the logic's timing budget | at most 0.5 | 0.45318 | ns | slow temp=85 | met on the schematic (stretch) |
-| comparator offset at its input, where detector.gain_mv_per_deg is read | at most 1 | 0.14665 | mV | tt, sigma of 10 samples | met on the schematic (stretch) |
+| falling edge at the latch's clock to decision at about 1 mV at the comparator input | at most 0.5 | 0.43865 | ns | slow temp=85 | met on the schematic (stretch) |
+| cclk pin to the cmp buffer's input at about 1 mV at the comparator input, within the logic's input delays on cmp | at least 0.2, at most 0.65 | 0.27813 | ns | fast temp=0 | met on the schematic |
+| comparator offset at its input, where detector.gain_mv_per_deg is read | at most 1 | 0.1515 | mV | tt, sigma of 10 samples | met on the schematic (stretch) |
 | calibrated quadrature error, en 0.1 ns before a clock edge, start from the Q-leading mode | at most 1.5 | 0.30177 | deg | fast | met on the schematic |
+| calibrated quadrature error, en 50 ns after vdd and iref rise from zero in 1 ns | at most 1.5 | 0.22875 | deg | slow sample 2 | met on the schematic |
 | least Vds minus Vdsat in the detector, time average under drive | at least 50 | 50.111 | mV | slow temp=85 | met on the schematic |
 | least Vds minus Vdsat in the detector, time average under drive, fast at 1.14 V and 85 C | at least 50 | 50.427 | mV | fast temp=85 vdd=1.14 | met on the schematic |
 | 80 GHz ripple at the comparator input | at most 0.4 | 0.19062 | mV | fast temp=0 | met on the schematic |
 | share of a 4 deg step of the tanks' drive left at the comparator input 1.5 ns later | at most 2 | 1.5136 | % | slow temp=0 | met on the schematic |
 | offset store's transfer, comparator input over detector output | at least 0.9 | 2.8222 |  | fast temp=85 | met on the schematic |
 | detector offset left after the store, from a still lo at the earliest enable | at most 0.12 | 0.11202 | deg | tt, sigma of 20 samples | met on the schematic |
-| latch input after a 4 deg step, signed by the comparator input's move, with the store's tied inputs at ground when zero rises | at least 200 | 516.16 | mV | fast temp=85 | met on the schematic |
+| latch input after a 4 deg step, signed by the comparator input's move, with the store's tied inputs at ground when zero rises | at least 200 | 516.15 | mV | fast temp=85 | met on the schematic |
 | phase margin of the detector load's common-mode loop | at least 60 | 64.461 | deg | fast temp=0 | met on the schematic |
 | supply and bias rising from zero to the load's common mode within 5 mV | at most 40 | 35.995 | ns | slow temp=0 | met on the schematic |
 | enable edge to within 0.5 deg of the final phase, from 1 mV in the Q-leading mode | at most 6 | 0.88632 | ns | fast temp=85 | met on the schematic |
