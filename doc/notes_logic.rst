@@ -31,12 +31,12 @@ The state is the code, a one-hot pointer to the bit under trial, and the
 ``done`` flag. At each decision the bit under trial is cleared when ``cmp`` is
 1, and the next lower bit is set as the new trial. Each code bit's update is
 written as one and-or-invert, which is exact because the pointer is one-hot,
-so that ``cmp``, which arrives late in the low phase, passes a single gate. ``trial`` is the inverse of
-``done``. While ``trial`` is high the DAC's half-size cell is placed on the lag
-side, so the comparisons see the code itself and the search ends on the
-highest code at or below the balance point. When ``trial`` falls the half cell
-moves to the lead side, which adds half an LSB, so the final trim lies within
-half an LSB of the balance point.
+so that ``cmp``, which arrives late in the low phase, passes a single gate.
+``trial`` is the inverse of ``done``. While ``trial`` is high the DAC's
+half-size cell is placed on the lag side, so the comparisons see the code
+itself and the search ends on the highest code at or below the balance point.
+When ``trial`` falls the half cell moves to the lead side, which adds half an
+LSB, so the final trim lies within half an LSB of the balance point.
 
 ``zero`` is the inverse of ``run``. While it is high the detector's wanted
 output is cancelled and the offset store follows the detector's offset. It
