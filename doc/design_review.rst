@@ -7,8 +7,8 @@ S1 to S4. The changes made during the first design work (the disable scheme, the
 Gilbert cell, the NMOS-input comparator with preamplifier, the DAC scaling and the logic delay)
 were then reviewed in the same way, which added findings C1 to C4 and the minor findings below
 them. The first whole macro, read sample by sample, showed M1. A review of the plan's second
-revision found D1 to D7, a later run of the comparator path showed M2, and a start from zero
-supply M3. Each finding is listed with its failing case, its severity, the fix and the test or
+revision found D1 to D7, a later run of the comparator path showed M2, a start from zero
+supply M3, and a reading of the latch-up rule on each part of the drawn core M4. Each finding is listed with its failing case, its severity, the fix and the test or
 run that covers it. Numbers in the failing cases are the reviewers' hand estimates from the
 plan, the schematics and the kit's model files, except where a run is named. Where the fix or
 the covering part is not built yet, the row says so and the item stands in signoff/pending.
@@ -315,3 +315,12 @@ results table lists their figures.
      - serious
      - The README gives the least time from vdd and iref to en.
      - Own row enable_after_power_up (bench calibrate_ramp).
+   * - M4
+     - The far ends of the drawn core's 20 um and 25 um follower fingers lay up to 24.78 um from
+       a substrate tie, against LU.b's 20 um. The kit's deck, as signoff runs it, flags a shape
+       only when no part of it is within reach, so the drc check passed.
+     - serious
+     - A substrate tie along the tail rows' far edge, in every half of both cores; the widest
+       distance is 14.27 um.
+     - tests/test_layout.py (each part of N+ Activ, and the planted fault far_tie_missing);
+       README, Known issues.

@@ -44,7 +44,9 @@ below, each the mirror image of the other. From the coil edge inward a core cont
    * - Tail rows
      - Above and below the core, from the coil edge: the cross-coupled tails and follower,
        the long-lag tail and follower, the short-lag tail and follower, and a substrate tie.
-       Each group feeds the emitter node of its own columns.
+       Each group feeds the emitter node of its own columns. A second substrate tie, 0.4 um
+       tall, runs along the rows' far edge under the bias bundle, from the coil edge to past
+       the end tie, on Metal1 to that tie's riser (`Latch-up ties`_).
    * - Bias bundles
      - Metal4 lines along the top and bottom edges
 
@@ -81,6 +83,20 @@ parallel parts and fingers, but the extracted netlist keeps every finger as its 
 The steered tails take vb_dn in the I core and vb_up in the Q core for the cross-coupled and
 long-lag tails, and the reverse for the short-lag tails. The half cell runs each steered gate
 riser past both lines on Metal3, and the top cell places one via to the line of each core.
+
+Latch-up ties
+-------------
+
+The kit's rule LU.b allows no portion of N+ Activ in PWell more than 20 um from a pSD tie in
+PWell. Near the axis the npn13G2 substrate rings are the ties, and at each row's end the tie
+beside the short-lag follower. The followers' 20 um and 25 um fingers reach up to 25 um from
+the row's near edge, so their far ends need the tie along the far edge: without it, the
+widest distance from N+ Activ to a tie is 24.78 um, at the far ends of the 25 um fingers; with
+it, 14.27 um (``tests/test_layout.py`` on the drawn core, both figures). The tie is one
+``ptap1`` PCell a half and core, mirrored like the rest, so both cores and both halves see the
+same substrate. Its Metal1 passes under the Metal3 risers of the bias lines and added 0.03 to
+1.6 fF to the bias nets and vss in the extraction, and nothing to the tank, base and emitter
+nodes (``signoff run signoff/qvco_core.toml --only pex`` on the layouts with and without it).
 
 Tail and follower fingers
 -------------------------
@@ -298,7 +314,7 @@ Extraction
 
 ``signoff extract signoff/qvco_core.toml`` matches the layout in about 4 s and writes
 ``build/extracted/qvco_core.spice``. The extraction is capacitance only, as the kit's Magic
-deck gives it. The whole cell holds 522.6 fF of wiring capacitance (figure
+deck gives it. The whole cell holds 524.2 fF of wiring capacitance (figure
 ``qvco_core.wiring_fF`` of ``signoff run signoff/qvco_core.toml``). Per node, summed from
 that netlist:
 
@@ -525,6 +541,12 @@ Tool traps
   reader sees plain cells.
 - Magic leaves a small floating node in each rppd's body, which signoff ties to ground through
   1e15 ohm (``Rfloat``).
+- The kit's KLayout deck, as ``signoff run`` runs it, reads LU.b per shape: it flags an N+
+  Activ shape only when no part of it comes within 20 um of a tie, so a finger whose near end
+  has a tie passes with its far end beyond reach. ``tests/test_layout.py`` measures the
+  distance from every part of N+ Activ to its nearest tie, on the drawn core and on a copy with
+  the planted fault ``tests/faults/far_tie_missing.patch``, which leaves out the far tie and
+  must read more than 20 um.
 
 Failures and fixes
 ------------------

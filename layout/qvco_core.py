@@ -253,6 +253,10 @@ def row_end():
 
 BUNDLE_Y = TAIL_Y + max(finger_width(entry) for entry in TAILS) + 1.7
 TIE_X = row_end() + 0.6
+# substrate tie along the rows' far edge, 0.27 um above the tallest gate bar's poly: the tie at the
+# row's end and the substrate rings alone would leave the far ends of the 20 um and 25 um fingers
+# more than 20 um from a tie (LU.b)
+FAR_TIE_Y = BUNDLE_Y - 0.75
 
 
 def bundle_y(net):
@@ -429,6 +433,11 @@ class Core:
         self.half.stack(TIE_X + 0.5, TAIL_Y + 1.5, "metal1", "metal3")
         self.half.box("metal3", TIE_X + 0.35, TAIL_Y + 1.5, TIE_X + 0.65, bundle_y("vss"))
         self.half.stack(TIE_X + 0.5, bundle_y("vss"), "metal3", "metal4")
+
+        # the far tie from the coil edge to past the end tie, on Metal1 down to that tie's riser
+        far_tie = pcell(self.layout, "ptap1", w=f"{TIE_X + 1.0 - ROW_X:.4g}u", l="0.4u")
+        self.half.place(far_tie, ROW_X, FAR_TIE_Y)
+        self.half.stack(TIE_X + 0.5, FAR_TIE_Y + 0.2, "metal1", "metal3", {"metal3": 0.3})
 
         emitter_bar = TAIL_Y + 1.5
         for group in GROUPS:

@@ -94,6 +94,15 @@ The plot (made by doc/plot_calibration.py from the calibrate run at tt of that r
 core) shows the I-Q phase error, the trim code and the detector's filter output after
 the enable edge.
 
+## Known issues
+
+Kit rules and project limits that `signoff run` does not show are listed here, each by its
+signoff name, with the project's own check that stands in for it. None of them is missed now.
+
+| Item | Rule | Own check | Figure | Status |
+|---|---|---|---|---|
+| qvco_core:drc:qvco_core/LU.b | No part of N+ Activ in PWell more than 20 um from a pSD tie. The kit's deck, as signoff runs it, flags a shape only when no part of it comes within 20 um, so it passes a finger whose far end is out of reach. | tests/test_layout.py: the distance from every part of N+ Activ of the drawn core to its nearest tie, and a planted fault without the far tie that must read over 20 um | widest 14.27 um (24.78 um with the fault), drawn layout, `python3 -m pytest -s tests/test_layout.py` | met |
+
 ## Ports
 
 | Port | Direction | Description |
