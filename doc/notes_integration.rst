@@ -225,8 +225,14 @@ residual error was 0.25 to 0.33 deg at vtune 0 and 0.006 to 0.33 deg at 1.2 V, w
 Time of the whole run
 ---------------------
 
-The whole check of d08cbcb (``.ci/run`` on a fresh clone, 8 cores, an empty HOME) took 22
-minutes (1318 s) on the machine of that run, its spec check 1203 s and its two faults 106 s.
+The whole check of f58da02 (``.ci/run`` on a fresh clone, 8 cores, an empty HOME, 2026-12-24)
+took 99 minutes (5947 s), its spec check 5420 s and its two faults 470 s. Each of its 15
+calibrate runs took 17.2 to 20.6 minutes, each calibrate_early run 20.6 and 22.4 and each
+calibrate_ramp run 34.4 and 36.2, and qvco_core's own spec check took 258 s against 56 s in
+the check of c485615, with the same devices, so the machine ran about four times slower than
+three days before. The whole check of d08cbcb (``.ci/run`` on a fresh clone, 8 cores, an empty
+HOME) took 22 minutes (1318 s) on the machine of that run, its spec check 1203 s and its two
+faults 106 s.
 Each of the 15 calibrate runs took 4.0 to 4.7 minutes, each calibrate_early run 4.6 and each
 calibrate_ramp run 7.4, so the spec check used about 150 processor-minutes. The check of f2e96f8
 took 97 minutes (5807 s) in CI. The figures below are from the da7638b run, on a machine on

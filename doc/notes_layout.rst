@@ -457,7 +457,8 @@ on one thread.
 Checks
 ------
 
-``signoff run signoff/qvco_core.toml -j 1`` on the present layout ended SIGNOFF PASS:
+``signoff run signoff/qvco_core.toml`` in the ``.ci/run`` of a fresh clone of f58da02
+(2026-12-24, 8 cores) ended SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -466,18 +467,23 @@ Checks
    * - Check
      - Result
    * - lock
-     - the locked limits file is an equal copy, and the configuration includes it
+     - N/A in the clone, which has no locked limits beside it; ``signoff lock`` in the work tree
+       of the same commit gave LOCK PASS
    * - drc
-     - zero errors in the kit's KLayout deck and its maximal rules, 180 s (density and
-       antenna rules are not run on a block)
+     - zero errors in the kit's KLayout deck and its maximal rules, 39 s (density and antenna
+       rules are not run on a block)
    * - lvs
-     - the netlists match uniquely (51 devices as netgen counts them, 11 ports)
+     - 44 devices and 11 ports match
    * - pex
-     - 522.6 fF of wiring, capacitance only
+     - 524.2 fF of wiring, capacitance only
    * - spec
-     - core_tune_high met, worst 42.85 GHz at slow, 85 C, on the extracted core, 978 s
+     - core_tune_high met, worst 42.833 GHz at slow, 85 C, on the extracted core, 258 s
    * - faults
-     - varactor_off_axis caught by lvs, 22 s
+     - varactor_off_axis caught by lvs, 17 s
+
+LU.b for each part of N+ Activ is the project's own check, ``tests/test_layout.py``, which the
+same run passed among the pytest tests. Run with ``-s`` on the same layout, it prints the widest
+distance, 14.27 um against 20 um (`Latch-up ties`_).
 
 On this shared machine the core bench took 2.5 to 3 minutes a run on the extracted core with
 128 MOS devices, so the spec check took 596 s at -j 2 and 969 s at -j 1, and the core bench on

@@ -26,36 +26,38 @@ tester trim.
 
 ## Results
 
-The table below is from the last whole run, `.ci/run` on a fresh clone of d08cbcb
-(2026-12-21, 8 cores, an empty HOME, exit 0 after 22 minutes), made by doc/results_table.py. In
+The table below is from the last whole run, `.ci/run` on a fresh clone of f58da02
+(2026-12-24, 8 cores, an empty HOME, exit 0 after 99 minutes), made by doc/results_table.py. In
 the Status column "on the schematic" is signoff's wording for a run in which any cell is a
 schematic: every bench that holds qvco_core simulates its extracted layout.
 `signoff run signoff/qvco_core.toml` ended SIGNOFF PASS (zero DRC errors, an LVS match,
-core_tune_high on the extracted core at every corner, the layout fault caught).
+core_tune_high on the extracted core at every corner, the layout fault caught), and the
+pytest tests passed, among them the latch-up check of Known issues.
 `signoff run signoff/foyra.toml` ended SIGNOFF OPEN: the only rows that failed were
 model_agreement and cal_range, whose model bench is not built yet and which stand in
 signoff/pending, and both planted faults of that configuration were caught. The stretch rows
 phase_noise and swing_fast are missed. The parts of the specification that are not built yet
 and the crossed corners that no row holds are listed with their reasons in signoff/pending,
-which CI prints. The run took 22 minutes on this machine, and the check has taken up to 97
-minutes on others, against the aim of 30 (Integration notes, Time of the whole run).
+which CI prints. The run took 99 minutes on this machine, where the check of d08cbcb took 22
+minutes three days earlier, against the aim of 30 and the limit of 120 (Integration notes, Time
+of the whole run).
 
-From `.ci/run on a fresh clone of d08cbcb`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
+From `.ci/run on a fresh clone of f58da02`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| calibrated quadrature error, typical | at most 1.5 | 0.28336 | deg | tt | met on the schematic |
-| calibrated quadrature error, every corner | at most 1.5 | 0.30179 | deg | fast | met on the schematic |
-| calibrated quadrature error, extracted core, mismatch at every corner | at most 1.5 | 0.34388 | deg | fast sample 1 | met on the schematic |
+| calibrated quadrature error, typical | at most 1.5 | 0.28335 | deg | tt | met on the schematic |
+| calibrated quadrature error, every corner | at most 1.5 | 0.3018 | deg | fast | met on the schematic |
+| calibrated quadrature error, extracted core, mismatch at every corner | at most 1.5 | 0.34387 | deg | fast sample 1 | met on the schematic |
 | enable to final trim code | at most 30 | 28.735 | ns | tt | met on the schematic |
 | total power | at most 30 | 13.743 | mW | tt | met on the schematic |
 | detector and filter gain around quadrature | at least 8 | 8.1229 | mV/deg | fast temp=85 | met on the schematic |
 | frequency at vtune = 0 V, extracted core | at most 39 | 36.5 | GHz | fast temp=0 | met on the schematic |
 | frequency at vtune = 1.2 V, extracted core | at least 41 | 42.294 | GHz | slow temp=85 | met on the schematic |
-| peak differential swing per phase into 30 fF per side | at least 400 | 419.68 | mV | slow temp=85 | met on the schematic |
-| enable edge to 90% amplitude from a 1 mV imbalance | at most 2 | 1.1321 | ns | slow temp=85 | met on the schematic |
+| peak differential swing per phase into 30 fF per side | at least 400 | 419.67 | mV | slow temp=85 | met on the schematic |
+| enable edge to 90% amplitude from a 1 mV imbalance | at most 2 | 1.1326 | ns | slow temp=85 | met on the schematic |
 | phase by which I leads Q after start-up, within 45 deg of quadrature | at least 45, at most 135 | 90.051 | deg | slow temp=85 | met on the schematic |
-| quadrature error before trim, reported | no limit | 0.0068986 | deg | tt | measured on the schematic (stretch) |
+| quadrature error before trim, reported | no limit | 0.006902 | deg | tt | measured on the schematic (stretch) |
 | phase noise at 1 MHz offset, Leeson estimate from .noise | at most -90 | -86.498 | dBc/Hz | slow | missed on the schematic (stretch) |
 | model against transistors, phase error over trim code | at most 0.5 |  | deg |  | not measured |
 | imposed skew of either sign that calibration brings within 1.5 deg, on the model | at least 5 |  | deg |  | not measured |
@@ -69,7 +71,7 @@ From `.ci/run on a fresh clone of d08cbcb`. Every bench that holds qvco_core sim
 | falling edge at the latch's clock to decision at about 1 mV at the comparator input | at most 0.5 | 0.43865 | ns | slow temp=85 | met on the schematic (stretch) |
 | cclk pin to the cmp buffer's input at about 1 mV at the comparator input, within the logic's input delays on cmp | at least 0.2, at most 0.65 | 0.27813 | ns | fast temp=0 | met on the schematic |
 | comparator offset at its input, where detector.gain_mv_per_deg is read | at most 1 | 0.1515 | mV | tt, sigma of 10 samples | met on the schematic (stretch) |
-| calibrated quadrature error, en 0.1 ns before a clock edge, start from the Q-leading mode | at most 1.5 | 0.30177 | deg | fast | met on the schematic |
+| calibrated quadrature error, en 0.1 ns before a clock edge, start from the Q-leading mode | at most 1.5 | 0.30179 | deg | fast | met on the schematic |
 | calibrated quadrature error, en 50 ns after vdd and iref rise from zero in 1 ns | at most 1.5 | 0.22875 | deg | slow sample 2 | met on the schematic |
 | least Vds minus Vdsat in the detector, time average under drive | at least 50 | 50.111 | mV | slow temp=85 | met on the schematic |
 | least Vds minus Vdsat in the detector, time average under drive, fast at 1.14 V and 85 C | at least 50 | 50.427 | mV | fast temp=85 vdd=1.14 | met on the schematic |
@@ -80,9 +82,9 @@ From `.ci/run on a fresh clone of d08cbcb`. Every bench that holds qvco_core sim
 | latch input after a 4 deg step, signed by the comparator input's move, with the store's tied inputs at ground when zero rises | at least 200 | 516.15 | mV | fast temp=85 | met on the schematic |
 | phase margin of the detector load's common-mode loop | at least 60 | 64.461 | deg | fast temp=0 | met on the schematic |
 | supply and bias rising from zero to the load's common mode within 5 mV | at most 40 | 35.995 | ns | slow temp=0 | met on the schematic |
-| enable edge to within 0.5 deg of the final phase, from 1 mV in the Q-leading mode | at most 6 | 0.88632 | ns | fast temp=85 | met on the schematic |
-| largest tank amplitude while en is low | at most 1 | 1.3163e-09 | mV | slow temp=85 | met on the schematic |
-| largest swing, against base-collector forward bias | at most 700 | 756.01 | mV | fast temp=0 | missed on the schematic (stretch) |
+| enable edge to within 0.5 deg of the final phase, from 1 mV in the Q-leading mode | at most 6 | 0.88633 | ns | fast temp=85 | met on the schematic |
+| largest tank amplitude while en is low | at most 1 | 1.1366e-09 | mV | tt temp=85 | met on the schematic |
+| largest swing, against base-collector forward bias | at most 700 | 755.99 | mV | fast temp=0 | missed on the schematic (stretch) |
 | frequency at vtune = 0.6 V, typical, against the calibrate bench's f_ghz | no limit | 37.545 | GHz | tt | measured on the schematic (stretch) |
 | frequency of the calibrated macro at vtune = 0.6 V, typical | no limit | 37.538 | GHz | tt | measured on the schematic (stretch) |
 | trim span of the weaker sign about quadrature, codes 0 and 31, vtune 0, 0.6 and 1.2 V | at least 6 | 6.4082 | deg | slow temp=85 | met on the schematic |
