@@ -8,10 +8,11 @@ Gilbert cell, the NMOS-input comparator with preamplifier, the DAC scaling and t
 were then reviewed in the same way, which added findings C1 to C4 and the minor findings below
 them. The first whole macro, read sample by sample, showed M1. A review of the plan's second
 revision found D1 to D7, a later run of the comparator path showed M2, a start from zero
-supply M3, and a reading of the latch-up rule on each part of the drawn core M4. Each finding is listed with its failing case, its severity, the fix and the test or
-run that covers it. Numbers in the failing cases are the reviewers' hand estimates from the
-plan, the schematics and the kit's model files, except where a run is named. Where the fix or
-the covering part is not built yet, the row says so and the item stands in signoff/pending.
+supply M3, and a reading of the latch-up rule on each part of the drawn core M4. Each finding
+is listed with its failing case, its severity, the fix and the test or run that covers it.
+Numbers in the failing cases are the reviewers' hand estimates from the plan, the schematics
+and the kit's model files, except where a run is named. Where the fix or the covering part is
+not built yet, the row says so and the item stands in signoff/pending.
 Benches named as covering a finding run in ``signoff run signoff/foyra.toml``, with the macro's
 qvco_core extracted from its layout and every other cell on its schematic, and the README's
 results table lists their figures.

@@ -47,10 +47,11 @@ def regions(gds):
 
 
 def beyond(n_active, ties, radius):
-    """Parts of N+ Activ farther than radius (dbu) from every tie; the disc is inscribed, so a
-    part at the radius itself may be reported, never missed."""
-    disc = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / 128)),
-                                round(radius * math.sin(2 * math.pi * k / 128))) for k in range(128)])
+    """Parts of N+ Activ farther than radius (dbu) from every tie. The disc is inscribed in the
+    circle, so a part just inside the radius may be reported, and none beyond it is missed."""
+    angles = [2 * math.pi * k / 128 for k in range(128)]
+    disc = db.Polygon([db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle)))
+                       for angle in angles])
     return n_active - ties.minkowski_sum(disc)
 
 
