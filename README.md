@@ -26,8 +26,8 @@ tester trim.
 
 ## Results
 
-The table below is from the last whole run, `.ci/run` on a fresh clone of f58da02
-(2026-12-24, 8 cores, an empty HOME, exit 0 after 99 minutes), made by doc/results_table.py. In
+The table below is from the last whole run, `.ci/run` on a fresh clone of 85c46d4
+(2026-12-24, 8 cores, an empty HOME, exit 0 after 95 minutes), made by doc/results_table.py. In
 the Status column "on the schematic" is signoff's wording for a run in which any cell is a
 schematic: every bench that holds qvco_core simulates its extracted layout.
 `signoff run signoff/qvco_core.toml` ended SIGNOFF PASS (zero DRC errors, an LVS match,
@@ -38,11 +38,11 @@ model_agreement and cal_range, whose model bench is not built yet and which stan
 signoff/pending, and both planted faults of that configuration were caught. The stretch rows
 phase_noise and swing_fast are missed. The parts of the specification that are not built yet
 and the crossed corners that no row holds are listed with their reasons in signoff/pending,
-which CI prints. The run took 99 minutes on this machine, where the check of d08cbcb took 22
+which CI prints. The run took 95 minutes on this machine, where the check of d08cbcb took 22
 minutes three days earlier, against the aim of 30 and the limit of 120 (Integration notes, Time
 of the whole run).
 
-From `.ci/run on a fresh clone of f58da02`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
+From `.ci/run on a fresh clone of 85c46d4`. Every bench that holds qvco_core simulates it as extracted from its layout (capacitance only), and every other cell from its schematic; logic and flow figures are from Icarus and the routed logic. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
