@@ -39,8 +39,9 @@ def regions(gds):
         index = layout.find_layer(number, purpose)
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
 
-    activ, psd, nsd_block = layer(1), layer(14), layer(7, 21)
-    pwell = db.Region(top.bbox()) - layer(46, 21) - layer(31)
+    activ, psd, nsd_block, digisub = layer(1), layer(14), layer(7, 21), layer(60)
+    digisub_gap = digisub - digisub.sized(-1)
+    pwell = db.Region(top.bbox()) - layer(46, 21) - layer(31) - digisub_gap
     n_active = (activ - (psd + nsd_block)) & pwell
     ties = (activ & psd) & pwell
     return n_active.merged(), ties.merged(), layout.dbu
